@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist rtl test signoff channel nomograph plots clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cactus_eye.toml
+
+rtl: build/rtl/cal_sar.vvp
+
+# the image for d_cosim, topped by the one-vector wrapper
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s cal_sar_cosim -o $@ $<
+
+# main job: the channel at typical, chip errors and duty-cycle distortion
+channel: all
+	signoff sim signoff/cactus_eye.toml channel --corner tt
+
+# outside CI
+plots: all
+	$(PYTHON) scripts/datasheet_plots.py
+
+nomograph:
+	$(PYTHON) scripts/nomograph.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+cactus-eye input-referred offset before and after power-up calibration
+
+.include $ROOT/spice/cactus_eye.sp
+.include $ROOT/benches/offset_stimulus.inc
+
+xdut vdd 0 pd ibias trim5 trim4 trim3 trim2 trim1 trim0 cal chips cactus_eye
+cchips chips 0 50f
+iref vdd ibias 20u
+
+* bench photodiode, junction 10 um x 10 um beside its 4 pF
+gtest pd 0 test 0 1u
+cpd pd 0 4p
+xdpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+
+* clock and logic inputs behind 50 Ohm
+vclock clock_source 0 pulse(0 {vdd} 50n 0.625n 0.625n 49.375n 100n)
+rclock clock_source clk 50
+rreset reset_source rst_n 50
+rcal_en cal_en_source cal_en 50
+
+* cal_sar in Icarus
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
+ainputs [clk rst_n cal_en chips] [clk_d rst_n_d cal_en_d decision_d] to_logic
+asar [clk_d rst_n_d cal_en_d decision_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] sar_logic
+aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 trim4 trim3 trim2 trim1 trim0 cal done] to_analog
+
+* Icarus can't be restarted within one ngspice process, so both power-ups
+* share one transient with the supply cycled between them.
+.control
+set filetype=binary
+save chips done trim5 trim4 trim3 trim2 trim1 trim0
+tran 1n 12.05u
+write offset.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
+rusage time
+.endc
+
+.end

@@ -1,0 +1,58 @@
+"""Input-referred offset before and after power-up calibration, from the test pulses of one offset run."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, stimulus
+from .rawfile import RawFileError, read_raw
+
+TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
+
+
+def check_done(time, done, phase, threshold):
+    """done must be low out of reset and rise once before the first test pulse."""
+    window = (time >= phase.power_up) & (time <= phase.first_pulse)
+    rising, _ = measure.crossings(time[window], done[window], threshold)
+    if np.interp(phase.reset_release, time, done) > threshold or len(rising) != 1:
+        raise measure.MeasureError(f"done did not rise once after the {phase.name} power-up")
+    return rising[0]
+
+
+def trim_code(time, waves, moment, threshold):
+    bits = [np.interp(moment, time, waves[name]) > threshold for name in TRIM]
+    return int("".join("1" if bit else "0" for bit in bits), 2)
+
+
+def figures(raw, supply):
+    waves = read_raw(raw)
+    time, chips, threshold = waves["time"], waves["chips"], supply / 2
+    found = {}
+    for phase in stimulus.PHASES:
+        finished = check_done(time, waves["done"], phase, threshold)
+        found[phase.name] = (measure.pulse_offset(time, chips, phase.pulses(), threshold),
+                             trim_code(time, waves, phase.first_pulse, threshold), finished)
+    raw_offset, raw_code, _ = found["raw"]
+    cal_offset, cal_code, finished = found["cal"]
+    settled = stimulus.TRIMMED.power_up + 0.95 * stimulus.RAMP
+    return {"offset_raw_ua": raw_offset * 1e6, "offset_cal_ua": abs(cal_offset) * 1e6,
+            "raw_trim_code": raw_code, "trim_code": cal_code, "cal_time_us": (finished - settled) * 1e6}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+        values = figures(folder / "offset.raw", supply)
+    except KeyError as error:
+        sys.exit(f"offset_post: {error.args[0]} is not set")
+    except (RawFileError, measure.MeasureError) as error:
+        sys.exit(f"offset_post: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the channel was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each finding below comes with the case that fails, worked by hand from the kit's model cards. The plan was fixed before the first schematic, and every fix is in the first cut. A second reading of the plan added findings 10 to 12, which were checked by simulation where a bench exists.
+
+Status is ``covered`` where the named bench runs in CI at every corner that the row names, ``open`` where the covering run or part is not built yet. Open items are also on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 14 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - At 100 uA the clamp, with its body at ``vss``, needs 0.55 to 0.73 V before it conducts. The last stage cannot swing that far above V*, so the output rails, the loop opens, ``pd`` sags by 0.1 to 0.3 V and the falling edge waits 6 to 13 ns for Rf to recharge it.
+     - breaks chip_errors and dcd at 100 uA
+     - Clamp in an isolated p-well over deep n-well with its body at the input node, sized for under 50 mV of overdrive at 50 uA. The nomograph carries the contour of last-stage excursion against clamp voltage plus 0.1 V at ss_cold.
+     - tia_loop at idc = 100 uA with ``pd_sag_mv`` and ``headroom_mv``; channel at 100 uA
+     - covered
+   * - 2
+     - Once the clamp conducts, the feedback impedance falls toward 1 kOhm and the loop crossover rises by Rf/Zf, to 0.4 to 0.8 GHz at ff_hot against stage poles near 1.2 GHz.
+     - threatens phase_margin at 100 uA and ringing in dcd
+     - Feedback impedance at 100 uA kept at 2.5 kOhm or more, and a phase margin target of its own at 100 uA. The clamp size is chosen for stability as well as range.
+     - tia_loop at idc = 100 uA, every corner
+     - covered
+   * - 3
+     - A pfet_01v8 mirror in the post-amplifier leaves its node at 0.30 V at ss_cold, so the lvt pair and tail stay saturated only from 0.86 to 0.91 V of common mode. Dark V* starves the tail and strong light drives the pair into triode.
+     - breaks chip_errors and dcd at ss_cold
+     - pfet_01v8_lvt mirror and a tail with about 80 mV of saturation voltage.
+     - post_amp_cm block bench (common mode from dark V* to V* plus the clamp voltage); channel at ss_cold
+     - covered
+   * - 4
+     - With a pfet_01v8 mirror the balanced post-amplifier output sits 0.23 to 0.37 V away from the trip point of a ratioed inverter, which is 11 to 18 mV at the input.
+     - uses most of the trim range at the corners
+     - lvt mirror, and a first buffer inverter of lvt devices ratioed to the balanced level. Post-amplifier gain at least 20 and trip gap at most 0.1 V at every corner.
+     - post_amp_cm (``sys_offset_mv``, ``gain_min``); channel prints its trim code
+     - covered
+   * - 5
+     - With two synchroniser flops and one bit every 2 cycles, each decision reads the comparison of the previous trial code. A balance point between codes 24 and 25 ends at code 15.
+     - breaks offset_cal in most samples
+     - One bit every 3 cycles, 23 cycles in all. The logic bench's comparator model carries the same latency.
+     - offset bench with cal_sar in d_cosim (offset_cal); logic bench
+     - open: the logic bench is not built
+   * - 6
+     - Without hysteresis only one polarity of test pulse moves ``chips`` off its rest state. Taking the midpoint of the smallest flipping pulses either way reads half the true offset.
+     - a measurement that passes a failing circuit
+     - The offset is the smallest pulse that moves ``chips`` off its rest state, signed by that pulse, positive when ``chips`` rests low.
+     - pytest cases of the offset measurement with a known offset of each sign
+     - covered
+   * - 7
+     - The noise budget had no flicker line. The kit's nfet flicker on 4.3 pF adds 54 nA, and the total reaches 67 nA at tt.
+     - breaks noise at tt
+     - Stage devices about 2.5 times wider at the same current, with the stage pole re-derived for the larger gate capacitance.
+     - tia_noise at every corner with flicker models on, and its check that Rf makes thermal noise
+     - covered
+   * - 8
+     - Stepping 10 nA pulses up to the largest raw offset makes one offset run 12 to 21 us long, and 30 runs take CI to 44 to 74 minutes.
+     - breaks the 30-minute aim of CI
+     - 50 nA steps up to 1.5 uA before trim and 10 nA steps up to 0.2 uA after it.
+     - CPU time of one channel run and one offset run, and the CI wall time, recorded with each landing
+     - covered
+   * - 9
+     - A trim range of 20 mV with a step of 0.7 mV leaves the unit current over gm a window of 5% either way, while gm moves by 21 to 29% over the corners.
+     - no row breaks
+     - Range at least 15 mV at ss_cold and step at most 0.85 mV at ff_hot, with Iu/gm about 0.33 mV at tt.
+     - trim_sweep block bench at every corner
+     - covered
+   * - 10
+     - While ``cal`` is high the transmission gate hangs Cm on ``tia_out``. With a 200 Ohm gate and a last-stage output resistance of about 680 Ohm, this adds a pole near 18 MHz inside the TIA loop and leaves about 35 degrees of margin at ss_cold.
+     - breaks phase_margin in a state met at every power-up
+     - Gate resistance of a few kOhm, since settling in tens of ns is enough. tia_loop runs with ``cal`` low and high and reports the worse margin, and the startup bench includes the mean detector with ``cal`` high.
+     - tia_loop (``pm_cal_high_deg``), startup
+     - covered
+   * - 11
+     - The binding rows are set after extraction, but only schematics are simulated so far. Layout capacitance 15% above the estimate at ss_cold takes the phase margin from 50 to about 43 degrees while the row still passes on the schematic.
+     - binding rows judged on the wrong netlist
+     - The TIA, channel and offset benches are to run on the extracted netlists of tia_core, mean_detector and post_amp. The binding rows stay on the pending list until they pass that way.
+     - none yet
+     - open: no block is drawn
+   * - 12
+     - The calibrated offset carries a sign, but its row has only an upper limit. A sample that rests high and needs a 0.19 uA pulse reads -0.19 uA and passes.
+     - a measurement that passes a failing circuit
+     - ``offset_cal_ua`` is printed as a magnitude, and only ``offset_raw_ua`` keeps its sign.
+     - pytest case with a negative offset beyond the limit
+     - covered
+
+One reported fault was rejected. A reviewer read the offset rows, which name no corners, as running at every corner. The sign-off command runs a row with samples at the typical corner alone when it names no corners, so the offset rows cost 30 runs.
+
+The reviewers found sound the TIA start-up from 0 V, the bias mirror, the threshold precharge and its charge injection, the mean detector's ripple and settling, signal polarity, the reverse bias of the photodiode junction, the gain at 2 uA, Rf over corners, the dark loop, Rf thermal noise, the Pelgrom offset of the pair, trim DAC monotonicity, reset during calibration, the loop-gain probe, the chip error and duty-cycle definitions, and power.

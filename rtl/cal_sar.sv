@@ -1,0 +1,75 @@
+`timescale 1ns / 1ps
+
+module cal_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_en,
+    input  logic       decision,
+    output logic [5:0] trim,
+    output logic       cal,
+    output logic       done
+);
+
+  localparam logic [4:0] LAST_CYCLE = 5'd23;
+
+  logic [1:0] sync;
+  logic [4:0] cycle;
+  logic [5:0] trial;
+  logic       decide;
+
+  // The reset code is the first trial. Each trial is read 3 cycles after it
+  // is set, because the synchroniser delivers the comparison made with it on
+  // the second edge after the analog path has settled.
+  always_comb begin
+    case (cycle)
+      5'd6, 5'd9, 5'd12, 5'd15, 5'd18, 5'd21: decide = cal_en;
+      default: decide = 1'b0;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sync  <= 2'b00;
+      cycle <= 5'd0;
+      trial <= 6'b100000;
+      trim  <= 6'b100000;
+      cal   <= 1'b1;
+      done  <= 1'b0;
+    end else begin
+      sync <= {sync[0], decision};
+
+      if (!done) cycle <= cycle + 5'd1;
+
+      // keep the trial bit while chips still reads high
+      if (decide) begin
+        trim  <= (sync[1] ? trim : trim & ~trial) | (trial >> 1);
+        trial <= trial >> 1;
+      end
+
+      if (cycle == LAST_CYCLE - 5'd1) begin
+        cal  <= 1'b0;
+        done <= 1'b1;
+      end
+    end
+  end
+
+endmodule
+
+// d_cosim top: ivlng maps ports by declaration order with the most
+// significant bit first, so every pin goes through one vector each way.
+module cal_sar_cosim (
+    input  wire [3:0] pins_in,
+    output wire [7:0] pins_out
+);
+
+  cal_sar sar (
+      .clk     (pins_in[3]),
+      .rst_n   (pins_in[2]),
+      .cal_en  (pins_in[1]),
+      .decision(pins_in[0]),
+      .trim    (pins_out[7:2]),
+      .cal     (pins_out[1]),
+      .done    (pins_out[0])
+  );
+
+endmodule

@@ -1,0 +1,141 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cactus_eye import channel_post, offset_post, stimulus
+from cactus_eye.rawfile import read_raw
+from conftest import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLY = 1.8
+
+
+def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3):
+    levels = stimulus.light_chips() + [0] * 5
+    points, previous = [(0.0, 0.0)], 0
+    for index, level in enumerate(levels):
+        if level != previous:
+            centre = stimulus.LIGHT_START + index * stimulus.CHIP + (rise_delay if level else fall_delay)
+            points += [(centre - 0.2e-9, previous * SUPPLY), (centre + 0.2e-9, level * SUPPLY)]
+            previous = level
+    time = np.arange(0, stimulus.CHANNEL_STOP, 0.1e-9)
+    chips = np.interp(time, *zip(*points))
+    flat = np.full_like(time, 0.8)
+    return write_raw(folder / "channel.raw", {"time": time, "pd": flat, "tia_out": flat, "thr": flat,
+                                              "chips": chips, "i(isupply)": np.full_like(time, current)})
+
+
+def offset_record(folder, raw_offset, cal_offset, code=29):
+    """A channel without hysteresis whose output is high while the test current exceeds its offset."""
+    time = np.arange(0, stimulus.OFFSET_STOP, 0.25e-9)
+    current = np.interp(time - 2e-9, *zip(*stimulus.pulse_points()))
+    trimmed = time > stimulus.POWER_DOWN
+    chips = np.where(current > np.where(trimmed, cal_offset, raw_offset), SUPPLY, 0.0)
+    done = np.zeros_like(time)
+    for phase in stimulus.PHASES:
+        done[(time > phase.reset_release + 2.26e-6) & (time < phase.end)] = SUPPLY
+    columns = {"time": time, "chips": chips, "done": done}
+    for bit in range(5, -1, -1):
+        bits = np.where(trimmed, code >> bit & 1, 32 >> bit & 1)
+        columns[f"trim{bit}"] = bits * SUPPLY
+    return write_raw(folder / "offset.raw", columns)
+
+
+def run_post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(SUPPLY), PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def printed(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().split("\n"))}
+
+
+# channel
+
+def test_channel_figures(tmp_path):
+    values = channel_post.figures(channel_record(tmp_path), SUPPLY)
+    assert values["chip_errors"] == 0
+    assert values["dcd_pct"] == pytest.approx(10, abs=0.1)
+    assert values["power_mw"] == pytest.approx(2.7, rel=1e-3)
+
+
+def test_channel_post_prints_figures(tmp_path):
+    channel_record(tmp_path, 2e-9, 3e-9)
+    done = run_post("cactus_eye.channel_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert values["chip_errors"] == 0 and values["dcd_pct"] == pytest.approx(10, abs=0.1)
+
+
+def test_channel_post_fails_without_raw(tmp_path):
+    done = run_post("cactus_eye.channel_post", tmp_path)
+    assert done.returncode != 0 and "no such raw file" in done.stderr
+
+
+def test_channel_post_fails_on_truncated_raw(tmp_path):
+    path = channel_record(tmp_path)
+    path.write_bytes(path.read_bytes()[:-100])
+    done = run_post("cactus_eye.channel_post", tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_channel_post_fails_without_supply_current(tmp_path):
+    time = np.arange(0, stimulus.CHANNEL_STOP, 1e-9)
+    write_raw(tmp_path / "channel.raw", {"time": time, "chips": np.zeros_like(time)})
+    done = run_post("cactus_eye.channel_post", tmp_path)
+    assert done.returncode != 0
+
+
+# offset
+
+@pytest.mark.parametrize("raw_offset, cal_offset, raw_expected, cal_expected", [
+    (0.28e-6, 0.032e-6, 0.3, 0.04),
+    (-0.28e-6, -0.032e-6, -0.3, 0.04),
+    (0.51e-6, -0.185e-6, 0.55, 0.19),
+])
+def test_offset_figures(tmp_path, raw_offset, cal_offset, raw_expected, cal_expected):
+    values = offset_post.figures(offset_record(tmp_path, raw_offset, cal_offset), SUPPLY)
+    assert values["offset_raw_ua"] == pytest.approx(raw_expected, abs=1e-9)
+    assert values["offset_cal_ua"] == pytest.approx(cal_expected, abs=1e-9)
+    assert values["raw_trim_code"] == 32 and values["trim_code"] == 29
+
+
+def test_negative_offset_beyond_the_limit_fails_it(tmp_path):
+    # a sample resting high that needs -0.19 uA must read 0.19 against the 0.15 limit
+    offset_record(tmp_path, 0.2e-6, -0.185e-6)
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["offset_cal_ua"] == pytest.approx(0.19, abs=1e-6)
+    assert printed(done.stdout)["offset_cal_ua"] > 0.15
+
+
+def test_offset_post_fails_when_no_pulse_moves_the_output(tmp_path):
+    offset_record(tmp_path, 0.2e-6, 0.25e-6)
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode != 0 and "no test pulse" in done.stderr
+
+
+def test_offset_post_fails_when_done_never_rises(tmp_path):
+    path = offset_record(tmp_path, 0.2e-6, 0.05e-6)
+    waves = read_raw(path)
+    write_raw(path, {**{name: waves[name] for name in waves}, "done": np.zeros_like(waves["time"])})
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode != 0 and "done" in done.stderr
+
+
+def test_offset_post_fails_on_garbled_raw(tmp_path):
+    path = offset_record(tmp_path, 0.2e-6, 0.05e-6)
+    blob = bytearray(path.read_bytes())
+    blob[600:900] = bytes(300)
+    path.write_bytes(bytes(blob))
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode != 0 and done.stdout == ""
+
+
+def test_offset_post_fails_without_raw(tmp_path):
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode != 0

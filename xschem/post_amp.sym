@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -60 60 60 {}
+L 4 -80 -30 -60 -30 {}
+T {inp} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+T {inn} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+T {tail_bias} -55 4 0 0 0.2 0.2 {}
+L 4 60 -30 80 -30 {}
+T {out} 55 -36 0 1 0.2 0.2 {}
+L 4 60 -10 80 -10 {}
+T {mir} 55 -16 0 1 0.2 0.2 {}
+L 4 60 10 80 10 {}
+T {vdd} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+T {vss} 55 24 0 1 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=inp dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=inn dir=in}
+B 5 77.5 -32.5 82.5 -27.5 {name=out dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=mir dir=inout}
+B 5 -82.5 7.5 -77.5 12.5 {name=tail_bias dir=in}
+B 5 77.5 7.5 82.5 12.5 {name=vdd dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=vss dir=inout}
+T {@symname} -40 65 0 0 0.25 0.25 {}
+T {@name} -40 -85 0 0 0.25 0.25 {}
