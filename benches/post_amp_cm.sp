@@ -48,10 +48,10 @@ let i = 0
 while i < 37
   let c = cms[i]
   alter vcm dc = $&c
-  dc vd -0.03 0.03 0.0005
+  dc vd -0.2 0.2 0.001
   meas dc coarse when v(xbuf.n1)=half
-  let lo = coarse - 0.0005
-  let hi = coarse + 0.0005
+  let lo = coarse - 0.001
+  let hi = coarse + 0.001
   dc vd $&lo $&hi 0.00002
   meas dc trip when v(xbuf.n1)=half
   let below = trip - 0.0002

@@ -1,11 +1,8 @@
 """Chip errors, duty-cycle distortion and power of one channel run."""
 
-import os
-import sys
-from pathlib import Path
-
 from . import measure, stimulus
-from .rawfile import RawFileError, read_raw
+from .post import report
+from .rawfile import read_raw
 
 
 def figures(raw, supply):
@@ -20,16 +17,7 @@ def figures(raw, supply):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        values = figures(folder / "channel.raw", supply)
-    except KeyError as error:
-        sys.exit(f"channel_post: {error.args[0]} is not set")
-    except (RawFileError, measure.MeasureError) as error:
-        sys.exit(f"channel_post: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report("channel_post", "channel.raw", figures)
 
 
 if __name__ == "__main__":

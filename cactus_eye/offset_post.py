@@ -1,13 +1,10 @@
 """Input-referred offset before and after power-up calibration, from the test pulses of one offset run."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from . import measure, stimulus
-from .rawfile import RawFileError, read_raw
+from .post import report
+from .rawfile import read_raw
 
 TRIM = [f"trim{bit}" for bit in range(5, -1, -1)]
 
@@ -42,16 +39,7 @@ def figures(raw, supply):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-        values = figures(folder / "offset.raw", supply)
-    except KeyError as error:
-        sys.exit(f"offset_post: {error.args[0]} is not set")
-    except (RawFileError, measure.MeasureError) as error:
-        sys.exit(f"offset_post: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    report("offset_post", "offset.raw", figures)
 
 
 if __name__ == "__main__":

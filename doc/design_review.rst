@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each finding below comes with the case that fails, worked by hand from the kit's model cards. The plan was fixed before the first schematic, and every fix is in the first cut. A second reading of the plan added findings 10 to 12, which were checked by simulation where a bench exists.
 
-Status is ``covered`` where the named bench runs in CI at every corner that the row names, ``open`` where the covering run or part is not built yet. Open items are also on the pending list that CI prints.
+Status is ``covered`` where the named bench runs in CI and its row is met on the schematic, ``open`` where the covering run or part is not built yet or the row is still missed. Open items are also on the pending list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Status is ``covered`` where the named bench runs in CI at every corner that the 
      - breaks chip_errors and dcd at 100 uA
      - Clamp in an isolated p-well over deep n-well with its body at the input node, sized for under 50 mV of overdrive at 50 uA. The nomograph carries the contour of last-stage excursion against clamp voltage plus 0.1 V at ss_cold.
      - tia_loop at idc = 100 uA with ``pd_sag_mv`` and ``headroom_mv``; channel at 100 uA
-     - covered
+     - open: at ss_cold the loop is still open at 100 uA, because the clamp needs about 0.61 V and the last stage swings only about 0.4 V above V*
    * - 2
      - Once the clamp conducts, the feedback impedance falls toward 1 kOhm and the loop crossover rises by Rf/Zf, to 0.4 to 0.8 GHz at ff_hot against stage poles near 1.2 GHz.
      - threatens phase_margin at 100 uA and ringing in dcd
      - Feedback impedance at 100 uA kept at 2.5 kOhm or more, and a phase margin target of its own at 100 uA. The clamp size is chosen for stability as well as range.
      - tia_loop at idc = 100 uA, every corner
-     - covered
+     - open: the 2.5 kOhm line cannot hold beside the overdrive rule (about 0.9 kOhm was reached); margin 92 degrees at tt and 55 at ff_hot
    * - 3
      - A pfet_01v8 mirror in the post-amplifier leaves its node at 0.30 V at ss_cold, so the lvt pair and tail stay saturated only from 0.86 to 0.91 V of common mode. Dark V* starves the tail and strong light drives the pair into triode.
      - breaks chip_errors and dcd at ss_cold
@@ -37,7 +37,7 @@ Status is ``covered`` where the named bench runs in CI at every corner that the 
      - With a pfet_01v8 mirror the balanced post-amplifier output sits 0.23 to 0.37 V away from the trip point of a ratioed inverter, which is 11 to 18 mV at the input.
      - uses most of the trim range at the corners
      - lvt mirror, and a first buffer inverter of lvt devices ratioed to the balanced level. Post-amplifier gain at least 20 and trip gap at most 0.1 V at every corner.
-     - post_amp_cm (``sys_offset_mv``, ``gain_min``); channel prints its trim code
+     - post_amp_cm (``sys_offset_mv``, ``gain_min``); trim code of the 30 offset samples kept 8 steps from either end
      - covered
    * - 5
      - With two synchroniser flops and one bit every 2 cycles, each decision reads the comparison of the previous trial code. A balance point between codes 24 and 25 ends at code 15.

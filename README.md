@@ -19,20 +19,21 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 ## Results
 
-Every figure below is from the schematics with estimated wire loads, run through `signoff sim signoff/cactus_eye.toml BENCH --corner CORNER` with the parameter named. No block is drawn yet, so no figure comes from an extracted layout, and the binding rows of the specification, which hold after extraction, are not signed off.
+Every figure below was made by `signoff run signoff/cactus_eye.toml` in a CI run (`bash .ci/run` on a clean clone, 2026-12-21) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the binding rows of the specification, which hold after extraction, are not signed off.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.75 | 80.61 | 78.68 | tia_ac |
-| -3 dB bandwidth (MHz) | at least 80 | 103.5 | 120.5 | 102.9 | tia_ac |
-| phase margin, dark (deg) | at least 45 | 101.1 | 91.0 | 100.7 | tia_loop, idc=0 |
-| phase margin, 100 uA DC (deg) | at least 45 | 92.0 | no crossover (missed) | 54.8 | tia_loop, idc=100e-6 |
-| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 46.6 | 48.9 | 47.8 | tia_noise |
-| start-up settling (ns) | at most 300 | 16.1 | 15.4 | 16.0 | startup |
-| chip errors at 2 / 30 / 100 uA | 0 | 0 / 0 / 0 | 0 / 0 / no decoding (missed) | 0 / 0 / 0 | channel, trim code 100000 on pins |
-| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 4.37 / 1.37 / 5.62 | 18.2 (missed) / 5.64 / none | 9.49 / 1.38 / 6.34 | channel, trim code 100000 on pins |
-| power at 2 / 100 uA (mW) | at most 14 at tt | 3.87 / 4.51 | | | channel |
-| offset after calibration (uA) | at most 0.15 | 0.06, 0.02 (two samples) | | | offset, `--samples 2` |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.75 | 80.61 | 78.68 | tia_ac | schematic |
+| -3 dB bandwidth (MHz) | at least 80 | 103.5 | 120.5 | 102.9 | tia_ac | schematic |
+| phase margin, dark (deg) | at least 45 | 101.1 | 91.0 | 100.7 | tia_loop, idc=0 | schematic |
+| phase margin, 100 uA DC (deg) | at least 45 | 92.0 | no crossover (missed) | 54.8 | tia_loop, idc=100e-6 | schematic |
+| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 46.6 | 48.9 | 47.8 | tia_noise | schematic |
+| start-up settling (ns) | at most 300 | 16.1 | 15.4 | 16.0 | startup | schematic |
+| chip errors at 2 / 30 / 100 uA | 0 | 0 / 0 / 0 | 0 / 0 / no decoding (missed) | 0 / 0 / 0 | channel, code 100000 on pins | schematic |
+| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 4.37 / 1.37 / 5.62 | 18.4 (missed) / 5.64 / none | 9.49 / 1.38 / 6.34 | channel, code 100000 on pins | schematic |
+| power at 2 / 100 uA (mW) | at most 14 at tt | 3.87 / 4.51 | | | channel | schematic |
+| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.10 | | | offset | schematic |
+| offset before trim, sigma of 30 samples (uA) | reported | 0.33 | | | offset | schematic |
 
 The misses at ss_cold are explained in doc/failures/ and listed in signoff/pending, which also holds every part not built yet (layouts, the Verilog-A model, the logic bench and flow, and the planted faults). The datasheet is doc/datasheet.md, and the design review of the plan is doc/design_review.rst.
 

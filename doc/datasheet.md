@@ -2,7 +2,7 @@
 
 cactus-eye receives Manchester-coded infrared light at 100 Mchip/s. The photodiode cathode connects to `pd`, and the channel returns each chip on `chips` at CMOS levels. The input range is 2 to 100 uA peak-to-peak, and the decision offset is nulled once at power-up while the photodiode is dark.
 
-Every figure in this sheet comes from the schematics with estimated wire loads, run with `signoff sim signoff/cactus_eye.toml BENCH --corner CORNER`. None comes from a model or an extracted layout yet.
+Every figure in this sheet comes from the schematics with estimated wire loads. The tables were made by `signoff run signoff/cactus_eye.toml` in a CI run on 2026-12-21, except where a row names `signoff sim` with its bench and corner. None comes from a model or an extracted layout yet.
 
 ## Ports
 
@@ -48,7 +48,7 @@ At power-up `cal` holds a transmission gate of about 2.3 kOhm across the mean de
 | input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 46.6 | 48.9 | 47.8 | tia_noise |
 | Rf thermal noise referred to the input (nA rms) | | 11.5 | 9.9 | 13.3 | tia_noise |
 | settling after the supply reaches 95% (ns) | at most 300 | 16.1 | 15.4 | 16.0 | startup |
-| TIA current, three stages (mA) | | 1.77 | 0.52 | 3.22 | operating point of the tia_ac netlist |
+| TIA current, three stages (mA) | | 1.77 | 0.52 | 3.22 | operating point of the tia_ac netlist, outside signoff |
 
 At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across the resistor to carry 100 uA at -40 C, while the last stage reaches only about 0.4 V above V* before its pfet leaves saturation. The same limit stops the channel from decoding at ss_cold and 100 uA. Both are listed as unmet.
 
@@ -61,10 +61,10 @@ At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across t
 | lowest post-amplifier gain over the common-mode range | at least 20 | 33.2 | 27.9 | 33.6 | post_amp_cm |
 | common mode with tail and pair saturated (V) | 0.78 to 1.4 | 0.68 to above 1.5 | 0.72 to 1.45 | 0.65 to above 1.5 | post_amp_cm |
 | buffer trip against the balanced output, at the input (mV) | within 5 | 0.50 | 2.50 | -1.46 | post_amp_cm |
-| trim reach below and above the reset code (mV) | at least 15 | 21.0 / 20.3 | 17.0 / 16.5 | 24.8 / 24.0 | trim_sweep |
-| largest trim step (mV) | at most 0.85 | 0.67 | 0.54 | 0.79 | trim_sweep |
+| trim reach below and above the reset code (mV) | at least 15 | 21.0 / 20.3 | 18.1 / 17.5 | 23.6 / 22.8 | trim_sweep |
+| largest trim step (mV) | at most 0.85 | 0.67 | 0.58 | 0.75 | trim_sweep |
 | steps of the wrong sign | 0 | 0 | 0 | 0 | trim_sweep |
-| duty-cycle distortion at 20 mV swing, centred (%) | at most 15 | 2.1 | 4.6 | 2.7 | decision_tran, amp=0.02 |
+| duty-cycle distortion at 20 mV / 0.45 V swing, centred (%) | at most 15 | 2.15 / 2.57 | 4.62 / 2.18 | 2.73 / 3.00 | decision_tran |
 
 ## Channel
 
@@ -73,10 +73,10 @@ At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across t
 | chip errors at 2 uA | 0 | 0 | 0 | 0 | channel, ipp=2e-6 |
 | chip errors at 30 uA | 0 | 0 | 0 | 0 | channel, ipp=30e-6 |
 | chip errors at 100 uA | 0 | 0 | no decoding | 0 | channel, ipp=100e-6 |
-| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 4.37 / 1.37 / 5.62 | 18.2 / 5.64 / none | 9.49 / 1.38 / 6.34 | channel |
-| power at 2 / 100 uA (mW) | at most 14 at tt | 3.87 / 4.51 | | 7.19 / 7.43 | channel |
+| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 4.37 / 1.37 / 5.62 | 18.4 / 5.64 / none | 9.49 / 1.38 / 6.34 | channel |
+| power at 2 / 100 uA (mW) | at most 14 at tt | 3.87 / 4.51 | 1.39 / not measured | 7.19 / 7.43 | channel |
 
-The channel bench holds the trim code at 100000 on bench pins. At ss_cold the untrimmed offset (about 0.25 uA) moves the edges of a 2 uA signal, and the same run with code 27, which cal_sar picks there, gives 2.4%.
+The channel bench holds the trim code at 100000 on bench pins. At ss_cold the untrimmed offset (about 0.25 uA) moves the edges of a 2 uA signal, and a run with code 27, which cal_sar picks there, gave 2.4% (`signoff sim ... channel --corner ss_cold --at code=27`).
 
 ![Channel waveforms at tt](img/channel_tt.png)
 
@@ -84,11 +84,11 @@ The channel bench holds the trim code at 100000 on bench pins. At ss_cold the un
 
 The offset bench powers the channel up dark twice, first with `cal_en` low and then high, with cal_sar running in Icarus through d_cosim. After each power-up it applies 30 ns current pulses of alternating sign that grow by 50 nA a pair before trim and 10 nA a pair after it. The offset is the smallest pulse that moves `chips` off its rest state, signed by that pulse and positive when `chips` rests low. The calibrated figure is judged as a magnitude.
 
-| Figure | Limit | Samples at tt | ss_cold, no mismatch |
+| Figure | Limit | 30 samples at tt | Run |
 |---|---|---|---|
-| offset before trim (uA) | reported | +0.30, +0.10 | +0.25 |
-| offset after calibration (uA) | at most 0.15 | 0.06, 0.02 | 0.02 |
-| calibrated code | 8 to 55 | 27, 30 | 27 |
-| calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | |
+| offset after calibration (uA) | at most 0.15 | 0.01 to 0.10 | offset |
+| offset before trim, sigma (uA) | reported | 0.33 | offset |
+| calibrated code | 8 to 55 | 21 to 43 | offset |
+| calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | offset, sample 1 (printed, no row) |
 
-The 30-sample mismatch run is made by `signoff run` in CI.
+Without mismatch at ss_cold the offset bench read +0.25 uA before trim, 0.02 uA after it and code 27 (`signoff sim ... offset --corner ss_cold --samples 0`).
