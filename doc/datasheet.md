@@ -58,9 +58,9 @@ At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across t
 
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| lowest post-amplifier gain over the common-mode range | at least 20 | 33.2 | 27.9 | 33.6 | post_amp_cm |
+| lowest post-amplifier gain over the common-mode range | at least 20 | 33.2 | 27.8 | 33.7 | post_amp_cm |
 | common mode with tail and pair saturated (V) | 0.78 to 1.4 | 0.68 to above 1.5 | 0.72 to 1.45 | 0.65 to above 1.5 | post_amp_cm |
-| buffer trip against the balanced output, at the input (mV) | within 5 | 0.50 | 2.50 | -1.46 | post_amp_cm |
+| buffer trip against the balanced output, at the input (mV) | within 5 | 0.50 | 2.55 | -1.50 | post_amp_cm |
 | trim reach below and above the reset code (mV) | at least 15 | 21.0 / 20.3 | 18.1 / 17.5 | 23.6 / 22.8 | trim_sweep |
 | largest trim step (mV) | at most 0.85 | 0.67 | 0.58 | 0.75 | trim_sweep |
 | steps of the wrong sign | 0 | 0 | 0 | 0 | trim_sweep |
