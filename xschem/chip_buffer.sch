@@ -51,3 +51,4 @@ C {lab_pin.sym} 880 0 0 0 {name=l29 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 920 30 2 0 {name=l30 sig_type=std_logic lab=out}
 C {lab_pin.sym} 920 -30 2 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
+T {taper of about 2.5 a stage into 50 ff} 340 100 0 0 0.2 0.2 {}

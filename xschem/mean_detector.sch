@@ -40,3 +40,4 @@ C {lab_pin.sym} 580 250 0 0 {name=l18 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 620 280 2 0 {name=l19 sig_type=std_logic lab=cal_b}
 C {lab_pin.sym} 620 220 2 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 250 2 0 {name=l21 sig_type=std_logic lab=vdd}
+T {minimum inverter, drives two gates only} 640 350 0 0 0.2 0.2 {}

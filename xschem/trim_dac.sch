@@ -233,3 +233,4 @@ C {capa.sym} -300 -50 0 0 {name=Cw_dac_bias m=1 value=10f footprint=1206 device=
 C {lab_pin.sym} -300 -80 2 0 {name=l167 sig_type=std_logic lab=dac_bias}
 C {lab_pin.sym} -300 -20 2 0 {name=l168 sig_type=std_logic lab=vss}
 T {gate line of 63 cells} -270 -30 0 0 0.2 0.2 {}
+T {minimum inverters, two a bit for both switch phases} 0 -760 0 0 0.2 0.2 {}
