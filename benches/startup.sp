@@ -9,14 +9,10 @@ cph pd 0 4p
 xdph 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 * next stages, calibration asserted as at power-up
-xmean tia_out thr cal vdd 0 mean_detector
-xpost tia_out thr pa_out pa_mir tail_bias vdd 0 post_amp
-xbuf pa_out chips vdd 0 chip_buffer
-xbias ibias tail_bias dac_bias vdd 0 bias
+.include $ROOT/benches/tia_loads.inc
 iref vdd ibias dc 20u pwl(0 0 200n 20u)
 vcal cal_in 0 dc {vdd} pwl(0 0 200n {vdd})
 rcal cal_in cal 50
-cchips chips 0 50f
 
 .control
 save v(tia_out) v(vdd)

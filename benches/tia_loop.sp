@@ -16,14 +16,10 @@ cph pd 0 4p
 xdph 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 * next stages
-xmean tia_out thr cal vdd 0 mean_detector
-xpost tia_out thr pa_out pa_mir tail_bias vdd 0 post_amp
-xbuf pa_out chips vdd 0 chip_buffer
-xbias ibias tail_bias dac_bias vdd 0 bias
+.include $ROOT/benches/tia_loads.inc
 iref vdd ibias 20u
 vcal cal_in 0 {calhigh * vdd}
 rcal cal_in cal 50
-cchips chips 0 50f
 
 * copy of M2 in stage 3 (same size) at its bias, for its saturation voltage
 vrep vrep 0 {vdd}

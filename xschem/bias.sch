@@ -50,3 +50,4 @@ C {lab_pin.sym} 920 -30 2 0 {name=l26 sig_type=std_logic lab=dac_bias}
 C {lab_pin.sym} 920 30 2 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 0 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {seven dac unit cells} 940 20 0 0 0.2 0.2 {}
+T {pfet diode, long like its mirrors} 340 -270 0 0 0.2 0.2 {}

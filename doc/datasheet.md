@@ -10,7 +10,7 @@ Every figure in this sheet comes from the schematics with estimated wire loads. 
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and MIM bottom plates |
-| pd | input | photodiode cathode, held near V* (0.80 to 0.87 V over the corners). Photocurrent is drawn out of this node |
+| pd | input | photodiode cathode, held near V* (0.80 V at ss_cold and 0.87 V at tt in the nomograph run, `make nomograph`, schematic). Photocurrent is drawn out of this node |
 | ibias | input | reference current, 20 uA into the pin |
 | trim5 to trim0 | input | trim code, MSB first, from cal_sar |
 | cal | input | high while calibrating. Shorts the mean detector's resistor so that `thr` follows `tia_out` |
@@ -28,11 +28,11 @@ Every figure in this sheet comes from the schematics with estimated wire loads. 
 
 ## Operation
 
-The TIA is three identical class-AB inverter stages (nfet_01v8 and pfet_01v8_lvt) with diode-connected nfet_01v8 loads, closed by a 10 kOhm res_high_po resistor from `tia_out` to `pd`. The stage sizes were read off the nomograph below at X1 = X2 = 2.5, which gives a stage gain of 3.4 and an open-loop gain of 38 at tt. A diode-connected nfet_01v8_lvt across the resistor, with its body at the input node, compresses the transimpedance under strong light. In the dark `tia_out` sits at V* and rises with light.
+The TIA is three identical class-AB inverter stages (nfet_01v8 and pfet_01v8_lvt) with diode-connected nfet_01v8 loads, closed by a 10 kOhm res_high_po resistor from `tia_out` to `pd`. The stage sizes were read off the nomograph below at X1 = X2 = 2.5, where the nomograph run (`make nomograph`, schematic stage loaded by its twin) gives a stage gain of 3.4 and an open-loop gain of 38 at tt. A diode-connected nfet_01v8_lvt across the resistor, with its body at the input node, compresses the transimpedance under strong light. In the dark `tia_out` sits at V* and rises with light.
 
 The mean detector (50 kOhm and 10 pF) sets `thr` to the middle of the chip levels, since Manchester coding holds the duty cycle at 50%. The post-amplifier compares `tia_out` with `thr`, and a chain of four lvt inverters restores the decision to the rails. The trim DAC steers 63 unit currents between the branches of the post-amplifier's mirror. Raising the code raises the input needed to trip, so it moves `chips` toward low.
 
-At power-up `cal` holds a transmission gate of about 2.3 kOhm across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. cal_sar waits 4 cycles after reset and then decides one bit every 3 cycles from bit 5 to bit 0, so calibration ends 23 cycles after reset. The light must stay off until `done` rises. The threshold then needs about 1.5 us to settle on the first light.
+At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. cal_sar waits 4 cycles after reset and then decides one bit every 3 cycles from bit 5 to bit 0, so calibration ends 23 cycles after reset. The gate measured 2.3 kOhm at tt, 6.7 kOhm at ss_cold and 1.6 kOhm at ff_hot in an operating-point run of the mean_detector schematic outside signoff. The light must stay off until `done` rises. The threshold then needs three time constants of the mean detector (about 1.5 us) to settle on the first light.
 
 ![Nomograph of the TIA stage at tt and ss_cold](img/nomograph.png)
 
@@ -50,7 +50,7 @@ At power-up `cal` holds a transmission gate of about 2.3 kOhm across the mean de
 | settling after the supply reaches 95% (ns) | at most 300 | 16.1 | 15.4 | 16.0 | startup |
 | TIA current, three stages (mA) | | 1.77 | 0.52 | 3.22 | operating point of the tia_ac netlist, outside signoff |
 
-At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across the resistor to carry 100 uA at -40 C, while the last stage reaches only about 0.4 V above V* before its pfet leaves saturation. The same limit stops the channel from decoding at ss_cold and 100 uA. Both are listed as unmet.
+At ss_cold and 100 uA DC the loop is open. The clamp needs about 0.61 V across the resistor to carry 100 uA at -40 C, while the last stage reaches only about 0.4 V above V* before its pfet leaves saturation (nomograph run and tia_loop at idc=100e-6, schematic). The same limit stops the channel from decoding at ss_cold and 100 uA. Both are listed as unmet.
 
 ![Transimpedance at tt](img/transimpedance.png)
 
