@@ -1,13 +1,26 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# benches' post scripts and the tests run on the pinned packages
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl test signoff channel nomograph plots clean
+.PHONY: all netlist rtl venv test signoff channel nomograph plots clean
 
-all: netlist rtl
+all: netlist rtl venv
+
+venv: $(VENV)/installed
+
+# python3.11 where the machine has it; the image's /usr/bin/python3 is newer than the pins
+$(VENV)/installed: requirements.txt
+	@mkdir -p build
+	$$(command -v python3.11 || command -v python3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -38,7 +51,7 @@ channel: all
 plots: all
 	$(PYTHON) scripts/datasheet_plots.py
 
-nomograph:
+nomograph: venv
 	$(PYTHON) scripts/nomograph.py
 
 clean:
