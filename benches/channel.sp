@@ -1,8 +1,6 @@
 cactus-eye channel, power-up and one PRBS7 Manchester period
 
 .param ipp=2e-6
-.param code=32
-.csparam trim_code={code}
 
 .include $ROOT/spice/cactus_eye.sp
 .include $ROOT/benches/channel_light.inc
@@ -17,33 +15,29 @@ glight pd 0 light 0 {ipp}
 cpd pd 0 4p
 xdpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
-* trim code on pins, rising with the supply
-vtrim5 trim5_source 0 pwl(0 0 200n {vdd*(floor(code/32)-2*floor(code/64))})
-vtrim4 trim4_source 0 pwl(0 0 200n {vdd*(floor(code/16)-2*floor(code/32))})
-vtrim3 trim3_source 0 pwl(0 0 200n {vdd*(floor(code/8)-2*floor(code/16))})
-vtrim2 trim2_source 0 pwl(0 0 200n {vdd*(floor(code/4)-2*floor(code/8))})
-vtrim1 trim1_source 0 pwl(0 0 200n {vdd*(floor(code/2)-2*floor(code/4))})
-vtrim0 trim0_source 0 pwl(0 0 200n {vdd*(code-2*floor(code/2))})
-rtrim5 trim5_source trim5 50
-rtrim4 trim4_source trim4 50
-rtrim3 trim3_source trim3 50
-rtrim2 trim2_source trim2 50
-rtrim1 trim1_source trim1 50
-rtrim0 trim0_source trim0 50
+* clock and logic inputs behind 50 Ohm, calibration enabled
+vclock clock_source 0 pulse(0 {vdd} 50n 0.625n 0.625n 49.375n 100n)
+rclock clock_source clk 50
+rreset reset_source rst_n 50
+vcal_en cal_en_source 0 pwl(0 0 200n {vdd})
+rcal_en cal_en_source cal_en 50
 
-* threshold precharge until the time the calibration would end
-vcal cal_source 0 pwl(0 0 200n {vdd} 2650n {vdd} 2650.625n 0)
-rcal cal_source cal 50
+* cal_sar in Icarus
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
+ainputs [clk rst_n cal_en chips] [clk_d rst_n_d cal_en_d decision_d] to_logic
+asar [clk_d rst_n_d cal_en_d decision_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] sar_logic
+aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 trim4 trim3 trim2 trim1 trim0 cal done] to_analog
 
 .control
 set filetype=binary
-save pd xdut.tia_out xdut.thr chips vsupply#branch
-tran 0.5n 7.4u
+save pd xdut.tia_out xdut.thr chips done trim5 trim4 trim3 trim2 trim1 trim0 vsupply#branch
+tran 0.5n 11.6u
 let tia_out = v(xdut.tia_out)
 let thr = v(xdut.thr)
 let isupply = -vsupply#branch
-write channel.raw pd tia_out thr chips isupply
-echo "trim_code = $&trim_code"
+write channel.raw pd tia_out thr chips done trim5 trim4 trim3 trim2 trim1 trim0 isupply
 rusage time
 .endc
 

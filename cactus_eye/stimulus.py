@@ -9,9 +9,9 @@ CLOCK_EDGE = 0.625e-9
 RAMP = 200e-9
 RESET_DELAY = 200e-9
 
-# channel bench
-LIGHT_START = 2.8e-6
-PREAMBLE_CHIPS = 200
+# channel bench: dark until calibration is done, then 6 us of preamble for the ambient loop
+LIGHT_START = 3.0e-6
+PREAMBLE_CHIPS = 600
 PATTERN_START = LIGHT_START + PREAMBLE_CHIPS * CHIP
 PATTERN_CHIPS = 254
 PATTERN_END = PATTERN_START + PATTERN_CHIPS * CHIP
@@ -106,10 +106,14 @@ TRIMMED = Phase("cal", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 4.
 PHASES = (RAW, TRIMMED)
 OFFSET_STOP = TRIMMED.end + 50e-9
 
+# away from typical only the calibrated offset is judged, so one power-up with cal_en high
+CAL_ONLY = Phase("cal", power_up=0.0, first_pulse=3.0e-6, step=10e-9, largest=0.2e-6)
+CAL_ONLY_STOP = CAL_ONLY.end + 50e-9
 
-def pulse_points():
+
+def pulse_points(phases=PHASES):
     points = [(0.0, 0.0)]
-    for phase in PHASES:
+    for phase in phases:
         for pulse in phase.pulses():
             points += [(pulse.start - EDGE / 2, 0.0), (pulse.start + EDGE / 2, pulse.amplitude),
                        (pulse.stop - EDGE / 2, pulse.amplitude), (pulse.stop + EDGE / 2, 0.0)]
@@ -131,6 +135,11 @@ def supply_points():
 
 def reset_points():
     return step_points([(RAW.reset_release, 1), (POWER_DOWN, 0), (TRIMMED.reset_release, 1)], CLOCK_EDGE)
+
+
+def single_reset_points():
+    """One power-up at time 0, as the channel and the calibrated-only offset runs have it."""
+    return step_points([(CAL_ONLY.reset_release, 1)], CLOCK_EDGE)
 
 
 def cal_en_points():

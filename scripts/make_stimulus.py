@@ -30,15 +30,27 @@ def supply_level(value):
     return "{vdd}" if value else "0"
 
 
+def microamps(value):
+    return number(value * 1e6)
+
+
+def reset_text():
+    return ("\n* reset, low until 200 ns after the supply reaches 95%\n"
+            + pwl("vreset", "reset_source", "0", stimulus.single_reset_points(), supply_level))
+
+
 def channel_text():
-    return (HEADER + "\n* light, 0 to 1 V for dark to ipp: 2 us preamble, then one PRBS7 period\n"
-            + pwl("vlight", "light", "0", stimulus.light_points()))
+    return (HEADER + "\n* light, 0 to 1 V for dark to ipp: dark through calibration, 6 us preamble, one PRBS7 period\n"
+            + pwl("vlight", "light", "0", stimulus.light_points()) + reset_text())
+
+
+def offset_cal_text():
+    return (HEADER + reset_text()
+            + "\n* test pulses, 1 V for 1 uA drawn from pd\n"
+            + pwl("vtest", "test", "0", stimulus.pulse_points([stimulus.CAL_ONLY]), microamps))
 
 
 def offset_text():
-    def microamps(value):
-        return number(value * 1e6)
-
     return (HEADER
             + "\n* supply, two dark power-ups\n" + pwl("vsupply", "vdd", "0", stimulus.supply_points(), supply_level)
             + "\n* reset, low until 200 ns after the supply reaches 95%\n"
@@ -49,7 +61,8 @@ def offset_text():
             + pwl("vtest", "test", "0", stimulus.pulse_points(), microamps))
 
 
-FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text}
+FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text,
+         "benches/offset_cal_stimulus.inc": offset_cal_text}
 
 
 def main():

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.8
 
 
-def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3):
+def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3, done_at=2.65e-6, code=27):
     levels = stimulus.light_chips() + [0] * 5
     points, previous = [(0.0, 0.0)], 0
     for index, level in enumerate(levels):
@@ -25,8 +25,12 @@ def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3):
     time = np.arange(0, stimulus.CHANNEL_STOP, 0.1e-9)
     chips = np.interp(time, *zip(*points))
     flat = np.full_like(time, 0.8)
-    return write_raw(folder / "channel.raw", {"time": time, "pd": flat, "tia_out": flat, "thr": flat,
-                                              "chips": chips, "i(isupply)": np.full_like(time, current)})
+    columns = {"time": time, "pd": flat, "tia_out": flat, "thr": flat, "chips": chips,
+               "done": np.interp(time, [0, done_at, done_at + 0.5e-9, 1], [0, 0, SUPPLY, SUPPLY]),
+               "i(isupply)": np.full_like(time, current)}
+    for bit in range(5, -1, -1):
+        columns[f"trim{bit}"] = np.where(time > done_at - 0.3e-6, code >> bit & 1, 32 >> bit & 1) * SUPPLY
+    return write_raw(folder / "channel.raw", columns)
 
 
 def offset_record(folder, raw_offset, cal_offset, code=29):
@@ -61,6 +65,19 @@ def test_channel_figures(tmp_path):
     assert values["chip_errors"] == 0
     assert values["dcd_pct"] == pytest.approx(10, abs=0.1)
     assert values["power_mw"] == pytest.approx(2.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("done_at, code", [(2.65e-6, 27), (2.05e-6, 40)])
+def test_channel_calibration_time_and_code(tmp_path, done_at, code):
+    values = channel_post.figures(channel_record(tmp_path, done_at=done_at, code=code), SUPPLY)
+    assert values["cal_time_us"] == pytest.approx((done_at - 0.19e-6) * 1e6, abs=2e-3)
+    assert values["trim_code"] == code
+
+
+@pytest.mark.parametrize("done_at", [stimulus.LIGHT_START + 0.1e-6, 1.0])
+def test_channel_fails_when_done_misses_the_dark(tmp_path, done_at):
+    with pytest.raises(channel_post.measure.MeasureError, match="done"):
+        channel_post.figures(channel_record(tmp_path, done_at=done_at), SUPPLY)
 
 
 def test_channel_post_prints_figures(tmp_path):
