@@ -1,5 +1,8 @@
 """Input-referred offset before and after power-up calibration, from the test pulses of one offset run."""
 
+import os
+from pathlib import Path
+
 import numpy as np
 
 from . import measure, stimulus
@@ -23,23 +26,34 @@ def trim_code(time, waves, moment, threshold):
     return int("".join("1" if bit else "0" for bit in bits), 2)
 
 
-def figures(raw, supply):
+def figures(raw, supply, phases=stimulus.PHASES):
     waves = read_raw(raw)
     time, chips, threshold = waves["time"], waves["chips"], supply / 2
     found = {}
-    for phase in stimulus.PHASES:
+    for phase in phases:
         finished = check_done(time, waves["done"], phase, threshold)
         found[phase.name] = (measure.pulse_offset(time, chips, phase.pulses(), threshold),
                              trim_code(time, waves, phase.first_pulse, threshold), finished)
-    raw_offset, raw_code, _ = found["raw"]
     cal_offset, cal_code, finished = found["cal"]
     settled = stimulus.TRIMMED.power_up + 0.95 * stimulus.RAMP
-    return {"offset_raw_ua": raw_offset * 1e6, "offset_cal_ua": abs(cal_offset) * 1e6,
-            "raw_trim_code": raw_code, "trim_code": cal_code, "cal_time_us": (finished - settled) * 1e6}
+    values = {"offset_cal_ua": abs(cal_offset) * 1e6, "trim_code": cal_code, "cal_time_us": (finished - settled) * 1e6}
+    if "raw" in found:
+        raw_offset, raw_code, _ = found["raw"]
+        values = {"offset_raw_ua": raw_offset * 1e6, **values, "raw_trim_code": raw_code}
+    return values
+
+
+def calibrated_only(raw, supply):
+    return figures(raw, supply, (stimulus.TRIMMED,))
 
 
 def main():
-    report("offset_post", "offset.raw", figures)
+    # the deck writes offset_cal.raw where it powers up once, calibrating
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if (folder / "offset_cal.raw").exists():
+        report("offset_post", "offset_cal.raw", calibrated_only)
+    else:
+        report("offset_post", "offset.raw", figures)
 
 
 if __name__ == "__main__":

@@ -100,20 +100,19 @@ class Phase:
         return self.pulses()[-1].start + PULSE_PERIOD
 
 
-RAW = Phase("raw", power_up=0.0, first_pulse=3.0e-6, step=50e-9, largest=1.5e-6)
-POWER_DOWN = RAW.end
-TRIMMED = Phase("cal", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 4.0e-6, step=10e-9, largest=0.2e-6)
-PHASES = (RAW, TRIMMED)
-OFFSET_STOP = TRIMMED.end + 50e-9
+# The calibrated power-up comes first, so a run away from typical, where only
+# the calibrated offset is judged, stops after it.
+TRIMMED = Phase("cal", power_up=0.0, first_pulse=3.0e-6, step=10e-9, largest=0.2e-6)
+POWER_DOWN = TRIMMED.end
+RAW = Phase("raw", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 4.0e-6, step=50e-9, largest=1.5e-6)
+PHASES = (TRIMMED, RAW)
+CAL_ONLY_STOP = TRIMMED.end + 50e-9
+OFFSET_STOP = RAW.end + 50e-9
 
-# away from typical only the calibrated offset is judged, so one power-up with cal_en high
-CAL_ONLY = Phase("cal", power_up=0.0, first_pulse=3.0e-6, step=10e-9, largest=0.2e-6)
-CAL_ONLY_STOP = CAL_ONLY.end + 50e-9
 
-
-def pulse_points(phases=PHASES):
+def pulse_points():
     points = [(0.0, 0.0)]
-    for phase in phases:
+    for phase in PHASES:
         for pulse in phase.pulses():
             points += [(pulse.start - EDGE / 2, 0.0), (pulse.start + EDGE / 2, pulse.amplitude),
                        (pulse.stop - EDGE / 2, pulse.amplitude), (pulse.stop + EDGE / 2, 0.0)]
@@ -130,17 +129,17 @@ def step_points(events, edge, initial=0):
 
 
 def supply_points():
-    return step_points([(0.0, 1), (POWER_DOWN, 0), (TRIMMED.power_up, 1)], RAMP)[1:]
+    return step_points([(0.0, 1), (POWER_DOWN, 0), (RAW.power_up, 1)], RAMP)[1:]
 
 
 def reset_points():
-    return step_points([(RAW.reset_release, 1), (POWER_DOWN, 0), (TRIMMED.reset_release, 1)], CLOCK_EDGE)
+    return step_points([(TRIMMED.reset_release, 1), (POWER_DOWN, 0), (RAW.reset_release, 1)], CLOCK_EDGE)
 
 
 def single_reset_points():
-    """One power-up at time 0, as the channel and the calibrated-only offset runs have it."""
-    return step_points([(CAL_ONLY.reset_release, 1)], CLOCK_EDGE)
+    """The channel's one power-up at time 0."""
+    return step_points([(TRIMMED.reset_release, 1)], CLOCK_EDGE)
 
 
 def cal_en_points():
-    return step_points([(POWER_DOWN + 0.5e-6, 1)], CLOCK_EDGE)
+    return step_points([(0.0, 1), (POWER_DOWN + 0.5e-6, 0)], CLOCK_EDGE)

@@ -44,25 +44,18 @@ def channel_text():
             + pwl("vlight", "light", "0", stimulus.light_points()) + reset_text())
 
 
-def offset_cal_text():
-    return (HEADER + reset_text()
-            + "\n* test pulses, 1 V for 1 uA drawn from pd\n"
-            + pwl("vtest", "test", "0", stimulus.pulse_points([stimulus.CAL_ONLY]), microamps))
-
-
 def offset_text():
     return (HEADER
             + "\n* supply, two dark power-ups\n" + pwl("vsupply", "vdd", "0", stimulus.supply_points(), supply_level)
             + "\n* reset, low until 200 ns after the supply reaches 95%\n"
             + pwl("vreset", "reset_source", "0", stimulus.reset_points(), supply_level)
-            + "\n* cal_en, low for the first power-up\n"
+            + "\n* cal_en, low for the second power-up\n"
             + pwl("vcal_en", "cal_en_source", "0", stimulus.cal_en_points(), supply_level)
             + "\n* test pulses, 1 V for 1 uA drawn from pd\n"
             + pwl("vtest", "test", "0", stimulus.pulse_points(), microamps))
 
 
-FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text,
-         "benches/offset_cal_stimulus.inc": offset_cal_text}
+FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text}
 
 
 def main():

@@ -37,7 +37,7 @@ def offset_record(folder, raw_offset, cal_offset, code=29):
     """A channel without hysteresis whose output is high while the test current exceeds its offset."""
     time = np.arange(0, stimulus.OFFSET_STOP, 0.25e-9)
     current = np.interp(time - 2e-9, *zip(*stimulus.pulse_points()))
-    trimmed = time > stimulus.POWER_DOWN
+    trimmed = time < stimulus.POWER_DOWN
     chips = np.where(current > np.where(trimmed, cal_offset, raw_offset), SUPPLY, 0.0)
     done = np.zeros_like(time)
     for phase in stimulus.PHASES:
@@ -156,3 +156,32 @@ def test_offset_post_fails_on_garbled_raw(tmp_path):
 def test_offset_post_fails_without_raw(tmp_path):
     done = run_post("cactus_eye.offset_post", tmp_path)
     assert done.returncode != 0
+
+
+def calibrated_only_record(folder, cal_offset, code=40):
+    time = np.arange(0, stimulus.CAL_ONLY_STOP, 0.25e-9)
+    current = np.interp(time - 2e-9, *zip(*stimulus.pulse_points()))
+    columns = {"time": time, "chips": np.where(current > cal_offset, SUPPLY, 0.0),
+               "done": np.where(time > stimulus.TRIMMED.reset_release + 2.26e-6, SUPPLY, 0.0)}
+    for bit in range(5, -1, -1):
+        columns[f"trim{bit}"] = np.full_like(time, (code >> bit & 1) * SUPPLY)
+    return write_raw(folder / "offset_cal.raw", columns)
+
+
+@pytest.mark.parametrize("cal_offset, expected", [(0.032e-6, 0.04), (-0.121e-6, 0.13)])
+def test_calibrated_only_run_prints_no_raw_offset(tmp_path, cal_offset, expected):
+    calibrated_only_record(tmp_path, cal_offset)
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = printed(done.stdout)
+    assert "offset_raw_ua" not in values
+    assert values["offset_cal_ua"] == pytest.approx(expected, abs=1e-6) and values["trim_code"] == 40
+    assert values["cal_time_us"] == pytest.approx(2.46, abs=0.01)
+
+
+def test_calibrated_only_run_fails_when_done_never_rises(tmp_path):
+    path = calibrated_only_record(tmp_path, 0.05e-6)
+    waves = read_raw(path)
+    write_raw(path, {**{name: waves[name] for name in waves}, "done": np.zeros_like(waves["time"])})
+    done = run_post("cactus_eye.offset_post", tmp_path)
+    assert done.returncode != 0 and "done" in done.stderr

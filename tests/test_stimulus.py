@@ -50,7 +50,7 @@ def test_pulses_wait_for_calibration():
         first_edge = 50e-9 + math.ceil((phase.reset_release - 50e-9) / 100e-9) * 100e-9
         done = first_edge + 22 * 100e-9
         assert phase.first_pulse > done + 200e-9
-    assert stimulus.TRIMMED.power_up > stimulus.POWER_DOWN + stimulus.RAMP
+    assert stimulus.RAW.power_up > stimulus.POWER_DOWN + stimulus.RAMP
 
 
 def test_includes_are_current():
@@ -58,7 +58,8 @@ def test_includes_are_current():
     assert done.returncode == 0, done.stderr
 
 
-@pytest.mark.parametrize("deck, stop", [("benches/channel.sp", stimulus.CHANNEL_STOP), ("benches/offset.sp", stimulus.OFFSET_STOP)])
-def test_decks_run_to_the_end_of_their_stimulus(deck, stop):
-    found = re.search(r"(?m)^tran\s+\S+\s+([\d.]+)u\s*$", (ROOT / deck).read_text())
-    assert float(found[1]) * 1e-6 == pytest.approx(stop)
+@pytest.mark.parametrize("deck, stops", [("benches/channel.sp", [stimulus.CHANNEL_STOP]),
+                                         ("benches/offset.sp", [stimulus.OFFSET_STOP, stimulus.CAL_ONLY_STOP])])
+def test_decks_run_to_the_end_of_their_stimulus(deck, stops):
+    found = re.findall(r"(?m)^\s*tran\s+\S+\s+([\d.]+)u\s*$", (ROOT / deck).read_text())
+    assert [float(value) * 1e-6 for value in found] == pytest.approx(stops)
