@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv test signoff channel nomograph plots clean
+.PHONY: all netlist rtl venv test signoff channel nomograph plots crossings clean
 
 all: netlist rtl venv
 
@@ -50,6 +50,10 @@ channel: all
 # outside CI
 plots: all
 	$(PYTHON) scripts/datasheet_plots.py
+
+# block benches at the corner crossings, into doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 nomograph: venv
 	$(PYTHON) scripts/nomograph.py

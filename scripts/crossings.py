@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench once at the corner crossings and tabulate what signoff printed."""
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "scripts/crossings.toml"
+CORNERS = ["ss_hot", "ff_cold_low", "ss_cold_passives_low", "ff_hot_passives_high"]
+
+# block and its shortest bench
+BENCHES = {
+    "tia_core": "tia_ac",
+    "tia_core loop": "tia_loop",
+    "ambient_loop": "ambient_loop",
+    "bias and mean_detector": "startup",
+    "post_amp": "post_amp_cm",
+    "trim_dac": "trim_sweep",
+    "chip_buffer": "decision_tran",
+    "cal_sar with the channel": "offset",
+}
+
+DESCRIPTION = {
+    "ss_hot": "ss, 1.62 V, 85 C, res and cap high",
+    "ff_cold_low": "ff, 1.62 V, -40 C, res and cap low",
+    "ss_cold_passives_low": "ss, 1.62 V, -40 C, res and cap low",
+    "ff_hot_passives_high": "ff, 1.98 V, 85 C, res and cap high",
+}
+
+
+def run_bench(bench):
+    """One bench at every crossing, in turn, since a bench's run folder is shared by its corners."""
+    printed = {}
+    for corner in CORNERS:
+        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
+                              cwd=ROOT, capture_output=True, text=True)
+        lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
+        if done.returncode != 0 or not lines:
+            lines.append(f"signoff sim exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+        printed[corner] = lines
+    return bench, printed
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = dict(pool.map(run_bench, BENCHES.values()))
+    out = ["# Corner crossings", "",
+           "Each block's shortest bench was run once at each crossing by `make crossings` "
+           "(scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). "
+           "The lines are what `signoff sim` printed, figures first and then its verdict on each row.", "",
+           "| Crossing | Corner |", "|---|---|"]
+    out += [f"| {name} | {text} |" for name, text in DESCRIPTION.items()]
+    for block, bench in BENCHES.items():
+        out += ["", f"## {block} ({bench})", ""]
+        for corner in CORNERS:
+            out += [f"- {corner}:"] + [f"  - {line}" for line in results[bench][corner]]
+    (ROOT / "doc/crossings.md").write_text("\n".join(out) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
