@@ -32,6 +32,18 @@ xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
 xbuf out chips vdd 0 chip_buffer
 cload chips 0 50f
 
+* copies of the tail and pair devices held at the block's own node voltages,
+* since the drawn block's devices can't be probed on its extracted netlist
+etail_d copy_tail 0 xamp.tail 0 1
+xcopy_tail copy_tail tail_bias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=200 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+emir copy_mir 0 mir 0 1
+eout copy_out 0 out 0 1
+einp copy_inp 0 inp 0 1
+einn copy_inn 0 inn 0 1
+esource copy_source 0 xamp.tail 0 1
+xcopy_1 copy_mir copy_inp copy_source 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xcopy_2 copy_out copy_inn copy_source 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 .control
 op
 let supply = v(vdd)
@@ -63,9 +75,9 @@ while i < 37
   let gains[i] = slope
   alter vd dc = $&trip
   op
-  let tailm[i] = @m.xamp.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-  let m1 = @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xamp.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let m2 = @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xamp.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let tailm[i] = @m.xcopy_tail.msky130_fd_pr__nfet_01v8[vds] - @m.xcopy_tail.msky130_fd_pr__nfet_01v8[vdsat]
+  let m1 = @m.xcopy_1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcopy_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m2 = @m.xcopy_2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcopy_2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let pairm[i] = m1
   if m2 < m1
     let pairm[i] = m2
