@@ -9,9 +9,9 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv test signoff channel nomograph plots clean
+.PHONY: all netlist rtl venv layout layout-plots test signoff channel nomograph plots clean
 
-all: netlist rtl venv
+all: netlist rtl venv layout
 
 venv: $(VENV)/installed
 
@@ -29,6 +29,20 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# drawn blocks, each script writes its cell and the generated devices beside it
+LAYOUTS := post_amp mean_detector
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
+
+# a stale cell would be loaded and drawn over, so it goes first
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
 test: all
 	$(PYTHON) -m pytest -q tests
