@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # drawn blocks, each script writes its cell and the generated devices beside it
-LAYOUTS := post_amp mean_detector
+LAYOUTS := post_amp mean_detector tia_core
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -37,11 +37,3 @@ C {devices/lab_pin.sym} 920 -570 0 1 {name=l18 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l19 sig_type=std_logic lab=fb}
 T {clamp, loop gain 4 at 100 ua (tt), bandwidth 100 mhz dark} 970 -640 0 0 0.2 0.2 {}
 T {isolated p-well over deep n-well, body at fb} 970 -615 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -300 0 0 {name=Ctia_out m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l20 sig_type=std_logic lab=tia_out}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {wire to post_amp and mean_detector} 1230 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -500 0 0 {name=Cpd m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -530 0 1 {name=l22 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1200 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {wire from the pad to stage 1} 1230 -510 0 0 0.2 0.2 {}

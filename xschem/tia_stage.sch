@@ -26,7 +26,3 @@ C {devices/lab_pin.sym} 720 -280 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {sets 0.6 ma a stage at tt} 770 -270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -250 0 0 {name=Cout m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -280 0 1 {name=l13 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1000 -220 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {wire to the next stage gate} 1030 -260 0 0 0.2 0.2 {}
