@@ -44,6 +44,19 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
+# outside CI: GDS from Magic, then a picture of each drawn block
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-plots: $(patsubst %,doc/img/%_layout.png,$(LAYOUTS))
+
+build/layout/%.gds: build/layout/%.mag
+	printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* > build/layout/$*_gds.tcl
+	cd build/layout && $(MAGIC) $*_gds.tcl > $*_gds.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+doc/img/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
