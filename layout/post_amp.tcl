@@ -145,11 +145,11 @@ foreach x {-4.4 4.4} {
     via2 $x $ybar
 }
 
-# ports
+# ports, and the tail node for probes
 foreach {net layer x y} [list \
         inp m2 -8.4 $yinp  inn m2 -8.4 $yinn  out m2 -8.4 $yout  mir m2 -8.4 $ymir \
         tail_bias m1 -7.5 [expr {$ytop + 0.275}]  vdd m1 -15.8 [expr {$ym + $mw / 2.0 + 0.655}] \
-        vss m1 -12.0 -3.285] {
+        vss m1 -12.0 -3.285  tail m2 -8.4 $ytail] {
     box ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
 }
