@@ -4,8 +4,9 @@ cactus-eye ambient_loop: slow loop margin, acquisition at first light, dark curr
 .param vos=0
 .param tlight=1.5u
 .param calhigh=1
-.csparam tdark={tlight - 10n}
 .csparam tlight={tlight}
+.csparam tdark={tlight - 10n}
+.csparam imean={ipp / 2}
 
 vdd vdd 0 {vdd}
 vloop vdd_loop 0 {vdd}
@@ -30,58 +31,63 @@ vcal cal_source 0 pwl(0 {calhigh * vdd} 1u {calhigh * vdd} 1.000625u 0)
 rcal cal_source cal 50
 
 .control
-save v(thr) v(thr_loop) v(tia_out) v(pd) v(hold) i(vloop)
-
-* slow loop at the top of its range, broken at the transconductor input
 alterparam calhigh = 0
 reset
+
+* settled point for the mean of the light, where the transconductor balances
+alter @iph[dc] = $&imean
+op
+let balance = v(thr) - v(pd)
+let balance_mv = 1000 * balance
+echo "balance_mv = $&balance_mv"
+set balance = "$&balance"
+
+* slow loop at the top of its range, broken at the transconductor input
 alter @iph[dc] = 60u
 op
-let isrc = @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-let isrc_60_ua = 1e6 * isrc
-echo "isrc_60_ua = $&isrc_60_ua"
 ac dec 20 10 1e8
-let t = -v(thr) / v(thr_loop)
-let tmag = mag(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf_hz when tmag=1 fall=1
-meas ac ph_deg find tph at=ugf_hz
-let pm_deg = 180 + ph_deg
+let loop = -v(thr) / v(thr_loop)
+let loop_mag = mag(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac ugf_hz when loop_mag=1 fall=1
+meas ac ugf_deg find loop_deg at=ugf_hz
+let pm_deg = 180 + ugf_deg
 let ugf_khz = ugf_hz / 1e3
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
 
-* range: the source at the largest mean of the specified light and beyond
+* range, the source with 100 uA of steady light
 alter @iph[dc] = 100u
 op
 let isrc_max_ua = 1e6 * @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
 echo "isrc_max_ua = $&isrc_max_ua"
 
+* dark power-up with cal high, cal falls at 1 us, first light at tlight
 alterparam calhigh = 1
 reset
-save v(thr) v(tia_out) v(pd) v(hold) i(vloop) @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
+save v(thr) v(tia_out) v(pd) i(vloop) @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
 tran 0.5n 8.5u
 let isrc = @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-
-* dark, 0.5 us after cal falls
-meas tran isrc_dark find isrc at=tdark
-meas tran iloop_dark find i(vloop) at=tdark
+meas tran isrc_dark find isrc at=$&tdark
+meas tran iloop_dark find i(vloop) at=$&tdark
 let dark_ua = 1e6 * isrc_dark
 let supply_ua = -1e6 * iloop_dark
 echo "dark_ua = $&dark_ua"
 echo "supply_ua = $&supply_ua"
 
-* mean of tia_out as the mean detector gives it, against the swing at the end
-meas tran thr_final avg v(thr) from=8.2u to=8.5u
+* mean of tia_out as the mean detector gives it, within 5% of the swing of its settled value
+meas tran pd_end avg v(pd) from=8.2u to=8.5u
 meas tran out_top max v(tia_out) from=8.2u to=8.5u
 meas tran out_bottom min v(tia_out) from=8.2u to=8.5u
+let thr_settled = pd_end + $balance
 let band = 0.05 * (out_top - out_bottom)
-let error = abs(v(thr) - thr_final)
+let error = abs(v(thr) - thr_settled)
 meas tran t_settle when error=band cross=last
-let settle_us = 1e6 * (t_settle - tlight)
+let settle_us = 1e6 * (t_settle - $&tlight)
 echo "settle_us = $&settle_us"
+let error_end_pct = 100 * error[length(error) - 1] / (out_top - out_bottom)
+echo "error_end_pct = $&error_end_pct"
 let isrc_peak_ua = 1e6 * vecmax(isrc)
 echo "isrc_peak_ua = $&isrc_peak_ua"
-rusage time
 .endc
 .end
