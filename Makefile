@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv test signoff channel nomograph plots clean
+.PHONY: all netlist rtl venv test signoff channel nomograph compression plots clean
 
 all: netlist rtl venv
 
@@ -53,6 +53,10 @@ plots: all
 
 nomograph: venv
 	$(PYTHON) scripts/nomograph.py
+
+# clamp, body tap and feedback capacitor over five corners, a few minutes on two cores
+compression: netlist venv
+	$(PYTHON) scripts/compression_map.py
 
 clean:
 	rm -rf build

@@ -25,23 +25,64 @@ C {devices/lab_pin.sym} 960 -300 0 1 {name=l10 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 900 -360 3 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -240 1 0 {name=l12 sig_type=std_logic lab=vss}
 T {three matched stages, a = a1^3} 240 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -600 0 0 {name=R1 W=1.41 L=42.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 -630 0 1 {name=l13 sig_type=std_logic lab=tia_out}
-C {devices/lab_pin.sym} 600 -570 0 1 {name=l14 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 580 -600 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {rf 10 kohm at tt} 640 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -600 0 0 {name=M1 L=0.35 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l16 sig_type=std_logic lab=tia_out}
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l17 sig_type=std_logic lab=tia_out}
-C {devices/lab_pin.sym} 920 -570 0 1 {name=l18 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 920 -600 0 1 {name=l19 sig_type=std_logic lab=fb}
-T {clamp, loop gain 4 at 100 ua (tt), bandwidth 100 mhz dark} 970 -640 0 0 0.2 0.2 {}
-T {isolated p-well over deep n-well, body at fb} 970 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -900 0 0 {name=R1 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 -930 0 1 {name=l13 sig_type=std_logic lab=rf1}
+C {devices/lab_pin.sym} 300 -870 0 1 {name=l14 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 280 -900 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 390 -900 0 0 {name=R2 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 390 -930 0 1 {name=l16 sig_type=std_logic lab=rf2}
+C {devices/lab_pin.sym} 390 -870 0 1 {name=l17 sig_type=std_logic lab=rf1}
+C {devices/lab_pin.sym} 370 -900 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 -900 0 0 {name=R3 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 -930 0 1 {name=l19 sig_type=std_logic lab=rf3}
+C {devices/lab_pin.sym} 480 -870 0 1 {name=l20 sig_type=std_logic lab=rf2}
+C {devices/lab_pin.sym} 460 -900 0 0 {name=l21 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 570 -900 0 0 {name=R4 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 570 -930 0 1 {name=l22 sig_type=std_logic lab=body}
+C {devices/lab_pin.sym} 570 -870 0 1 {name=l23 sig_type=std_logic lab=rf3}
+C {devices/lab_pin.sym} 550 -900 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 660 -900 0 0 {name=R5 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 -930 0 1 {name=l25 sig_type=std_logic lab=rf5}
+C {devices/lab_pin.sym} 660 -870 0 1 {name=l26 sig_type=std_logic lab=body}
+C {devices/lab_pin.sym} 640 -900 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 750 -900 0 0 {name=R6 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 750 -930 0 1 {name=l28 sig_type=std_logic lab=rf6}
+C {devices/lab_pin.sym} 750 -870 0 1 {name=l29 sig_type=std_logic lab=rf5}
+C {devices/lab_pin.sym} 730 -900 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 -900 0 0 {name=R7 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 -930 0 1 {name=l31 sig_type=std_logic lab=rf7}
+C {devices/lab_pin.sym} 840 -870 0 1 {name=l32 sig_type=std_logic lab=rf6}
+C {devices/lab_pin.sym} 820 -900 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 930 -900 0 0 {name=R8 W=1.41 L=4.22 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 930 -930 0 1 {name=l34 sig_type=std_logic lab=tia_out}
+C {devices/lab_pin.sym} 930 -870 0 1 {name=l35 sig_type=std_logic lab=rf7}
+C {devices/lab_pin.sym} 910 -900 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {rf 8 x 1.25 kohm, 10 kohm at tt, in segments for the body tap} 300 -990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=MC1 L=0.35 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l37 sig_type=std_logic lab=tia_out}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l38 sig_type=std_logic lab=tia_out}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l39 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1220 -600 0 1 {name=l40 sig_type=std_logic lab=body}
+T {clamp: loop gain 3.1 at the 100 ua peak at ss_cold, 47 deg at its trough} 1270 -640 0 0 0.2 0.2 {}
+T {own p-well over deep n-well, body at tap 4/8: junctions within 0.25 v of forward bias} 1270 -615 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 -600 0 0 {name=Cwell m=1 value=27f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 -570 0 1 {name=l41 sig_type=std_logic lab=body}
+C {devices/lab_pin.sym} 1700 -630 0 1 {name=l42 sig_type=std_logic lab=vdd}
+T {p-well to deep n-well, 65 um2 and 32 um as drawn, pw2dn at 0.9 v reverse} 1740 -620 0 0 0.2 0.2 {}
+T {not the kit diode, whose series resistance spoils the dc point in ngspice} 1740 -595 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -800 0 0 {name=C1 model=cap_mim_m3_1 W=4.47 L=4.47 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -830 0 1 {name=l43 sig_type=std_logic lab=tia_out}
+C {devices/lab_pin.sym} 1700 -770 0 1 {name=l44 sig_type=std_logic lab=fb}
+T {cf 40 ff: 47 deg at the ss_cold trough, 86 mhz dark there with layout wiring} 1740 -820 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 -300 0 0 {name=Ctia_out m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -330 0 1 {name=l20 sig_type=std_logic lab=tia_out}
-C {devices/lab_pin.sym} 1200 -270 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 -330 0 1 {name=l45 sig_type=std_logic lab=tia_out}
+C {devices/lab_pin.sym} 1200 -270 0 1 {name=l46 sig_type=std_logic lab=vss}
 T {wire to post_amp and mean_detector} 1230 -310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 -500 0 0 {name=Cpd m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -530 0 1 {name=l22 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1200 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 -530 0 1 {name=l47 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1200 -470 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {wire from the pad to stage 1} 1230 -510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -150 0 0 {name=Cbody m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 -180 0 1 {name=l49 sig_type=std_logic lab=body}
+C {devices/lab_pin.sym} 1200 -120 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {wire from the rf tap to the guard ring} 1230 -160 0 0 0.2 0.2 {}

@@ -20,12 +20,18 @@ C {devices/lab_pin.sym} 420 -280 0 1 {name=l6 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {x1 = 2.5 from the nomograph, a1 3.4 at tt} 470 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=M3 L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -250 0 0 {name=M3 L=0.35 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -250 0 0 {name=l9 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -280 0 1 {name=l10 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {sets 0.6 ma a stage at tt} 770 -270 0 0 0.2 0.2 {}
+T {diode load with m4, 8 um in all, x1 = x2 = 2.5} 770 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -100 0 0 {name=M4 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 680 -100 0 0 {name=l15 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 720 -130 0 1 {name=l16 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -70 0 1 {name=l18 sig_type=std_logic lab=vss}
+T {lvt share stays on with the output below v*, so the trough gain stays bounded} 770 -120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 -250 0 0 {name=Cout m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1000 -280 0 1 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1000 -220 0 1 {name=l14 sig_type=std_logic lab=vss}
