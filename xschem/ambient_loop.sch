@@ -142,18 +142,18 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l83 sig_type=std_logic lab=pd}
 T {60 ua at ss_cold with hold at 0.43 v} 850 -20 0 0 0.2 0.2 {}
 T {preset while cal is high} 1300 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=preset}
-T {replica of m14} 1450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {twice m14, so m14 starts near 0.02 ua} 1450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l88 sig_type=std_logic lab=tail_bias}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l89 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {about 0.1 ua into the replica} 1450 180 0 0 0.2 0.2 {}
+T {about 45 na into the replica} 1450 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M17 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l92 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l93 sig_type=std_logic lab=hold}
