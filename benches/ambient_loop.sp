@@ -42,25 +42,28 @@ let balance_mv = 1000 * balance
 echo "balance_mv = $&balance_mv"
 set balance = "$&balance"
 
+* range, the source with 100 uA of steady light
+alter @iph[dc] = 100u
+op
+let isrc_max_ua = 1e6 * @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
+echo "isrc_max_ua = $&isrc_max_ua"
+
 * slow loop at the top of its range, broken at the transconductor input
+* no margin is printed where the loop gain stays under 1, because the loop is then open
 alter @iph[dc] = 60u
 op
 ac dec 20 10 1e8
 let loop = -v(thr) / v(thr_loop)
 let loop_mag = mag(loop)
 let loop_deg = 180 / pi * cph(loop)
-meas ac ugf_hz when loop_mag=1 fall=1
-meas ac ugf_deg find loop_deg at=ugf_hz
-let pm_deg = 180 + ugf_deg
-let ugf_khz = ugf_hz / 1e3
-echo "pm_deg = $&pm_deg"
-echo "ugf_khz = $&ugf_khz"
-
-* range, the source with 100 uA of steady light
-alter @iph[dc] = 100u
-op
-let isrc_max_ua = 1e6 * @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-echo "isrc_max_ua = $&isrc_max_ua"
+if loop_mag[0] > 1
+  meas ac ugf_hz when loop_mag=1 fall=1
+  meas ac ugf_deg find loop_deg at=ugf_hz
+  let pm_deg = 180 + ugf_deg
+  let ugf_khz = ugf_hz / 1e3
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_khz = $&ugf_khz"
+end
 
 * dark power-up with cal high, cal falls at 1 us, first light at tlight
 alterparam calhigh = 1
@@ -82,9 +85,12 @@ meas tran out_bottom min v(tia_out) from=8.2u to=8.5u
 let thr_settled = pd_end + $balance
 let band = 0.05 * (out_top - out_bottom)
 let error = abs(v(thr) - thr_settled)
-meas tran t_settle when error=band cross=last
-let settle_us = 1e6 * (t_settle - $&tlight)
-echo "settle_us = $&settle_us"
+let error_end = error[length(error) - 1]
+if error_end < band
+  meas tran t_settle when error=band cross=last
+  let settle_us = 1e6 * (t_settle - $&tlight)
+  echo "settle_us = $&settle_us"
+end
 let error_end_pct = 100 * error[length(error) - 1] / (out_top - out_bottom)
 echo "error_end_pct = $&error_end_pct"
 let isrc_peak_ua = 1e6 * vecmax(isrc)

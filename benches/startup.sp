@@ -3,6 +3,9 @@ cactus-eye startup: TIA core from all nodes at 0 V, supply ramp 0 to vdd in 200 
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 xtia pd pd tia_out vdd 0 tia_core
 
+* ambient loop, held off and preset while cal is high
+xambient pd thr cal ambient_hold tail_bias vdd 0 ambient_loop
+
 * bench photodiode, dark, junction 10 um x 10 um beside its 4 pF
 iph pd 0 dc 0
 cph pd 0 4p

@@ -5,6 +5,9 @@ cactus-eye tia_noise: input-referred noise of the TIA core, 100 kHz to 100 MHz
 vdd vdd 0 {vdd}
 xtia pd pd tia_out vdd 0 tia_core
 
+* ambient loop, dark, on its own integrator
+xambient pd thr cal ambient_hold tail_bias vdd 0 ambient_loop
+
 * bench photodiode, junction 10 um x 10 um beside its 4 pF
 iph pd 0 dc 0 ac 1
 cph pd 0 4p

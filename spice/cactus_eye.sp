@@ -3,6 +3,7 @@
 * front end
 xtia pd pd tia_out vdd vss tia_core
 xmean tia_out thr cal vdd vss mean_detector
+xambient pd thr cal ambient_hold tail_bias vdd vss ambient_loop
 
 * decision
 xpost tia_out thr pa_out mir tail_bias vdd vss post_amp
@@ -14,6 +15,8 @@ xbias ibias tail_bias dac_bias vdd vss bias
 * tia_out runs about 150 um to the post-amplifier and the mean detector
 cw_tia_out tia_out vss 20f
 cw_thr thr vss 10f
+* thr also runs about 100 um to the ambient loop
+cw_thr_ambient thr vss 8f
 cw_pa_out pa_out vss 8f
 cw_mir mir vss 8f
 cw_tail_bias tail_bias vss 10f
