@@ -39,3 +39,7 @@ A stronger last stage or a clamp with its body at the output closes the loop at 
 ## Status
 
 The phase_margin row stays missed at ss_cold and idc = 100 uA (no crossover, best loop gain 0.073 with a clamp W 200 um). The same happens at the crossings ss at 85 C (loop gain 0.22) and nearly at ff at 1.62 V (loop gain 1.33, margin 137 degrees). It needs a change to the plan: more output swing than a diode-loaded stage gives at 1.62 V, or a clamp that conducts 100 uA with under about 0.35 V across it at ss_cold.
+
+## Resolution
+
+The plan now takes the mean photocurrent away at `pd` with the ambient loop, so the clamp carries only the part of a 100 uA peak that Rf can't. With the clamp of the compression map (45 um, body at tap 4 of 8 segments of Rf, 40 fF across Rf, stage load of nfet_01v8 6 um and nfet_01v8_lvt 2 um), tia_loop holds the ambient loop at its settled current (45 uA at ss_cold for 100 uA) and closes the 100 uA peak at every corner (schematic): loop gain 23.9, 17.4 and 1.4 with 58, 86 and 133 degrees at tt, ff_hot and ss_cold, and `pd` sags 17 to 22 mV. The row's worst figures are now at the trough, which doc/failures/tia_trough_margin.md covers.
