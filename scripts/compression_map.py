@@ -135,7 +135,7 @@ def core(corner, kind, width):
         lines.append(f"xr{k + 1} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po "
                      f"w={SEGMENT_W} l={SEGMENT_L}")
 
-    # map-only tap selector, a wire and two opens per point
+    # map-only tap selector: a wire to the chosen tap, opens to the others
     for tap in TAPS:
         lines.append(f"rs{tap} t{tap} body 1e12")
     lines.append(mos("xca", "tia_out", "tia_out", "fb", "body", "nfet_01v8_lvt", width, nf))

@@ -15,9 +15,10 @@ WORK = ROOT / "build" / "work" / "tia" / "nomograph"
 IMAGE = ROOT / "doc" / "img" / "nomograph.png"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
-# fixed stage geometry
+# fixed stage geometry; the diode load is split, a quarter of it nfet_01v8_lvt
 L = 0.35
 W3 = 8.0
+LOAD = (("nfet_01v8", 0.75), ("nfet_01v8_lvt", 0.25))
 WIRE_STAGE = 10e-15
 
 # the chosen point, drawn in xschem/tia_stage.sch
@@ -29,9 +30,11 @@ X2 = np.linspace(0.5, 4.0, 15)
 # input and feedback network, as in tia_core and the benches
 C_PD = 4.12e-12
 RF = {"tt": 10.0e3, "ss_cold": 11.25e3}
-RF_LENGTH = 42.2
-CLAMP = {"w": 45.0, "nf": 9}
-I_CLAMP = 100e-6
+SEGMENT_L = 4.22
+SEGMENTS = 8
+CLAMP = {"w": 45.0, "nf": 9, "tap": 4}
+# the 100 uA peak less the 45 uA that the ambient loop holds at ss_cold
+I_PEAK = 55e-6
 BAND = (1e5, 1e8)
 KB = 1.380649e-23
 
@@ -77,11 +80,14 @@ def mos(name, d, g, s, b, model, w, nf):
 
 def stage_subckt(name, x1, x2):
     w1, w2 = x1 * W3, x2 * W3
+    loads = [mos(f"xm{3 + k}", "out", "out", "vss", "vss", model, share * W3,
+                 max(1, int(np.ceil(share * W3 / 5.0 - 1e-9))))
+             for k, (model, share) in enumerate(LOAD)]
     return "\n".join([
         f".subckt {name} in out vdd vss",
         mos("xm1", "out", "in", "vss", "vss", "nfet_01v8", w1, fingers(w1)),
         mos("xm2", "out", "in", "vdd", "vdd", "pfet_01v8_lvt", w2, fingers(w2)),
-        mos("xm3", "out", "out", "vss", "vss", "nfet_01v8", W3, fingers(W3)),
+        *loads,
         f"cw out vss {WIRE_STAGE}",
         f".ends {name}"])
 
@@ -141,7 +147,7 @@ def small_signal_deck(corner):
 
 
 def excursion_deck(corner):
-    """dc sweep of the last stage's input below V*, sourcing 100 uA into the feedback."""
+    """dc sweep of the last stage's input below V*, sourcing the peak current into the feedback."""
     vdd = CORNERS[corner]["vdd"]
     body, saves = [], []
     for k, (i, j, x1, x2) in enumerate(points()):
@@ -149,16 +155,19 @@ def excursion_deck(corner):
                  f"xr{k} star{k} star{k} vdd 0 st{k}",
                  f"ed{k} drive{k} 0 vol='v(star{k}) - v(down)'",
                  f"xe{k} drive{k} out{k} vdd 0 st{k}",
-                 f"il{k} out{k} 0 {I_CLAMP}"]
+                 f"il{k} out{k} 0 {I_PEAK}"]
         saves.append(f"v(star{k}) v(out{k}) "
                      f"@m.xe{k}.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]")
-    clamp = mos("xc", "ca", "ca", "cfb", "cfb", "nfet_01v8_lvt", CLAMP["w"], CLAMP["nf"])
+    nodes = ["cfb"] + [f"rf{k}" for k in range(1, SEGMENTS)] + ["ca"]
+    rf = [f"xrf{k} {nodes[k]} {nodes[k + 1]} 0 sky130_fd_pr__res_high_po w=1.41 l={SEGMENT_L}"
+          for k in range(SEGMENTS)]
+    clamp = mos("xc", "ca", "ca", "cfb", f"rf{CLAMP['tap']}", "nfet_01v8_lvt", CLAMP["w"],
+                CLAMP["nf"])
     return "\n".join([
         f"* nomograph excursion {corner}", header(corner),
         f"vdd vdd 0 {vdd}", "vdown down 0 0", *body,
-        "* clamp voltage at 100 uA",
-        "vfb cfb 0 0.8", f"ica cfb ca {I_CLAMP}",
-        f"xrf ca cfb 0 sky130_fd_pr__res_high_po w=1.41 l={RF_LENGTH}", clamp,
+        "* voltage across Rf and the clamp at the peak",
+        "vfb cfb 0 0.8", f"ica cfb ca {I_PEAK}", *rf, clamp,
         ".save v(ca) " + " ".join(saves),
         ".control", "set num_threads=1", "set wr_singlescale", "option noacct",
         "dc vdown 0 0.6 0.005",
@@ -230,7 +239,7 @@ def draw(results):
                            linestyles=[style], linewidths=1.0)
             ax.clabel(c, fontsize=7, fmt=lambda v, f=fmt: f.format(v))
 
-        # hatch where the last stage cannot carry the clamp at 100 uA
+        # hatch where the last stage cannot carry the peak
         needed = r["vclamp"] + 0.1
         short = np.nan_to_num(r["excursion"], nan=0.0) < needed
         if short.all():
@@ -240,13 +249,16 @@ def draw(results):
                         colors="none", hatches=["///"])
             note = f"hatched: excursion under {needed:.2f} V"
         ax.plot(CHOSEN[1], CHOSEN[0], "k*", markersize=12)
-        ax.set_title(f"{corner}: clamp at 100 uA {r['vclamp']:.2f} V, {note}", fontsize=8)
+        ax.set_title(f"{corner}: Rf and clamp at the peak {r['vclamp']:.2f} V\n{note}",
+                     fontsize=8)
         ax.set_xlabel("X2 = (W/L)M2 / (W/L)M3")
         ax.grid(alpha=0.3)
     np.atleast_1d(axes)[0].set_ylabel("X1 = (W/L)M1 / (W/L)M3")
-    figure.suptitle(f"TIA stage, W3 = {W3} um, L = {L} um, star at the chosen sizes\n"
+    load = " + ".join(f"{share * W3:g} um {model}" for model, share in LOAD)
+    figure.suptitle(f"TIA stage, diode load {load}, L = {L} um, star at the chosen sizes\n"
                     "A1 (blue), V* (grey), stage pole (red), input noise estimate 0.1 to 100 MHz "
-                    "(green), last-stage excursion above V* at 100 uA (purple)", fontsize=9)
+                    f"(green), last-stage excursion above V* sourcing {I_PEAK * 1e6:g} uA (purple)",
+                    fontsize=9)
     figure.tight_layout()
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(IMAGE, dpi=80)
@@ -261,7 +273,7 @@ def report(results):
               f"A {r['a1'][i, j] ** 3:.1f}  pole {r['pole'][i, j]:.2f} GHz  "
               f"Cin {r['cin'][i, j] * 1e15:.0f} fF  noise {r['noise'][i, j]:.1f} nA  "
               f"excursion {r['excursion'][i, j]:.3f} V  "
-              f"clamp at 100 uA {r['vclamp']:.3f} V")
+              f"Rf and clamp at the peak {r['vclamp']:.3f} V")
 
 
 def main():

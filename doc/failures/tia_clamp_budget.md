@@ -20,3 +20,7 @@ The clamp's body sits at `fb`, so its gate-to-body capacitance (W 45 um, L 0.35 
 ## Fix
 
 None within the plan. The clamp width of 45 um is the compromise between the dark bandwidth (at least 103 MHz at every corner, against the specification's 80 MHz) and the loop gain at 100 uA (4.0 at tt, 17 at ff_hot).
+
+## With the ambient loop
+
+The ambient loop leaves a peak of 55 uA at ss_cold for a 100 uA signal (45 uA held). The nomograph (scripts/nomograph.py, split stage load, clamp of the compression map) gives 0.50 V across Rf and the clamp at that peak at ss_cold and 0.43 V at tt, while the last stage keeps M2 saturated up to only 0.36 V and 0.34 V above V* at the chosen X1 and X2. The excursion line therefore stays missed everywhere on the map. The loop still closes there: tia_loop at ss_cold and 100 uA gives a loop gain of 1.4 and 133 degrees with M2 289 mV into triode (schematic).
