@@ -16,4 +16,4 @@ The kit's segment models carry their end resistance (rcon in the res_high_po_0p3
 
 ## Fix
 
-Rm is drawn in three segments of 16.5 um and Rf in two of 21.1 um, which keeps the totals that LVS compares and halves the added contacts. The extracted figures at tt are then 0.563 us for the time constant, and 79.99 dBOhm and 93.7 MHz for tia_core_ac. Rf stays 2.8% above the schematic's value. The schematic still draws Rm and Rf as single devices, so the schematic figures are the lower ones.
+Rm is drawn in three segments of 16.5 um and Rf first in two of 21.1 um, which keeps the totals that LVS compares and halves the added contacts. The extracted figures at tt were then 0.563 us for the time constant, and 79.99 dBOhm and 93.7 MHz for tia_core_ac. The schematic still draws Rm as one device, so its time constant stays the lower one. Rf later became eight segments of 4.22 um in the schematic itself, for the clamp's body tap, so its contacts are now counted on both sides and the extracted transimpedance matches the schematic's within 0.01 dB.
