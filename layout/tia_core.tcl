@@ -170,17 +170,16 @@ set welly $wellx
 set xc 26.5
 set yc -11.5
 set fw [expr {double($clamp_w) / $clamp_nf}]
-device clamp nfet_01v8_lvt $xc $yc w $fw l 0.35 nf $clamp_nf guard 1 viagt 100
-set ytop [expr {$yc + 1.0}]
-set yfb [expr {$yc - 1.0}]
+device clamp nfet_01v8_lvt $xc $yc w $fw l 0.35 nf $clamp_nf guard 1 viagt 100 botc 0 viasrc 50 viadrn 50
+set yd [expr {$yc - 0.155}]
+set ytop [expr {$yd + 0.9}]
+set yfb [expr {$yd - 0.9}]
 for {set i 0} {$i <= $clamp_nf} {incr i} {
-    via1 [expr {$xc + ($i - $clamp_nf / 2.0) * 0.64}] [expr {$i % 2 ? $ytop : $yfb}]
+    via1 [expr {$xc + ($i - $clamp_nf / 2.0) * 0.64}] [expr {$i % 2 ? $ytop : $yfb}] h
 }
 set xg [expr {($clamp_nf - 1) / 2.0 * 0.64 + 0.155}]
-foreach g {1 -1} {
-    rect m1 [expr {$xc - $xg}] [expr {$yc + $g * ($fw / 2.0 + 0.16)}] [expr {$xc + $xg}] [expr {$yc + $g * ($fw / 2.0 + 0.435)}]
-}
-set ygate [expr {$yc + $fw / 2.0 + 0.2975}]
+rect m1 [expr {$xc - $xg}] [expr {$yd + $fw / 2.0 + 0.16}] [expr {$xc + $xg}] [expr {$yd + $fw / 2.0 + 0.435}]
+set ygate [expr {$yd + $fw / 2.0 + 0.2975}]
 via1 $xc $ygate h
 rect m2 [expr {$xc - 0.13}] $ytop [expr {$xc + 0.13}] $ygate
 
@@ -209,8 +208,8 @@ puts "p-well hole [expr {2 * $wellx}] um x [expr {2 * $welly}] um"
 # clamp to rf: tia_out and fb rails over both, up to the ends of rf
 set xfb [segment 0]
 set xout [segment [expr {$segments - 1}]]
-rect m2 [expr {$xout - 0.13}] [expr {$ytop - 0.25}] [expr {$xc + 3.2}] [expr {$ytop + 0.25}]
-rect m2 [expr {$xfb - 0.13}] [expr {$yfb - 0.25}] [expr {$xc + 3.2}] [expr {$yfb + 0.25}]
+rect m2 [expr {$xout - 0.13}] [expr {$ytop - 0.15}] [expr {$xc + 3.1}] [expr {$ytop + 0.15}]
+rect m2 [expr {$xfb - 0.13}] [expr {$yfb - 0.15}] [expr {$xc + 3.1}] [expr {$yfb + 0.15}]
 rect m2 [expr {$xout - 0.13}] $ytop [expr {$xout + 0.13}] $yend
 rect m2 [expr {$xfb - 0.13}] $yfb [expr {$xfb + 0.13}] $yend
 via1 $xout $yend
@@ -219,7 +218,7 @@ via1 $xfb $yend
 # body from the tap of rf over to the clamp's ring, on metal3 until it has
 # passed the tia_out strap of stage 3
 set xtie [expr {$xc - 2.0}]
-set ytie [expr {$yc + $fw / 2.0 + 0.785}]
+set ytie [expr {$yd + $fw / 2.0 + 0.785}]
 set xturn [expr {[lindex $stages 2] - 1.0}]
 via1 $xbody $ybody h
 via2 $xbody $ybody

@@ -6,11 +6,11 @@ With the clamp chosen by the compression map drawn (Rf in eight segments with th
 
 | Corner | Schematic with estimated loads (MHz) | Extracted (MHz) |
 |---|---|---|
-| tt | 93.4 | 85.5 |
-| ss_cold | 83.3 | 75.7 |
-| ff_hot | 99.1 | 92.0 |
+| tt | 93.4 | 86.7 |
+| ss_cold | 83.3 | 76.7 |
+| ff_hot | 99.1 | 93.2 |
 
-The transimpedance at 1 MHz is unchanged (79.7, 80.5 and 78.6 dBOhm). The block row of signoff/tia_core.toml (tia_core_ac, next stages as kit devices) reads 75.3 MHz at ss_cold. tia_loop on the extracted netlists still holds: 59.5 deg worst at tt and 50.2 deg worst at ss_cold.
+The transimpedance at 1 MHz is unchanged (79.7, 80.5 and 78.6 dBOhm). The extracted column is the layout after the third attempt below. The block row of signoff/tia_core.toml (tia_core_ac, next stages as kit devices) reads 76.4 MHz at ss_cold. tia_loop on the extracted netlists still holds: 59.1 deg worst at tt and 50.1 deg worst at ss_cold.
 
 ## Cause
 
@@ -18,7 +18,7 @@ Two parts of the schematic's estimate do not survive extraction.
 
 The p-well of the clamp sits on the tap of Rf, and its junction to the deep n-well was carried in the schematic as 27 fF (the kit's pw2dn at the drawn area and 0.9 V reverse). Magic extracts it as overlap capacitance only, 9.8 fF between `body` and vdd. Capacitance at the middle of Rf lifts the feedback impedance at high frequency, so losing it costs bandwidth.
 
-The layout adds 10.4 fF between `fb` and `tia_out`, in parallel with the 40 fF of Cf. About 7.6 fF of it is inside the clamp (interleaved source and drain strips and the gate, all at fb or tia_out), and 2.4 fF is the top-plate metal of Cf over its bottom plate.
+The first layout added 10.4 fF between `fb` and `tia_out`, in parallel with the 40 fF of Cf. About 7.6 fF of it is inside the clamp (interleaved source and drain strips and the gate, all at fb or tia_out), and 2.4 fF is the top-plate metal of Cf over its bottom plate.
 
 A schematic run with Cwell at 10 fF gave 80.9 MHz at ss_cold, and with Cf at 50 fF as well 75.4 MHz, which reproduces the extracted figure.
 
@@ -26,7 +26,8 @@ A schematic run with Cwell at 10 fF gave 80.9 MHz at ss_cold, and with Cf at 50 
 
 1. Cf beside the fb end of Rf, its top plate taken across to tia_out on metal3: fb to tia_out 10.49 fF, tia_ac 75.5 MHz at ss_cold (extracted).
 2. Cf between Rf and the clamp, under the tia_out rail and over the fb rail: 10.42 fF, 75.7 MHz.
+3. Clamp gates contacted on one side only, source and drain metal over the middle half of each strip, rails 0.3 um wide: 8.27 fF, 76.7 MHz.
 
 ## Open
 
-The drawn sizes follow the schematic, so the remedy is a design choice: a Cf smaller by the extracted 10 fF, or the p-well junction counted at what Magic extracts when the map chooses the point. The bandwidth row at ss_cold stays missed on the extracted netlist until then.
+The drawn sizes follow the schematic, so the remedy is a design choice: a Cf smaller by the extracted 8 fF, or the p-well junction counted at what Magic extracts when the map chooses the point. The bandwidth row at ss_cold stays missed on the extracted netlist until then.
