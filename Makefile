@@ -9,9 +9,9 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv test signoff channel nomograph plots crossings clean
+.PHONY: all netlist rtl venv layout layout-plots test signoff channel nomograph compression crossings plots clean
 
-all: netlist rtl venv
+all: netlist rtl venv layout
 
 venv: $(VENV)/installed
 
@@ -29,6 +29,33 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# drawn blocks, each script writes its cell and the generated devices beside it
+LAYOUTS := post_amp mean_detector tia_core
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
+
+# a stale cell would be loaded and drawn over, so it goes first
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# outside CI: GDS from Magic, then a picture of each drawn block
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-plots: $(patsubst %,doc/img/%_layout.png,$(LAYOUTS))
+
+build/layout/%.gds: build/layout/%.mag
+	printf 'load %s\ngds write %s.gds\nquit -noprompt\n' $* $* > build/layout/$*_gds.tcl
+	cd build/layout && $(MAGIC) $*_gds.tcl > $*_gds.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+doc/img/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +84,10 @@ crossings: all
 
 nomograph: venv
 	$(PYTHON) scripts/nomograph.py
+
+# clamp, body tap and feedback capacitor over five corners, a few minutes on two cores
+compression: netlist venv
+	$(PYTHON) scripts/compression_map.py
 
 clean:
 	rm -rf build
