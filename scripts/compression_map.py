@@ -86,7 +86,8 @@ def mos(name, d, g, s, b, model, w, nf, length=0.35):
     pd = 2 * int((nf + 1) / 2) * (wf + 0.29)
     ps = 2 * int((nf + 2) / 2) * (wf + 0.29)
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} l={length} w={w:.3f} nf={nf} "
-            f"ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f}")
+            f"ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f} nrd={0.29 / w:.5f} "
+            f"nrs={0.29 / w:.5f} sa=0 sb=0 sd=0")
 
 
 def well(width, kind):
@@ -459,13 +460,13 @@ def summarise(rows):
 
 def choose(summary):
     """Every target met, else the widest worst margin among points that hold the specification's
-    margin and bandwidth limits and the loop gain and forward bias targets, else the smallest
-    shortfall."""
+    margin and bandwidth limits and the forward bias limit with the loop closed everywhere,
+    else the smallest shortfall."""
     met = [k for k, e in summary.items() if not misses(e)]
     if met:
         return max(met, key=lambda k: summary[k]["pm"])
     held = [k for k, e in summary.items()
-            if e["pm"] >= PM_LIMIT and e["bw"] >= BW_LIMIT and e["gain"] >= GAIN_MIN
+            if e["pm"] >= PM_LIMIT and e["bw"] >= BW_LIMIT and e["gain"] > 1
             and e["forward"] <= FORWARD_MAX]
     if held:
         return max(held, key=lambda k: summary[k]["pm"])

@@ -75,7 +75,8 @@ def mos(name, d, g, s, b, model, w, nf):
     pd = 2 * int((nf + 1) / 2) * (wf + 0.29)
     ps = 2 * int((nf + 2) / 2) * (wf + 0.29)
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{model} l={L} w={w:.3f} nf={nf} "
-            f"ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f}")
+            f"ad={ad:.4f} as={as_:.4f} pd={pd:.4f} ps={ps:.4f} nrd={0.29 / w:.5f} "
+            f"nrs={0.29 / w:.5f} sa=0 sb=0 sd=0")
 
 
 def stage_subckt(name, x1, x2):

@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1180 -600 0 0 {name=l37 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l38 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l39 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l40 sig_type=std_logic lab=body}
-T {clamp: loop gain 3.1 at the 100 ua peak at ss_cold, 47 deg at its trough} 1270 -640 0 0 0.2 0.2 {}
+T {clamp: closes the 100 ua peak at ss_cold (loop gain 1.4), 47 deg at the trough} 1270 -640 0 0 0.2 0.2 {}
 T {own p-well over deep n-well, body at tap 4/8: junctions within 0.25 v of forward bias} 1270 -615 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1700 -600 0 0 {name=Cwell m=1 value=27f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 -570 0 1 {name=l41 sig_type=std_logic lab=body}

@@ -6,12 +6,12 @@ With the ambient loop holding the mean photocurrent, the trough of a strong sign
 
 | Stage load (8 um in all) | Best worst-case margin | That point | Its lowest dark bandwidth |
 |---|---|---|---|
-| nfet_01v8 8 um (first cut) | 42.0 deg | single clamp 60 um, tap 5, 55 fF | 79 MHz |
-| nfet_01v8 7 um and nfet_01v8_lvt 1 um | 45.0 deg | single clamp 45 um, tap 5, 55 fF | 81 MHz |
-| nfet_01v8 6 um and nfet_01v8_lvt 2 um | 50.3 deg | single clamp 45 um, tap 5, 55 fF | 75 MHz |
-| nfet_01v8 5 um and nfet_01v8_lvt 3 um | 58.4 deg | single clamp 45 um, tap 4, 55 fF | 55 MHz |
+| nfet_01v8 8 um (first cut) | 42.1 deg | single clamp 60 um, tap 5, 55 fF | 79 MHz |
+| nfet_01v8 7 um and nfet_01v8_lvt 1 um | 45.3 deg | single clamp 60 um, tap 5, 55 fF | 77 MHz |
+| nfet_01v8 6 um and nfet_01v8_lvt 2 um | 50.2 deg | single clamp 45 um, tap 5, 55 fF | 75 MHz |
+| nfet_01v8 5 um and nfet_01v8_lvt 3 um | 58.8 deg | single clamp 60 um, tap 4, 55 fF | 53 MHz |
 
-The worst case is taken over tt, ss_cold, ff_hot, ss at 85 C and 1.62 V and ff at -40 C and 1.62 V, and over 0 to 100 uA at peak and trough. A matched pair of clamps never reached 35 degrees.
+The worst case is taken over tt, ss_cold, ff_hot, ss at 85 C and 1.62 V and ff at -40 C and 1.62 V, and over 0 to 100 uA at peak and trough. A matched pair of clamps never reached 41 degrees.
 
 ## Cause
 
@@ -19,10 +19,12 @@ The diode load of stage 3 turns off once `tia_out` falls about 0.1 V below V*, b
 
 ## Fix
 
-Part of the diode load is nfet_01v8_lvt, whose lower threshold keeps it conducting below V*, so the trough gain stays bounded. Each stage keeps 8 um of diode load in all, so X1 and X2 are unchanged. The lvt share is a trade against bandwidth: 2 um of 8 um is the largest share that keeps the dark bandwidth above the specification's 80 MHz at every corner and crossing with the clamp's loop gain at the 100 uA peak above 2. A diode load of nfet_01v8_lvt alone (3, 5 and 8 um, side runs at ss_cold, tt and ff_hot) spread the stage gain too far over the corners: with 5 um, A was 21 at ss_cold and 57 at ff_hot, and the dark bandwidth at ss_cold fell to 52 MHz.
+Part of the diode load is nfet_01v8_lvt, whose lower threshold keeps it conducting below V*, so the trough gain stays bounded. Each stage keeps 8 um of diode load in all, so X1 and X2 are unchanged. The lvt share is a trade against bandwidth: 2 um of 8 um is the largest share that keeps the dark bandwidth above the specification's 80 MHz at every corner and crossing. A diode load of nfet_01v8_lvt alone (3, 5 and 8 um, side runs at ss_cold, tt and ff_hot) spread the stage gain too far over the corners: with 5 um, A was 21 at ss_cold and 57 at ff_hot, and the dark bandwidth at ss_cold fell to 52 MHz.
 
-The chosen point is a single clamp of 45 um with its body at tap 4 of 8, 40 fF across Rf and the 6 um plus 2 um load. It is the widest worst-case margin among the points that keep the specification's 45 degrees and 80 MHz, a loop gain of 2 and 0.3 V of forward bias.
+The chosen point is a single clamp of 45 um with its body at tap 4 of 8, 40 fF across Rf and the 6 um plus 2 um load. It is the widest worst-case margin among the points that keep the specification's 45 degrees and 80 MHz and 0.3 V of forward bias with the loop closed everywhere.
 
 ## Status
 
-The map's own targets are missed at the chosen point: the worst margin is 47.4 degrees against 50 (ss_cold, trough of 50 uA) and the lowest dark bandwidth is 83 MHz against 100 (ss at 85 C and 1.62 V; 86 MHz at ss_cold). These figures carry the 15% layout allowance. Without it, and with the real ambient loop block, tia_loop gives 58.2 degrees at tt, 50.4 at ss_cold and 82.8 at ff_hot, and tia_ac gives 93.8, 84.5 and 99.6 MHz (schematic). The loop gain at the 100 uA peak at ss_cold is 3.1 in the map and 1.4 in tia_loop, where the held source is the ambient loop's pfet rather than an ideal current, so the budget line of at least 2 is missed there while the margin is 133 degrees.
+The map's own targets are missed at the chosen point: the worst margin is 47.1 degrees against 50 (ss_cold, trough of 50 uA), the lowest dark bandwidth is 82 MHz against 100 (ss at 85 C and 1.62 V; 86 MHz at ss_cold), and the loop gain at the 100 uA peak at ss_cold is 1.44 against 2, with 133 degrees of margin there. These figures carry the 15% layout allowance. Without it, and with the real ambient loop block, tia_loop gives 58.2 degrees at tt, 50.4 at ss_cold and 82.8 at ff_hot, and tia_ac gives 93.4, 83.3 and 99.1 MHz (schematic). A wider clamp (60 um at tap 4) reaches a loop gain of 2.3 at the ss_cold peak, but its lowest dark bandwidth is 78 MHz with 40 fF, and its worst margin is 44 degrees with 25 fF.
+
+The map's earlier rounds gave the transistors no nrd and nrs. The kit's symbols give 0.29/W, and without it the map read the ss_cold peak's loop gain twice too high (3.1 where tia_loop gives 1.4), while margins and bandwidths moved by about 1 degree and 1 MHz. The map now carries them.
