@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 2220 -530 0 1 {name=l46 sig_type=std_logic lab=slew}
 C {devices/lab_pin.sym} 2220 -500 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -470 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {takes the excess over m11} 2250 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=M13 L=0.5 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -500 0 0 {name=M13 L=0.5 W=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -500 0 0 {name=l49 sig_type=std_logic lab=slew}
 C {devices/lab_pin.sym} 2620 -530 0 1 {name=l50 sig_type=std_logic lab=integ}
 C {devices/lab_pin.sym} 2620 -500 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 -470 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {eight times the excess, past rz} 2650 -520 0 0 0.2 0.2 {}
+T {twelve times the excess, past rz} 2650 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -900 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -900 0 0 {name=l53 sig_type=std_logic lab=up_mir}
 C {devices/lab_pin.sym} 2620 -930 0 1 {name=l54 sig_type=std_logic lab=vdd}
@@ -135,19 +135,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C2 model=cap_mim_m3_1 W=25 L=2
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l78 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {2.5 pf, ripple pole near 2.5 mhz} 630 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M14 L=0.5 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M14 L=0.5 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l80 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l83 sig_type=std_logic lab=pd}
-T {60 ua at ss_cold with hold at 0.43 v} 850 -20 0 0 0.2 0.2 {}
+T {60 ua at ss_cold with the gate near 0.45 v} 850 -20 0 0 0.2 0.2 {}
 T {preset while cal is high} 1300 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=96 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=preset}
-T {twice m14, so m14 starts near 0.02 ua} 1450 -20 0 0 0.2 0.2 {}
+T {replica of m14} 1450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l88 sig_type=std_logic lab=tail_bias}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l89 sig_type=std_logic lab=preset}
