@@ -26,12 +26,13 @@ Runs 2 to 5 were made on a SPICE draft of the same circuit with the same stimulu
 | 4 | 26 kOhm zero resistor in series with the 20 pF (PI integrator), tail 0.4 uA, slew into the gate side | the transconductor pulled the preset from 0.70 to 1.28 V at ss_cold while `cal` was high, and the slew current stepped the gate by 80 mV across the resistor, which unwound as the slew fell; 5.5 to 6.1 us at 30 uA, ss_cold |
 | 5 | tails off while `cal` is high, slew into the capacitor side of the resistor, mirror of 16 | source overshoots to 167 uA (100 uA) and 27 uA (30 uA) at ss_cold |
 | 6 | slew mirror of 4 (8 after the slew copy was halved to save supply), six-unit reference for the down slew | at most 4.24 us over 2, 30 and 100 uA with the offset at plus and minus 20 mV at every corner, except 2 uA with +20 mV (doc/failures/ambient_loop_preset_decay.md) |
-| 7 | preset near 20 nA | see the results below |
+| 7 | preset near 20 nA | at most 4.88 us (ss_cold, 30 uA, +20 mV) |
+| 8 | offset at the measured 3 sigma (21.4 mV): M5 at L 0.7 um, source W 64 um, slew mirror of 12, preset replica equal to the source, on draft copies of the schematic at ss_cold, 30 uA, +21.4 mV | 4.98, 4.82, 4.68 and 4.58 us in turn; the shorter tail was dropped (4.70 us with the rest) |
 
 ## Fix
 
 The integrator is a 20 pF MIM capacitor in series with a 26 kOhm res_high_po resistor, with 2.5 pF on the gate side for the chip-rate ripple. The zero near 300 kHz cancels most of the Rm Cm lag, so the transconductor's tail could be raised to about 0.4 uA. The crossover is then near 100 kHz at 15 uA and near 400 kHz at 60 uA with 75 to 83 degrees of margin, so the unity gain at the top of the range is about four times the plan's 100 kHz. The extra high-pass at strong light droops a two-chip run by a few percent of the swing, which the 100 uA eye can bear.
 
-Slew acts in both directions through a second, small lvt pair on a 10-unit tail. Past about 75 mV above `pd` the excess of its `thr` side over six units is copied eight times into the capacitor. Past about 50 to 90 mV below `pd` the excess of its `pd` side over six units is copied sixteen times into it. The transconductor's mirror of 3 makes it rest 35 to 55 mV above `pd`, so a 2 uA signal (10 to 11 mV of mean at `tia_out`) leaves the source off at plus and minus 3 sigma of offset, and the dark source current stays near zero.
+Slew acts in both directions through a second, small lvt pair on a 10-unit tail. Past about 75 mV above `pd` the excess of its `thr` side over six units is copied six times (twelve times half of it) into the capacitor. Past about 50 to 90 mV below `pd` the excess of its `pd` side over six units is copied sixteen times into it. The transconductor's mirror of 3 makes it rest 35 to 55 mV above `pd`, so a 2 uA signal (10 to 11 mV of mean at `tia_out`) leaves the source off at plus and minus 3 sigma of offset, and the dark source current stays near zero.
 
 Results are in the report of the ambient_loop bench; the settling row now takes the settled value from the balance point of the same circuit at the mean light, not from the end of the run.

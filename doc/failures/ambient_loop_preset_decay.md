@@ -10,4 +10,4 @@ In the dark the transconductor sees `thr` below its balance point and drives the
 
 ## Fix
 
-The sink into the replica was lengthened to L 20 um (about 45 nA) and the replica doubled to W 96 um, so the source starts near 20 nA. The same runs then read 1.72 us (tt), 1.98 us (ss_cold) and 1.42 us (ff_hot). The first light at 100 uA needs about 70 mV more of gate travel from the lower preset, which the slew covers in about 0.2 us.
+The sink into the replica was lengthened to L 20 um (about 45 nA) and the replica doubled to W 96 um, so the source started near 20 nA. The same runs then read 1.72 us (tt), 1.98 us (ss_cold) and 1.42 us (ff_hot). That preset cost about 0.6 us at 30 uA, so the final circuit uses a replica equal to the wider source (W 64 um) on the same 45 nA sink (two devices of L 10 um, doc/failures/ambient_loop_cold_start.md), and the source starts at 20 to 35 nA.
