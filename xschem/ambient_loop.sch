@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 380 -700 0 0 {name=l1 sig_type=std_logic lab=thr}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l2 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l4 sig_type=std_logic lab=tail}
-T {weak inversion, 2 um2 for a 4 mv sigma} 450 -720 0 0 0.2 0.2 {}
+T {2 um2, pair sigma about 5.5 mv} 450 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -700 0 0 {name=M2 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 780 -700 0 0 {name=l5 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 820 -730 0 1 {name=l6 sig_type=std_logic lab=mir}
@@ -35,13 +35,13 @@ C {devices/lab_pin.sym} 380 -900 0 0 {name=l13 sig_type=std_logic lab=mir}
 C {devices/lab_pin.sym} 420 -930 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -900 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -870 0 1 {name=l16 sig_type=std_logic lab=hold}
-T {three of m3, thr rests 35 to 55 mv above pd} 450 -920 0 0 0.2 0.2 {}
+T {three of m3, thr rests 40 to 55 mv above pd} 450 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -500 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l17 sig_type=std_logic lab=tail_gate}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 -500 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {about 0.4 ua, unity gain 100 khz at 15 ua} 650 -520 0 0 0.2 0.2 {}
+T {0.3 to 0.5 ua, crossover near 100 khz at 15 ua} 650 -520 0 0 0.2 0.2 {}
 T {slew} 1300 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -700 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l21 sig_type=std_logic lab=thr}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1580 -500 0 0 {name=l29 sig_type=std_logic lab=tail_gate
 C {devices/lab_pin.sym} 1620 -530 0 1 {name=l30 sig_type=std_logic lab=slew_tail}
 C {devices/lab_pin.sym} 1620 -500 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -470 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {ten units of the tail diode} 1650 -520 0 0 0.2 0.2 {}
+T {ten units, about 9 ua} 1650 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -900 0 0 {name=M9 L=0.5 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -900 0 0 {name=l33 sig_type=std_logic lab=slew_mir}
 C {devices/lab_pin.sym} 1420 -930 0 1 {name=l34 sig_type=std_logic lab=vdd}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 2980 -900 0 0 {name=l57 sig_type=std_logic lab=up_bias}
 C {devices/lab_pin.sym} 3020 -930 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 -900 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 -870 0 1 {name=l60 sig_type=std_logic lab=up_mir}
-T {six units, sources from 50 mv below pd} 3050 -920 0 0 0.2 0.2 {}
+T {six units, sources from 50 to 90 mv below pd} 3050 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -900 0 0 {name=M26 L=0.5 W=1 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3380 -900 0 0 {name=l61 sig_type=std_logic lab=up_mir}
 C {devices/lab_pin.sym} 3420 -930 0 1 {name=l62 sig_type=std_logic lab=vdd}
@@ -125,7 +125,7 @@ T {integrator and source} 300 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l73 sig_type=std_logic lab=integ}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {20 pf} 430 -10 0 0 0.2 0.2 {}
+T {20 pf, with r1 and m1 to m5 sets the crossover} 430 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 250 0 0 {name=R1 W=0.35 L=27.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 220 0 1 {name=l75 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 400 280 0 1 {name=l76 sig_type=std_logic lab=integ}
@@ -140,7 +140,7 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l80 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l83 sig_type=std_logic lab=pd}
-T {60 ua at ss_cold with the gate near 0.45 v} 850 -20 0 0 0.2 0.2 {}
+T {60 ua at ss_cold with the gate at about 0.43 v} 850 -20 0 0 0.2 0.2 {}
 T {preset while cal is high} 1300 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=preset}
