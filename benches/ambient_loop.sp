@@ -2,14 +2,15 @@ cactus-eye ambient_loop: slow loop margin, acquisition at first light, dark curr
 
 .param ipp=100e-6
 .param vos=0
-.param tlight=1.5u
+.param tcal=2.65u
+.param tlight=3.15u
 .param calhigh=1
 .csparam tlight={tlight}
 .csparam tdark={tlight - 10n}
 .csparam imean={ipp / 2}
 
-vdd vdd 0 {vdd}
-vloop vdd_loop 0 {vdd}
+vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+vloop vdd_loop 0 dc {vdd} pwl(0 0 200n {vdd})
 xtia pd pd tia_out vdd 0 tia_core
 xloop pd thr_loop cal hold tail_bias vdd_loop 0 ambient_loop
 
@@ -26,8 +27,8 @@ xdpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 * next stages
 .include $ROOT/benches/tia_loads.inc
-iref vdd ibias 20u
-vcal cal_source 0 pwl(0 {calhigh * vdd} 1u {calhigh * vdd} 1.000625u 0)
+iref vdd ibias dc 20u pwl(0 0 200n 20u)
+vcal cal_source 0 dc {calhigh * vdd} pwl(0 0 200n {calhigh * vdd} {tcal} {calhigh * vdd} {tcal + 0.625n} 0)
 rcal cal_source cal 50
 
 .control
@@ -65,11 +66,11 @@ if loop_mag[0] > 1
   echo "ugf_khz = $&ugf_khz"
 end
 
-* dark power-up with cal high, cal falls at 1 us, first light at tlight
+* power-up from 0 V with cal high, as in the channel, then dark until the first light
 alterparam calhigh = 1
 reset
 save v(thr) v(tia_out) v(pd) i(vloop) @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-tran 0.5n 8.5u
+tran 0.5n 10.15u 0 0.5n uic
 let isrc = @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
 meas tran isrc_dark find isrc at=$&tdark
 meas tran iloop_dark find i(vloop) at=$&tdark
@@ -79,9 +80,9 @@ echo "dark_ua = $&dark_ua"
 echo "supply_ua = $&supply_ua"
 
 * mean of tia_out as the mean detector gives it, within 5% of the swing of its settled value
-meas tran pd_end avg v(pd) from=8.2u to=8.5u
-meas tran out_top max v(tia_out) from=8.2u to=8.5u
-meas tran out_bottom min v(tia_out) from=8.2u to=8.5u
+meas tran pd_end avg v(pd) from=9.85u to=10.15u
+meas tran out_top max v(tia_out) from=9.85u to=10.15u
+meas tran out_bottom min v(tia_out) from=9.85u to=10.15u
 let thr_settled = pd_end + $balance
 let band = 0.05 * (out_top - out_bottom)
 let error = abs(v(thr) - thr_settled)

@@ -142,87 +142,81 @@ C {devices/lab_pin.sym} 820 0 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l83 sig_type=std_logic lab=pd}
 T {60 ua at ss_cold with the gate at about 0.43 v} 850 -20 0 0 0.2 0.2 {}
 T {preset while cal is high} 1300 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.5 W=320 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=preset}
-T {replica of m14} 1450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {five times m14, so m14 starts near 50 na} 1450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l88 sig_type=std_logic lab=tail_bias}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l89 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=preset_low}
-T {with m31 about 45 na into the replica} 1450 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M31 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l92 sig_type=std_logic lab=tail_bias}
-C {devices/lab_pin.sym} 1420 370 0 1 {name=l93 sig_type=std_logic lab=preset_low}
-C {devices/lab_pin.sym} 1420 400 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 430 0 1 {name=l95 sig_type=std_logic lab=vss}
-T {two of l 10 um, one of l 20 um stalls the uic start at ss_cold} 1450 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M17 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l96 sig_type=std_logic lab=cal}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l97 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l99 sig_type=std_logic lab=preset}
-T {minimum switch} 1850 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M18 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l100 sig_type=std_logic lab=cal_b}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l101 sig_type=std_logic lab=preset}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l103 sig_type=std_logic lab=hold}
-T {minimum switch} 1850 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=vss}
+T {0.25 ua, charges c1 to the preset within the calibration} 1450 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M17 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l92 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l93 sig_type=std_logic lab=integ}
+C {devices/lab_pin.sym} 1820 0 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l95 sig_type=std_logic lab=preset}
+T {wide, c1 charges through it} 1850 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M18 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l96 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 1820 170 0 1 {name=l97 sig_type=std_logic lab=preset}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 230 0 1 {name=l99 sig_type=std_logic lab=integ}
+T {wide, c1 charges through it} 1850 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M19 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l104 sig_type=std_logic lab=cal_b}
-C {devices/lab_pin.sym} 2220 -30 0 1 {name=l105 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 2220 0 0 1 {name=l106 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 30 0 1 {name=l107 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l100 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l101 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l103 sig_type=std_logic lab=gate}
 T {minimum switch} 2250 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2180 200 0 0 {name=l108 sig_type=std_logic lab=cal}
-C {devices/lab_pin.sym} 2220 170 0 1 {name=l109 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2220 200 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2220 230 0 1 {name=l111 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 2180 200 0 0 {name=l104 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 2220 170 0 1 {name=l105 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2220 200 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 230 0 1 {name=l107 sig_type=std_logic lab=hold}
 T {minimum switch} 2250 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M21 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 0 0 0 {name=l112 sig_type=std_logic lab=cal_b}
-C {devices/lab_pin.sym} 2620 -30 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 0 0 1 {name=l114 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2620 30 0 1 {name=l115 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l108 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 0 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2620 30 0 1 {name=l111 sig_type=std_logic lab=gate}
 T {holds m14 off} 2650 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=M22 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l116 sig_type=std_logic lab=cal_b}
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l117 sig_type=std_logic lab=tail_bias}
-C {devices/lab_pin.sym} 2620 200 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=l119 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l112 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=l113 sig_type=std_logic lab=tail_bias}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=l115 sig_type=std_logic lab=tail_gate}
 T {minimum switch} 2650 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=M23 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2980 200 0 0 {name=l120 sig_type=std_logic lab=cal}
-C {devices/lab_pin.sym} 3020 170 0 1 {name=l121 sig_type=std_logic lab=tail_gate}
-C {devices/lab_pin.sym} 3020 200 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3020 230 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 200 0 0 {name=l116 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 3020 170 0 1 {name=l117 sig_type=std_logic lab=tail_gate}
+C {devices/lab_pin.sym} 3020 200 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3020 230 0 1 {name=l119 sig_type=std_logic lab=vss}
 T {tails off, so the preset holds} 3050 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 200 0 0 {name=M29 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 200 0 0 {name=l124 sig_type=std_logic lab=cal}
-C {devices/lab_pin.sym} 3420 170 0 1 {name=l125 sig_type=std_logic lab=cal_b}
-C {devices/lab_pin.sym} 3420 200 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3420 230 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3380 200 0 0 {name=l120 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 3420 170 0 1 {name=l121 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 3420 200 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 230 0 1 {name=l123 sig_type=std_logic lab=vss}
 T {minimum inverter} 3450 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 0 0 0 {name=M30 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3380 0 0 0 {name=l128 sig_type=std_logic lab=cal}
-C {devices/lab_pin.sym} 3420 -30 0 1 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3420 0 0 1 {name=l130 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3420 30 0 1 {name=l131 sig_type=std_logic lab=cal_b}
+C {devices/lab_pin.sym} 3380 0 0 0 {name=l124 sig_type=std_logic lab=cal}
+C {devices/lab_pin.sym} 3420 -30 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3420 30 0 1 {name=l127 sig_type=std_logic lab=cal_b}
 T {minimum inverter} 3450 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 500 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 470 0 1 {name=l132 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 400 530 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 470 0 1 {name=l128 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 400 530 0 1 {name=l129 sig_type=std_logic lab=vss}
 T {wire from m14 to the tia input} 430 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 500 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 470 0 1 {name=l134 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 800 530 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l130 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 800 530 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {wire to the switches and m14} 830 490 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 500 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 470 0 1 {name=l136 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1200 530 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 470 0 1 {name=l132 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1200 530 0 1 {name=l133 sig_type=std_logic lab=vss}
 T {wire to m14} 1230 490 0 0 0.2 0.2 {}
