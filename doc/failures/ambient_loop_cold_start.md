@@ -11,3 +11,5 @@ Runs with parts of the ambient loop taken out showed that the preset's replica s
 ## Fix
 
 The sink is two devices of L 10 um in series (M16 and M31), which carry the same 45 nA or so. startup then settles in 16.1 ns (tt), 15.4 ns (ss_cold) and 16.0 ns (ff_hot).
+
+The preset was rebuilt later (doc/failures/ambient_loop_preset_power_up.md) around a single sink of L 3 um, which starts cleanly (startup 15.4 ns at ss_cold).

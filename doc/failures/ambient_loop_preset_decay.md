@@ -11,3 +11,5 @@ In the dark the transconductor sees `thr` below its balance point and drives the
 ## Fix
 
 The sink into the replica was lengthened to L 20 um (about 45 nA) and the replica doubled to W 96 um, so the source started near 20 nA. The same runs then read 1.72 us (tt), 1.98 us (ss_cold) and 1.42 us (ff_hot). That preset cost about 0.6 us at 30 uA, so the final circuit uses a replica equal to the wider source (W 64 um) on the same 45 nA sink (two devices of L 10 um, doc/failures/ambient_loop_cold_start.md), and the source starts at 20 to 35 nA.
+
+That bench started from an operating point with the preset already set. From a cold power-up the replica could not charge the integrator in time, and the preset was rebuilt (doc/failures/ambient_loop_preset_power_up.md), which brings the decay back at 2 uA with +3 sigma.

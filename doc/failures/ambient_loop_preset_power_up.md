@@ -1,0 +1,25 @@
+# ambient_loop: preset not reached from a cold power-up
+
+## Seen
+
+With the preset replica equal to the source (W 64 um) on a 45 nA sink, every ambient_loop row passed, but that bench started from an operating point with `cal` high, which sets the integrator to the preset at once. The channel bench (`signoff sim signoff/cactus_eye.toml channel --corner tt`, schematic, code 100000 on pins) powers up from 0 V and gave 6 chip errors and 30.3% duty-cycle distortion at 2 uA, where the first cut had none and 4.4%. When `cal` fell, `tia_out` dropped by about 50 mV and recovered over 4 us. The ambient_loop bench, changed to power up from 0 V as the channel does, showed the cause at tt: 2.5 us after the ramp the integrator was at 0.81 V against a preset of 1.14 V, and the source carried 8.7 uA at the first light.
+
+## Cause
+
+A diode-connected replica at 45 nA cannot charge 20 pF within the calibration time. Its current falls exponentially as the node approaches the preset, and the minimum switches and the 26 kOhm zero resistor sat in the charging path.
+
+## Attempts
+
+All on the schematic, with the ambient_loop bench powering up from 0 V, offset +21.7 mV.
+
+| # | Preset | Source at the first light | Settling at 30 uA |
+|---|---|---|---|
+| 1 | replica W 64 um, 45 nA, minimum switches to the gate side | 8.7 uA (tt) | |
+| 2 | replica W 1 um at 2.8 uA (the ratio goes the wrong way) | 0.43 uA (tt), 6.1 uA (ss_cold) | 4.60 us (tt) |
+| 3 | no replica, gate line pulled to `vdd` while `cal` is high | 0 | 5.46 us (tt), 5.98 us (ss_cold) |
+| 4 | replica W 320 um at 0.25 uA, switches W 2 um to the gate side | 1.9 uA (tt), 0.87 uA (ss_cold) | 3.16 us (tt), 3.70 us (ss_cold) |
+| 5 | as 4, switches to the capacitor side of the resistor (kept) | 0.35 uA (tt), 0.14 uA (ss_cold) | 3.90 us (tt), 4.28 us (ss_cold) |
+
+## Status
+
+With attempt 5 the channel at tt decodes 2 and 100 uA with no chip errors and 2.96% and 5.68% duty-cycle distortion. The source still carries a few hundred nA when the first light comes and decays over several microseconds, which at 2 uA with the offset at +3 sigma keeps the mean of `tia_out` outside the 5% band (1 mV) of the ambient settling rows. That case stays missed, with its figure in the bench's `error_end_pct`. A preset that settles faster needs either a larger replica current with a wider replica or a smaller integrator capacitor at the same zero, which were not tried.
