@@ -2,7 +2,7 @@
 
 ## Seen
 
-With the p-well to deep n-well junction of the clamp in tia_core as the kit's diode (sky130_fd_pr__model__parasitic__diode_pw2dn, area 65 um2, perimeter 32 um, anode at `body`, cathode at `vdd`), the dark operating point of the TIA broke Kirchhoff's current law at `body`. In tia_loop at ss_cold (schematic), 7.9 uA flowed from `body` into the upper segments of Rf while the lower segments, the clamp and the diode itself carried under 1 pA, and `tia_out` sat 33 mV below `pd` in the dark. tia_ac moved with it:
+With the p-well to deep n-well junction of the clamp in tia_core as the kit's diode (sky130_fd_pr__model__parasitic__diode_pw2dn, anode at `body`, cathode at `vdd`), the dark operating point of the TIA broke Kirchhoff's current law at `body`. In tia_loop at ss_cold (schematic, a trial core with a 40 um clamp at tap 5 and 100 um2 of junction), 7.9 uA flowed from `body` into the upper segments of Rf while the lower segments, the clamp and the diode itself carried under 1 pA, and `tia_out` sat 33 mV below `pd` in the dark. With the chosen core (45 um clamp at tap 4, junction of 65 um2 and 32 um), tia_ac moved with it:
 
 | Junction at `body` | tia_ac tt | tia_ac ss_cold |
 |---|---|---|
