@@ -230,8 +230,8 @@ via1 $xtie $ytie h
 
 # cf between rf and the clamp, under the tia_out rail and over the fb rail,
 # so that neither plate runs beside the other net
-set cf_w 4.47
-set cf_l 4.47
+set cf_w 3.6
+set cf_l 3.6
 set xf 16.0
 set yf [expr {$ytop - $cf_l / 2.0 - 1.9}]
 device cf cap_mim_m3_1 $xf $yf w $cf_w l $cf_l

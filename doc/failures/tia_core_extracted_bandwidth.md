@@ -31,3 +31,14 @@ A schematic run with Cwell at 10 fF gave 80.9 MHz at ss_cold, and with Cf at 50 
 ## Open
 
 The drawn sizes follow the schematic, so the remedy is a design choice: a Cf smaller by the extracted 8 fF, or the p-well junction counted at what Magic extracts when the map chooses the point. The bandwidth row at ss_cold stays missed on the extracted netlist until then.
+
+## Fix
+
+Cf was made smaller by about the capacitance that the drawn clamp adds across Rf, and a little more for the well junction that extraction does not carry. With Cf at 3.6 by 3.6 um (about 26 fF drawn, 34 fF across Rf after extraction), `signoff sim signoff/cactus_eye.toml` on the extracted tia_core, mean_detector and post_amp gave:
+
+| Run | tt | ss_cold | ff_hot | ss, 85 C, 1.62 V |
+|---|---|---|---|---|
+| tia_ac bandwidth (MHz) | 95.2 | 85.5 | | 83.2 |
+| tia_loop worst margin (deg) | 56.7 | 48.3 | 82.9 | |
+
+A Cf of 4.0 by 4.0 um (32 fF) gave 81.4 MHz and 49.4 degrees at ss_cold, too close to the bandwidth limit, so the smaller capacitor was kept.
