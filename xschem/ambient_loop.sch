@@ -147,13 +147,13 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l84 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l87 sig_type=std_logic lab=preset}
-T {five times m14, so m14 starts near 50 na} 1450 -20 0 0 0.2 0.2 {}
+T {five times m14, so m14 rests near 50 na} 1450 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l88 sig_type=std_logic lab=tail_bias}
 C {devices/lab_pin.sym} 1420 170 0 1 {name=l89 sig_type=std_logic lab=preset}
 C {devices/lab_pin.sym} 1420 200 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 230 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {0.25 ua, charges c1 to the preset within the calibration} 1450 180 0 0 0.2 0.2 {}
+T {0.25 ua, sets how fast c1 reaches the preset} 1450 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M17 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l92 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l93 sig_type=std_logic lab=integ}
