@@ -22,4 +22,14 @@ All on the schematic, with the ambient_loop bench powering up from 0 V, offset +
 
 ## Status
 
-With attempt 5 the channel at tt decodes 2 and 100 uA with no chip errors and 2.96% and 5.68% duty-cycle distortion. The source still carries a few hundred nA when the first light comes and decays over several microseconds, which at 2 uA with the offset at +3 sigma keeps the mean of `tia_out` outside the 5% band (1 mV) of the ambient settling rows. That case stays missed, with its figure in the bench's `error_end_pct`. A preset that settles faster needs either a larger replica current with a wider replica or a smaller integrator capacitor at the same zero, which were not tried.
+With attempt 5 the channel at tt decodes 2 and 100 uA with no chip errors and 2.96% and 5.68% duty-cycle distortion. The source still carries a few hundred nA when the first light comes and decays over several microseconds, which at 2 uA with the offset at +3 sigma keeps the mean of `tia_out` outside the 5% band (1 mV) of the ambient settling rows. That case stays missed, with its figure in the bench's `error_end_pct`: 7.7% (ss_cold), 12.1% (tt) and 6.9% (ff_hot) of the swing at the end of the run, against 5%.
+
+Three scaled integrators were then tried on draft copies of the schematic (C1 5 pF, C2 0.65 pF, slew mirrors of 3 and 4), 2 and 30 uA with +21.7 mV at tt, ss_cold and ff_hot. None is kept, because each misses the margin row or the same case.
+
+| # | Tail M5 and R1 | 2 uA settling | 30 uA settling | Margin at 60 uA |
+|---|---|---|---|---|
+| 6 | L 4 um, 104 kOhm | 2.84 us (tt), 1.52 us (ss_cold) | 3.28 us, 3.44 us | 65.0 deg, 59.7 deg (ss_cold, missed) |
+| 7 | L 7 um, 104 kOhm | 5.00 us (tt), 6.99 us (ss_cold), 2.20 us (ff_hot) | 4.12, 4.22, 3.98 us | 69.5, 64.7, 65.0 deg |
+| 8 | L 4 um, 150 kOhm | 2.52, 1.50, 1.76 us | 3.44, 3.52, 3.26 us | 57.0, 49.7, 59.5 deg (missed) |
+
+A smaller capacitor charges faster during calibration, but the weaker tail that keeps the crossover also drains the leftover preset current more slowly after it. The remaining lever is a replica current of about 1 uA on a replica about 20 times wider than the source, or a calibration that ends later.
