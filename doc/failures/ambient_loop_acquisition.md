@@ -31,7 +31,7 @@ Runs 2 to 5 were made on a SPICE draft of the same circuit with the same stimulu
 
 ## Fix
 
-The integrator is a 20 pF MIM capacitor in series with a 26 kOhm res_high_po resistor, with 2.5 pF on the gate side for the chip-rate ripple. The zero near 300 kHz cancels most of the Rm Cm lag, so the transconductor's tail could be raised to about 0.4 uA. The crossover is then near 100 kHz at 15 uA and near 400 kHz at 60 uA with 75 to 83 degrees of margin, so the unity gain at the top of the range is about four times the plan's 100 kHz. The extra high-pass at strong light droops a two-chip run by a few percent of the swing, which the 100 uA eye can bear.
+The integrator is a 20 pF MIM capacitor in series with a 26 kOhm res_high_po resistor, with 2.5 pF on the gate side for the chip-rate ripple. The zero near 300 kHz cancels most of the Rm Cm lag, so the transconductor's tail could be raised to about 0.4 uA. The crossover is then near 100 kHz at 15 uA and 410 to 520 kHz at 60 uA with 71 to 82 degrees of margin, so the unity gain at the top of the range is four to five times the plan's 100 kHz. The extra high-pass at strong light droops a two-chip run by a few percent of the swing, which the 100 uA eye can bear.
 
 Slew acts in both directions through a second, small lvt pair on a 10-unit tail. Past about 75 mV above `pd` the excess of its `thr` side over six units is copied six times (twelve times half of it) into the capacitor. Past about 50 to 90 mV below `pd` the excess of its `pd` side over six units is copied sixteen times into it. The transconductor's mirror of 3 makes it rest 35 to 55 mV above `pd`, so a 2 uA signal (10 to 11 mV of mean at `tia_out`) leaves the source off at plus and minus 3 sigma of offset, and the dark source current stays near zero.
 
