@@ -19,6 +19,17 @@ iref vdd ibias 20u
 vcal cal_in 0 0
 rcal cal_in cal 50
 
+* a copy of Rf's eight segments, fed alone, since extraction renames the drawn core's own
+xcopy1 copy_top copy1 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy2 copy1 copy2 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy3 copy2 copy3 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy4 copy3 copy4 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy5 copy4 copy5 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy6 copy5 copy6 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy7 copy6 copy7 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+xcopy8 copy7 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.22 mult=1 m=1
+icopy 0 copy_top dc 0 ac 1
+
 .control
 ac lin 1 1e6 1e6
 let zt = mag(v(tia_out))
@@ -30,10 +41,14 @@ setplot noise2
 let in_rms_na = 1e9 * onoise_total / $zt_1mhz
 echo "in_rms_na = $&in_rms_na"
 
-* rf alone, to show that res_high_po makes thermal noise
-* these are the schematic's device names, which an extracted tia_core will change
-let rf_out = sqrt(onoise_total_r.xtia.xr1.rbody^2 + onoise_total_r.xtia.xr1.rhead^2)
-let rf_noise_na = 1e9 * rf_out / $zt_1mhz
+* rf's copy alone, to show that res_high_po makes thermal noise: its noise
+* current over the band, the share that rf adds at the input
+setplot ac1
+let rcopy = mag(v(copy_top))
+set rcopy_ohm = "$&rcopy"
+noise v(copy_top) icopy dec 20 1e5 1e8 1
+setplot noise4
+let rf_noise_na = 1e9 * onoise_total / $rcopy_ohm
 echo "rf_noise_na = $&rf_noise_na"
 .endc
 .end
