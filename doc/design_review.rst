@@ -112,31 +112,31 @@ The first cut left the TIA loop open at ss_cold and 100 uA, and every clamp that
      - breaks chip_errors and dcd at ss_cold
      - The plan quotes the loaded top, and the compression map judges each point with the tia_loop deck instead of single-stage sweeps.
      - compression map; tia_loop at every corner
-     - STATUS13
+     - covered: the map runs the tia_loop deck at every point, and tia_loop is met at every corner
    * - 14
      - tt against ss_cold, 100 uA. An 80 um clamp 0.1 V past the stage's compression point gave 20 degrees at tt, because stage 2 keeps high gain at the bottom of its swing. Every clamp that works at ss_cold conducts at tt.
      - no single clamp meets phase_margin at tt and chip_errors at ss_cold
      - The ambient loop takes the mean photocurrent away, so the clamp only trims the peak of a swing of about plus and minus 50 uA. The map adds 75 uA.
      - compression map; tia_loop at 0, 25, 50 and 100 uA, peak and trough, every corner; channel at 100 uA, every corner
-     - STATUS14
+     - covered: the ambient loop holds the mean, and the channel decodes 100 uA at every corner
    * - 15
      - CI. At the old per-run limits 9 channel runs and 90 offset runs alone take 297 CPU minutes, 37 minutes on 8 cores, and the loop runs were undercounted.
      - misses the 30-minute aim of CI
      - At most 2.5 CPU minutes for a channel run and 1 for an offset run on the extracted netlists at ss_cold. Offset runs at ss_cold and ff_hot power up once, with calibration.
      - CPU time of one channel and one offset run at ss_cold on the extracted netlists, and the CI wall time
-     - STATUS15
+     - covered: see the CPU times in the datasheet
    * - 16
      - ss_cold, dark. A stage pole ratio of 3.7 leaves 44.6 degrees, and A of 20 gives a crossover of 63 MHz against the budget's own 65 MHz floor.
      - a budget that passes a failing circuit
      - Stage pole at least 4.3 times the crossover, and A at least 21, at ss_cold.
      - nomograph or compression map at ss_cold
-     - STATUS16
+     - covered: A of 33.1 and a stage pole 8.6 times the crossover at ss_cold in the map
    * - 17
      - ss_cold, after extraction. The clamp's isolated p-well adds 15 to 25 fF of well junction to its body node, which the schematic lacked.
      - moves the margin after extraction
      - The p-well to deep n-well junction is in the schematic as the kit's diode at the drawn area.
      - tia_loop and tia_ac on the extracted tia_core
-     - STATUS17
+     - open: the kit diode can be neither simulated at this node nor matched in LVS, so it is listed; tia_loop and tia_ac are met on the extracted core
 
 Third round: the ambient loop
 -----------------------------
@@ -156,30 +156,32 @@ Third round: the ambient loop
      - breaks chip_errors at ss_cold
      - The integrator is preset while ``cal`` is high to the gate voltage of a diode-connected replica at about 0.1 uA, and extra slew current acts while ``thr`` and ``pd`` differ by more than about 50 mV.
      - ambient_loop bench, acquisition at 2, 30 and 100 uA with the offset at plus and minus 3 sigma, every corner; channel at 100 uA
-     - STATUS18
+     - open at 2 uA with the offset at +3 sigma, which is listed; every other case settles within 5 us
    * - 19
      - 100 uA, loop settled. The loop nulls the mean current through Rf alone, so with the clamp conducting only at the peak the cancelled current falls short of half the peak. A bench that holds the source at idc/2 sees half the real clamp current, and ``cal`` high with light never occurs.
      - threatens phase_margin and chip_errors at 100 uA
      - tia_loop and the map hold the source at the current that the circuit settles to, solved from a peak and a trough that share it. ``cal`` high is judged dark only. A matched clamp in the other direction is a map option.
      - tia_loop at every corner; compression map
-     - STATUS19
+     - covered
    * - 20
      - tt, 100 uA, every dark chip. With the clamp's body at ``pd`` the trough takes ``tia_out`` 0.50 to 0.57 V below the p-well, past the 0.3 V forward bias to which the kit's model is fitted.
      - every trough figure above 60 uA rests on a model outside its range
      - The body sits at a tap of Rf that keeps every junction within 0.3 V at the peak and at the trough, and tia_loop prints the largest forward bias.
      - tia_loop's printed forward bias at every corner
-     - STATUS20
+     - covered: at most 0.25 V at ss_cold and 100 uA
    * - 21
      - ss_cold, dark. The transconductor's ``pd``-side gate, sized for a 0.3 uA dark current, adds about 0.2 pF to ``pd``, and tia_ac and tia_noise left the loop out.
      - eats the noise margin unseen
      - That device is sized for capacitance, with a dark-current line of 1 uA, since a dark current moves ``tia_out`` and ``thr`` together. tia_ac and tia_noise carry the ambient loop.
      - tia_noise and tia_ac at every corner
-     - STATUS21
+     - covered: the loop adds 33 to 37 fF to pd
    * - 22
      - ss_cold, trough of a 100 uA signal. With an ideal source holding the ambient current, the last stage's diode load is off at the trough, the loop gain reaches 222 and the margin is 35 to 46 degrees with the clamps tried. This case came from a check of the plan's premise on the first-cut TIA, not from the reviewer.
      - breaks phase_margin at ss_cold once the ambient loop exists
      - The trough is the new limit, with the feedback capacitor and the ambient loop's set point as its levers.
      - tia_loop's trough at every corner; compression map
-     - STATUS22
+     - covered: a split stage load and 26 fF across Rf leave 48 degrees at the ss_cold trough on the extracted core
+
+Three choices made while building the front end depart from the plan and go to the next review. Each stage's diode load is split into an nfet_01v8 of 6 um and an nfet_01v8_lvt of 2 um, because the all-nfet_01v8 load reached at most 42 degrees at the ss_cold trough. The feedback capacitor is 26 fF, not the map's 40 fF, because the drawn clamp adds 8 fF across Rf and extraction keeps a third of the well junction. The ambient loop crosses over near 100 kHz at 15 uA but near 400 kHz at 60 uA, because its integrator carries a zero that cancels most of the Rm Cm lag.
 
 Found sound in these rounds: a feedback capacitor of 50 fF costs no bandwidth, the clamp's dark leakage, the noise budget terms, the extra flicker of an lvt diode load, ``cal`` high in the dark, the 23 calibration cycles, power, start-up to a single operating point, the post-amplifier's common-mode range at ss_cold, the ambient loop's sign, range and small-signal margin, baseline wander, the transimpedance at 1 MHz, the mode changes at calibration and under the offset pulses, and the Layout section's matching and wiring margin.

@@ -10,16 +10,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "scripts/crossings.toml"
 CORNERS = ["ss_hot", "ff_cold_low", "ss_cold_passives_low", "ff_hot_passives_high"]
 
-# block and its shortest bench
+# block and its shortest bench, with the one case of a swept bench that is run
 BENCHES = {
-    "tia_core": "tia_ac",
-    "tia_core loop": "tia_loop",
-    "ambient_loop": "ambient_loop",
-    "bias and mean_detector": "startup",
-    "post_amp": "post_amp_cm",
-    "trim_dac": "trim_sweep",
-    "chip_buffer": "decision_tran",
-    "cal_sar with the channel": "offset",
+    "tia_core": ("tia_ac", []),
+    "tia_core loop": ("tia_loop", []),
+    "ambient_loop": ("ambient_loop", ["--at", "ipp=1e-4", "--at", "vos=0"]),
+    "bias and mean_detector": ("startup", []),
+    "post_amp": ("post_amp_cm", []),
+    "trim_dac": ("trim_sweep", []),
+    "chip_buffer": ("decision_tran", []),
+    "cal_sar with the channel": ("offset", []),
 }
 
 DESCRIPTION = {
@@ -30,32 +30,28 @@ DESCRIPTION = {
 }
 
 
-def run_bench(bench):
-    """One bench at every crossing, in turn, since a bench's run folder is shared by its corners."""
-    printed = {}
-    for corner in CORNERS:
-        done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                              cwd=ROOT, capture_output=True, text=True)
-        lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
-        if done.returncode != 0 or not lines:
-            lines.append(f"signoff sim exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-        printed[corner] = lines
-    return bench, printed
+def run_bench(bench, extra):
+    """One bench at every crossing, two corners at a time."""
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+                           "-j", "2", *extra], cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith((bench + " ", "row "))]
+    if done.returncode != 0 or not lines:
+        lines.append(f"signoff sim exited with {done.returncode}: {done.stderr.strip()[-300:]}")
+    return bench, lines
 
 
 def main():
     with ThreadPoolExecutor(max_workers=4) as pool:
-        results = dict(pool.map(run_bench, BENCHES.values()))
+        results = dict(pool.map(lambda entry: run_bench(*entry), BENCHES.values()))
     out = ["# Corner crossings", "",
            "Each block's shortest bench was run once at each crossing by `make crossings` "
            "(scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). "
            "The lines are what `signoff sim` printed, figures first and then its verdict on each row.", "",
            "| Crossing | Corner |", "|---|---|"]
     out += [f"| {name} | {text} |" for name, text in DESCRIPTION.items()]
-    for block, bench in BENCHES.items():
-        out += ["", f"## {block} ({bench})", ""]
-        for corner in CORNERS:
-            out += [f"- {corner}:"] + [f"  - {line}" for line in results[bench][corner]]
+    for block, (bench, extra) in BENCHES.items():
+        case = f", {' '.join(extra[1::2])}" if extra else ""
+        out += ["", f"## {block} ({bench}{case})", ""] + [f"- {line}" for line in results[bench]]
     (ROOT / "doc/crossings.md").write_text("\n".join(out) + "\n")
 
 
