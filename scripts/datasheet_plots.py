@@ -1,4 +1,4 @@
-"""Datasheet curves from schematic runs at tt: transimpedance and channel waveforms."""
+"""Datasheet curves from runs at tt on the extracted core: transimpedance and channel waveforms."""
 
 import subprocess
 import sys
@@ -37,7 +37,7 @@ def transimpedance():
     axes.set_ylabel("transimpedance (dBOhm)")
     axes.set_ylim(40, 90)
     axes.grid(True, which="both", alpha=0.3)
-    axes.set_title("TIA with its loads, dark, tt, schematic (tia_ac)", fontsize=9)
+    axes.set_title("TIA with its loads, dark, tt, extracted core (tia_ac)", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "transimpedance.png", dpi=90)
 
@@ -52,7 +52,7 @@ def channel():
         shown = (time[window] - stimulus.PATTERN_START) * 1e9
         rows[0][column].plot(shown, waves["tia_out"][window], label="tia_out")
         rows[0][column].plot(shown, waves["thr"][window], label="thr")
-        rows[0][column].set_title(f"{float(ipp) * 1e6:g} uA peak-to-peak, tt, schematic (channel)", fontsize=9)
+        rows[0][column].set_title(f"{float(ipp) * 1e6:g} uA peak-to-peak, tt, extracted core (channel)", fontsize=9)
         rows[1][column].plot(shown, waves["chips"][window], color="black")
         rows[1][column].set_xlabel("time from pattern start (ns)")
     rows[0][0].set_ylabel("V")
