@@ -38,7 +38,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
 
 # a stale cell would be loaded and drawn over, so it goes first
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/shapes.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null

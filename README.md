@@ -1,6 +1,6 @@
 # cactus-eye
 
-cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. A photocurrent of 2 to 100 uA peak-to-peak is drawn out of `pd`, and rail-to-rail Manchester chips leave at `chips` at 100 Mchip/s. A three-stage inverter transimpedance amplifier (80 dBOhm) converts the current to a voltage, a mean detector derives the decision threshold, and a five-transistor post-amplifier with an inverter buffer makes the decision. A 6-bit trim DAC nulls the decision offset, and its code is set at power-up by a successive-approximation controller in SystemVerilog.
+cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. A photocurrent of 2 to 100 uA peak-to-peak is drawn out of `pd`, and rail-to-rail Manchester chips leave at `chips` at 100 Mchip/s. A three-stage inverter transimpedance amplifier (80 dBOhm) converts the current to a voltage, a mean detector derives the decision threshold, and a five-transistor post-amplifier with an inverter buffer makes the decision. A 6-bit trim DAC nulls the decision offset, and its code is set at power-up by a successive-approximation controller in SystemVerilog. A slow ambient loop sources the mean photocurrent back into `pd`, so the TIA sees only the signal's swing about its mean.
 
 ```
                  ibias
@@ -8,13 +8,13 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
                  [bias]------------------+-----------------+
                    | tail_bias           | dac_bias        |
  pd --+--[tia_core]--tia_out--+--[post_amp]--pa_out--[chip_buffer]-- chips
-      |   Rf || clamp         |    +    -   mir/out                 |
+      |   Rf || clamp, Cf     |    +    -   mir/out                 |
   photodiode                  |         |      ^                     |
   (bench)                     +--[mean_detector]--thr               |
-                                   ^ cal    [trim_dac]<--trim[5:0]   |
-                                   |            ^                    |
-                                   +------------+-----[cal_sar]<-----+
-                                                  clk, rst_n, cal_en
+      ^                            ^ cal  |  [trim_dac]<--trim[5:0]  |
+      |                            |      |     ^                    |
+      +--[ambient_loop]<-----------+------+     +-----[cal_sar]<-----+
+         source into pd, off while cal            clk, rst_n, cal_en
 ```
 
 ## Results
@@ -39,28 +39,30 @@ The misses at ss_cold are explained in doc/failures/ and listed in signoff/pendi
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with its d_cosim code model and Icarus Verilog's ivlng.so, xschem, Icarus Verilog, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of the project. `signoff run signoff/cactus_eye.toml` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt.
+The project needs these tools on the PATH: ngspice 45 with its d_cosim code model and Icarus Verilog's ivlng.so, xschem, Icarus Verilog, Magic (with the kit's magicrc), KLayout for the layout pictures, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of the project. `signoff run signoff/cactus_eye.toml` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt, and the Makefile installs them into build/venv, which the benches' post scripts and the tests use.
 
 ## Use
 
 On a fresh machine, from the project root:
 
 ```
-make channel    # the channel bench at typical, printing chip errors and duty-cycle distortion
-make test       # builds the netlists and the cal_sar image, then runs the pytest suite
+make channel    # the channel bench at typical, printing chip errors, duty-cycle distortion and calibration time
+make test       # builds the venv, the netlists, the layouts and the cal_sar image, then runs the pytest suite
 ```
 
-`bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. `make nomograph` and `make plots` remake the committed PNG files in doc/img/ and are not run in CI.
+`bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. These targets are not run in CI: `make compression` remakes the compression map (doc/compression_map.md and its plot), `make crossings` runs each block's shortest bench at the corner crossings into doc/crossings.md, and `make nomograph`, `make plots` and `make layout-plots` remake the committed PNG files in doc/img/.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf blocks as xschem schematics and symbols |
+| layout/ | Magic scripts of the drawn blocks (tia_core, mean_detector, post_amp), which write into build/layout |
 | spice/ | the channel subcircuit `cactus_eye`, hand-written |
 | rtl/ | `cal_sar` in SystemVerilog, with its one-vector wrapper for d_cosim |
 | benches/ | ngspice testbenches, one for each bench name of the sign-off configuration |
 | cactus_eye/ | measurement code: raw files, chip alignment and errors, duty-cycle distortion, bandwidth, offset |
-| scripts/ | nomograph, stimulus generator and datasheet plots |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures and plots |
+| scripts/ | nomograph, compression map, stimulus generator, corner crossings, layout pictures and datasheet plots |
+| signoff/ | sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
+| doc/ | datasheet, design review, compression map, corner crossings, design failures and plots |
+| tests/ | pytest cases of the measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
