@@ -19,23 +19,24 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/cactus_eye.toml` in a CI run (`bash .ci/run` on a clean clone, 2026-12-21) on the schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the binding rows of the specification, which hold after extraction, are not signed off.
+Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit d24978e (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-21). The TIA core, the mean detector and the post-amplifier are drawn, and every bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. No figure comes from a model yet.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.75 | 80.61 | 78.68 | tia_ac | schematic |
-| -3 dB bandwidth (MHz) | at least 80 | 103.5 | 120.5 | 102.9 | tia_ac | schematic |
-| phase margin, dark (deg) | at least 45 | 101.1 | 91.0 | 100.7 | tia_loop, idc=0 | schematic |
-| phase margin, 100 uA DC (deg) | at least 45 | 92.0 | no crossover (missed) | 54.8 | tia_loop, idc=100e-6 | schematic |
-| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 46.6 | 48.9 | 47.8 | tia_noise | schematic |
-| start-up settling (ns) | at most 300 | 16.1 | 15.4 | 16.0 | startup | schematic |
-| chip errors at 2 / 30 / 100 uA | 0 | 0 / 0 / 0 | 0 / 0 / no decoding (missed) | 0 / 0 / 0 | channel, code 100000 on pins | schematic |
-| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 4.37 / 1.37 / 5.62 | 18.4 (missed) / 5.64 / none | 9.49 / 1.38 / 6.34 | channel, code 100000 on pins | schematic |
-| power at 2 / 100 uA (mW) | at most 14 at tt | 3.87 / 4.51 | | | channel | schematic |
-| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.10 | | | offset | schematic |
-| offset before trim, sigma of 30 samples (uA) | reported | 0.33 | | | offset | schematic |
+| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.73 | 80.54 | 78.65 | tia_ac | extracted core |
+| -3 dB bandwidth (MHz) | at least 80 | 95.2 | 85.5 | 100.7 | tia_ac | extracted core |
+| phase margin, worst of 0, 25, 50 and 100 uA, peak, trough and dark (deg) | at least 45 | 56.7 | 48.3 | 82.9 | tia_loop | extracted core |
+| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 44.7 | 44.3 | 46.6 | tia_noise | extracted core |
+| start-up settling (ns) | at most 300 | 16.7 | 17.8 | 16.2 | startup | extracted core |
+| chip errors at 2 / 30 / 100 uA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | channel, cal_sar acting | extracted core |
+| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 0.25 / 0.47 / 8.19 | 0.60 / 3.42 / 10.84 | 1.26 / 2.67 / 5.47 | channel, cal_sar acting | extracted core |
+| power at 2 / 100 uA (mW) | at most 14 at tt | 4.03 / 4.34 | | | channel | extracted core |
+| calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | 2.46 | 2.46 | channel | extracted core |
+| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.09 | 0.07 | 0.09 | offset | extracted core |
+| offset before trim, sigma of 30 samples (uA) | reported | 0.29 | | | offset | extracted core |
+| ambient loop settling at 2 uA, offset +3 sigma | at most 5 us (project row) | not settled | not settled | not settled | ambient_loop | schematic |
 
-The misses at ss_cold are explained in doc/failures/ and listed in signoff/pending, which also holds every part not built yet (layouts, the Verilog-A model, the logic bench and flow, and the planted faults). The datasheet is doc/datasheet.md, and the design review of the plan is doc/design_review.rst.
+tia_core, mean_detector and post_amp pass DRC and LVS in their own configurations, and each meets its block row there. The open rows are listed in signoff/pending, which also holds every part not built yet (the Verilog-A model, the logic bench and flow, and two planted faults) and the two TIA misses at the corner crossings (doc/crossings.md). The datasheet is doc/datasheet.md, the design review is doc/design_review.rst, and the failures met on the way are in doc/failures/.
 
 ## Tools
 
