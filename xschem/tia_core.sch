@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1180 -600 0 0 {name=l37 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l38 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l39 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l40 sig_type=std_logic lab=body}
-T {clamp: closes the 100 ua peak at ss_cold (loop gain 1.4), 47 deg at the trough} 1270 -640 0 0 0.2 0.2 {}
+T {clamp 45 um: closes the 100 ua peak at ss_cold (loop gain 2.9), 48 deg at the trough, extracted} 1270 -640 0 0 0.2 0.2 {}
 T {own p-well over deep n-well, body at tap 4/8: junctions within 0.25 v of forward bias} 1270 -615 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -800 0 0 {name=C1 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -830 0 1 {name=l43 sig_type=std_logic lab=tia_out}

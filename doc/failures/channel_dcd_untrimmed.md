@@ -11,3 +11,7 @@ The offset bench at ss_cold without mismatch reads a raw offset of +0.25 uA at c
 ## Fix
 
 The channel bench must take its trim code from cal_sar (in d_cosim, as the offset bench does) before its figures count at the corners. Until then a run at a corner gives the code on the command line, for example `--at code=27` at ss_cold.
+
+## Resolution
+
+The channel bench now runs cal_sar in d_cosim and takes no code from the bench. At ss_cold and 2 uA it calibrates to code 27 and reads 0.60% (CI run, extracted core).

@@ -11,3 +11,7 @@ The same as the missing phase margin at 100 uA DC at ss_cold (tia_phase_margin_1
 ## Fix
 
 None in this cut. The row stays on the pending list with the phase margin row. A fix needs a change to the plan: a clamp that carries 100 uA with under about 0.4 V across it at ss_cold, or a last stage with more swing than a diode-loaded inverter gives at 1.62 V.
+
+## Resolution
+
+The ambient loop now sources the mean photocurrent into `pd`, so the TIA sees about plus and minus half the peak and the clamp trims only the peak. With cal_sar acting and the extracted core, the channel decodes 100 uA at ss_cold with 0 chip errors and 10.84% duty-cycle distortion (CI run of `signoff run signoff/cactus_eye.toml`, as quoted in the README).
