@@ -70,7 +70,7 @@ The noise is an estimate from .noise, with the kit's flicker models on.
 | capacitance added to `pd` (fF) | at most 100 | 34.7 | 37.2 | 32.8 | ambient_offset |
 | transconductor offset, sigma of 20 samples (mV) | reported | 7.24 | 6.62 | 9.95 | ambient_offset |
 
-The offsets of the settling and dark rows are 3 sigma of each corner's own 20 samples. At 2 uA with the offset at +3 sigma the source still carries 0.1 to 0.35 uA when `cal` falls, and it drains too slowly for the 1 mV band of a 2 uA signal. This row is open. The crossover is near 100 kHz at 15 uA but near 400 kHz at 60 uA, because the zero of the integrator cancels most of the Rm Cm lag.
+The offsets of the settling and dark rows are 3 sigma of each corner's own 20 samples. At 2 uA with the offset at +3 sigma the source still carries 0.1 to 0.35 uA when `cal` falls, and it drains too slowly for the 1 mV band of a 2 uA signal. This row is open. The crossover is near 400 kHz at 60 uA (394 kHz at tt in the CI run), and near 100 kHz at 15 uA in the design runs of the ambient_loop bench (`signoff sim`, schematic), because the zero of the integrator cancels most of the Rm Cm lag.
 
 ## Decision path
 

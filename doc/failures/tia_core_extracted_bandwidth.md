@@ -28,9 +28,7 @@ A schematic run with Cwell at 10 fF gave 80.9 MHz at ss_cold, and with Cf at 50 
 2. Cf between Rf and the clamp, under the tia_out rail and over the fb rail: 10.42 fF, 75.7 MHz.
 3. Clamp gates contacted on one side only, source and drain metal over the middle half of each strip, rails 0.3 um wide: 8.27 fF, 76.7 MHz.
 
-## Open
-
-The drawn sizes follow the schematic, so the remedy is a design choice: a Cf smaller by the extracted 8 fF, or the p-well junction counted at what Magic extracts when the map chooses the point. The bandwidth row at ss_cold stays missed on the extracted netlist until then.
+The drawn sizes followed the schematic, so the remedy was a design choice: a Cf smaller by the extracted 8 fF, or the p-well junction counted at what Magic extracts.
 
 ## Fix
 
