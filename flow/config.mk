@@ -1,0 +1,31 @@
+FLOW_SOURCES := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = cal_sar
+export DESIGN_NICKNAME = cal_sar
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(abspath $(FLOW_SOURCES)/../rtl/cal_sar.sv)
+export SDC_FILE = $(FLOW_SOURCES)constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# corners
+# The digital supply runs from 1.62 to 1.98 V over -40 to 85 C. The kit's
+# files stop at 1.60 V (ss) and 1.95 V (ff), the nearest outside or at the
+# range. At 1.60 V sky130 shows temperature inversion, and the cold ss file is
+# slower on the register and clock buffer arcs, so slow is ss at -40 C. Fast is
+# ff at -40 C, the quickest clock to output, and the 30 mV left below 1.98 V
+# is covered by the hold margin.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.6
+
+export OR_SEED = 42
