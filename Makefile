@@ -91,3 +91,21 @@ compression: netlist venv
 
 clean:
 	rm -rf build
+
+# calibration logic: stock flow on sky130hd, timed at slow and fast, about a minute on two cores
+FLOW_SOURCES := rtl/cal_sar.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/sta.tcl
+
+.PHONY: flow flow-plot
+
+flow: build/flow/cal_sar.gds
+
+build/flow/cal_sar.gds: $(FLOW_SOURCES)
+	@mkdir -p build/flow
+	flow/run.sh build/flow > build/flow/figures.txt
+	@cat build/flow/figures.txt
+
+# outside CI: the routed block from the flow's final GDS
+flow-plot: doc/img/cal_sar_layout.png
+
+doc/img/cal_sar_layout.png: build/flow/cal_sar.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
