@@ -10,7 +10,8 @@ set_timing_derate -late 1.05
 # bench pins
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
-# trim, cal and done switch the DAC and the threshold gate
+# trim, cal and done switch the DAC and the threshold gate. The analog path
+# settles over the rest of a trial, so the pins are only held to one period.
 set_load 0.02 [all_outputs]
 set_output_delay 0 -clock clk [all_outputs]
 

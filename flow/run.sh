@@ -75,9 +75,12 @@ worst() {
 }
 setup=() hold=()
 for name in slow slow_hot fast fast_hot; do
-  s=$(figure $name setup_slack_ns) h=$(figure $name hold_slack_ns)
+  s=$(figure $name setup_slack_ns)
+  h=$(figure $name hold_slack_ns)
+  slews=$(figure $name slew_violations)
+  caps=$(figure $name capacitance_violations)
   setup+=("$s") hold+=("$h")
-  echo "$name: setup $s ns, hold $h ns"
+  echo "$name: setup $s ns, hold $h ns, $slews slew and $caps capacitance violations"
 done
 
 cells=$(awk '$1 == "cells" { print $2 }' "$out/sta_slow.txt")

@@ -19,7 +19,7 @@ read_sdc $::env(SDC)
 read_spef $::env(SPEF)
 set_propagated_clock [all_clocks]
 
-# the flow's SDC may carry its own derate, so set it again here
+# derate again, whatever the SDC holds
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -49,6 +49,8 @@ puts $report "endpoints [llength [all_registers -data_pins]]"
 puts $report "untimed $untimed"
 puts $report "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts $report "hold_slack_ns [format %.4f [worst_slack -min]]"
+puts $report "slew_violations [sta::max_slew_violation_count]"
+puts $report "capacitance_violations [sta::max_capacitance_violation_count]"
 close $report
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
