@@ -11,11 +11,11 @@ export SYNTH_HDL_FRONTEND = slang
 
 # corners
 # The digital supply runs from 1.62 to 1.98 V over -40 to 85 C. The kit's
-# files stop at 1.60 V (ss) and 1.95 V (ff), the nearest outside or at the
-# range. At 1.60 V sky130 shows temperature inversion, and the cold ss file is
-# slower on the register and clock buffer arcs, so slow is ss at -40 C. Fast is
-# ff at -40 C, the quickest clock to output, and the 30 mV left below 1.98 V
-# is covered by the hold margin.
+# nearest files are ss at 1.60 V, just below the range, and ff at 1.95 V, the
+# highest it has. At 1.60 V sky130 shows temperature inversion, and ss at -40 C
+# is the slower on the flop and clock buffer arcs, so it is the slow corner.
+# ff at -40 C has the quickest clock to output, and the hold margin covers the
+# 30 mV by which 1.95 V falls short of 1.98 V. run.sh times the 100 C files too.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
