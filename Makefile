@@ -95,7 +95,7 @@ clean:
 # calibration logic: stock flow on sky130hd, timed at slow and fast, about a minute on two cores
 FLOW_SOURCES := rtl/cal_sar.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/sta.tcl
 
-.PHONY: flow flow-plot
+.PHONY: flow flow-plot flow-drc
 
 flow: build/flow/cal_sar.gds
 
@@ -109,3 +109,9 @@ flow-plot: doc/img/cal_sar_layout.png
 
 doc/img/cal_sar_layout.png: build/flow/cal_sar.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
+
+# outside CI: Magic's full DRC deck on the routed block
+flow-drc: build/flow/cal_sar.gds flow/magic_drc.tcl
+	cd build/flow && $(MAGIC) ../../flow/magic_drc.tcl > magic_drc.log 2>&1 < /dev/null
+	@grep -q '^magic_drc_errors = 0$$' build/flow/magic_drc.log || { grep '^drc\|^magic' build/flow/magic_drc.log; echo "see build/flow/magic_drc.log"; exit 1; }
+	@grep '^magic_drc_errors' build/flow/magic_drc.log

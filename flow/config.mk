@@ -28,4 +28,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.6
 
+# The resizer's own pick for port buffers is clkdlybuf4s15_1, a delay cell that
+# Magic flags for licon.8a, so the ports get plain buffers.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
 export OR_SEED = 42
