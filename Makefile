@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist rtl venv layout layout-plots test signoff channel nomograph compression crossings plots clean
 
-all: netlist rtl venv layout
+all: netlist rtl venv layout logic-images
 
 venv: $(VENV)/installed
 
@@ -91,3 +91,17 @@ compression: netlist venv
 
 clean:
 	rm -rf build
+
+# calibration logic in Icarus: the self-checking bench around the trim path model, and the reset test
+LOGIC_BENCHES := cal_sar_bench cal_sar_reset
+
+.PHONY: logic logic-images
+
+logic-images: $(patsubst %,build/logic/%.vvp,$(LOGIC_BENCHES))
+
+build/logic/%.vvp: benches/%.sv rtl/cal_sar.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s $* -o $@ rtl/cal_sar.sv $<
+
+logic: venv
+	$(PYTHON) -m cactus_eye.logic_bench
