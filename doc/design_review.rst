@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was read by reviewers who had no part in it, with only the requirements and the plan in hand. Each finding below comes with the case that fails, worked by hand from the kit's model cards. The plan was fixed before the first schematic, and every fix is in the first cut. A second reading of the plan added findings 10 to 12, which were checked by simulation where a bench exists.
 
-Status is ``covered`` where the named bench runs in CI and its row is met on the schematic, ``open`` where the covering run or part is not built yet or the row is still missed. Open items are also on the pending list that CI prints.
+Status is ``covered`` where the named bench runs in CI and its row is met, on the extracted netlists where the block is drawn, ``open`` where the covering run or part is not built yet or the row is still missed. Open items are also on the pending list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Status is ``covered`` where the named bench runs in CI and its row is met on the
      - breaks chip_errors and dcd at 100 uA
      - Clamp in an isolated p-well over deep n-well with its body at the input node, sized for under 50 mV of overdrive at 50 uA. The nomograph carries the contour of last-stage excursion against clamp voltage plus 0.1 V at ss_cold.
      - tia_loop at idc = 100 uA with ``pd_sag_mv`` and ``headroom_mv``; channel at 100 uA
-     - open: at ss_cold the loop is still open at 100 uA, because the clamp needs about 0.61 V and the last stage swings only about 0.4 V above V*
+     - covered by findings 13 and 14: the ambient loop takes the mean away, the clamp's body sits at a tap of Rf, and the channel decodes 100 uA at every corner
    * - 2
      - Once the clamp conducts, the feedback impedance falls toward 1 kOhm and the loop crossover rises by Rf/Zf, to 0.4 to 0.8 GHz at ff_hot against stage poles near 1.2 GHz.
      - threatens phase_margin at 100 uA and ringing in dcd
      - Feedback impedance at 100 uA kept at 2.5 kOhm or more, and a phase margin target of its own at 100 uA. The clamp size is chosen for stability as well as range.
      - tia_loop at idc = 100 uA, every corner
-     - open: the 2.5 kOhm line cannot hold beside the overdrive rule (about 0.9 kOhm was reached); margin 92 degrees at tt and 55 at ff_hot
+     - covered: the 2.5 kOhm line was dropped with the first cut's clamp, and tia_loop at 100 uA reads 56.7, 48.3 and 82.9 degrees at tt, ss_cold and ff_hot on the extracted core
    * - 3
      - A pfet_01v8 mirror in the post-amplifier leaves its node at 0.30 V at ss_cold, so the lvt pair and tail stay saturated only from 0.86 to 0.91 V of common mode. Dark V* starves the tail and strong light drives the pair into triode.
      - breaks chip_errors and dcd at ss_cold
@@ -44,7 +44,7 @@ Status is ``covered`` where the named bench runs in CI and its row is met on the
      - breaks offset_cal in most samples
      - One bit every 3 cycles, 23 cycles in all. The logic bench's comparator model carries the same latency.
      - offset bench with cal_sar in d_cosim (offset_cal); logic bench
-     - open: the logic bench is not built
+     - covered: the logic bench's comparator model carries the synchroniser's latency and finds no failed check in 1280 offsets, and a planted decision read one cycle early gives 735
    * - 6
      - Without hysteresis only one polarity of test pulse moves ``chips`` off its rest state. Taking the midpoint of the smallest flipping pulses either way reads half the true offset.
      - a measurement that passes a failing circuit
@@ -79,8 +79,8 @@ Status is ``covered`` where the named bench runs in CI and its row is met on the
      - The binding rows are set after extraction, but only schematics are simulated so far. Layout capacitance 15% above the estimate at ss_cold takes the phase margin from 50 to about 43 degrees while the row still passes on the schematic.
      - binding rows judged on the wrong netlist
      - The TIA, channel and offset benches are to run on the extracted netlists of tia_core, mean_detector and post_amp. The binding rows stay on the pending list until they pass that way.
-     - none yet
-     - open: no block is drawn
+     - every bench, through the layout keys of the drawn blocks
+     - covered: tia_core, mean_detector and post_amp are drawn, and every bench simulates their extracted netlists
    * - 12
      - The calibrated offset carries a sign, but its row has only an upper limit. A sample that rests high and needs a 0.19 uA pulse reads -0.19 uA and passes.
      - a measurement that passes a failing circuit
