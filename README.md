@@ -40,7 +40,7 @@ tia_core, mean_detector and post_amp pass DRC and LVS in their own configuration
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with its d_cosim code model and Icarus Verilog's ivlng.so, xschem, Icarus Verilog, Magic (with the kit's magicrc), KLayout for the layout pictures, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of the project. `signoff run signoff/cactus_eye.toml` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt, and the Makefile installs them into build/venv, which the benches' post scripts and the tests use.
+The project needs these tools on the PATH: ngspice 45 with its d_cosim code model and Icarus Verilog's ivlng.so, OpenVAF for the Verilog-A model, xschem, Icarus Verilog, Magic (with the kit's magicrc), Yosys with its built-in read_slang, OpenROAD and OpenSTA, OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow), KLayout for the layout pictures, the sky130A kit under $PDK_ROOT, and `signoff`, the sign-off command of the project. `signoff run signoff/cactus_eye.toml` judges every row of the specification over the corners. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. Python packages are pinned in requirements.txt, and the Makefile installs them into build/venv, which the benches' post scripts, the model bench and the tests use.
 
 ## Use
 
@@ -51,7 +51,7 @@ make channel    # the channel bench at typical, printing chip errors, duty-cycle
 make test       # builds the venv, the netlists, the layouts and the cal_sar image, then runs the pytest suite
 ```
 
-`bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. These targets are not run in CI: `make compression` remakes the compression map (doc/compression_map.md and its plot), `make crossings` runs each block's shortest bench at the corner crossings into doc/crossings.md, and `make nomograph`, `make plots` and `make layout-plots` remake the committed PNG files in doc/img/.
+`bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/, and prints signoff/pending. These targets are not run in CI: `make sensitivity`, `make eye` and `make compression-curve` run the long records on the Verilog-A model into doc/, `make compression` remakes the compression map (doc/compression_map.md and its plot), `make crossings` runs each block's shortest bench at the corner crossings into doc/crossings.md, `make flow` runs the OpenROAD flow of cal_sar on its own, and `make nomograph`, `make plots`, `make layout-plots` and `make flow-plot` remake the committed PNG files in doc/img/.
 
 ## Layout of the sources
 
@@ -61,8 +61,10 @@ make test       # builds the venv, the netlists, the layouts and the cal_sar ima
 | layout/ | Magic scripts of the drawn blocks (tia_core, mean_detector, post_amp), which write into build/layout |
 | spice/ | the channel subcircuit `cactus_eye`, hand-written |
 | rtl/ | `cal_sar` in SystemVerilog, with its one-vector wrapper for d_cosim |
-| benches/ | ngspice testbenches, one for each bench name of the sign-off configuration |
-| cactus_eye/ | measurement code: raw files, chip alignment and errors, duty-cycle distortion, bandwidth, offset |
+| model/ | the Verilog-A model of the front end and the decision |
+| flow/ | the OpenROAD flow script of cal_sar, its configuration, constraints and timing script |
+| benches/ | ngspice testbenches, one for each deck bench of the sign-off configuration, and the two Icarus testbenches of cal_sar |
+| cactus_eye/ | measurement code (raw files, chip alignment and errors, duty-cycle distortion, bandwidth, offset), the model bench and its fits, the logic bench's runner |
 | scripts/ | nomograph, compression map, stimulus generator, corner crossings, layout pictures and datasheet plots |
 | signoff/ | sign-off configurations (the channel, and one for each drawn block), the locked limits and the pending list |
 | doc/ | datasheet, design review, compression map, corner crossings, design failures and plots |
