@@ -9,9 +9,9 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv layout layout-plots test signoff channel nomograph compression crossings plots clean
+.PHONY: all netlist rtl venv layout model layout-plots test signoff channel nomograph compression crossings plots clean
 
-all: netlist rtl venv layout
+all: netlist rtl venv layout model
 
 venv: $(VENV)/installed
 
@@ -91,3 +91,10 @@ compression: netlist venv
 
 clean:
 	rm -rf build
+
+# behavioural model of the front end
+model: build/model/front_end.osdi
+
+build/model/front_end.osdi: model/front_end.va
+	@mkdir -p build/model
+	openvaf $< -o $@

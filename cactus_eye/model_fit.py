@@ -1,0 +1,270 @@
+"""Fits of the front-end model's parameters to block simulations, and the eye arithmetic."""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+from scipy.special import erfc, erfcinv
+
+
+class FitError(ValueError):
+    pass
+
+
+def _band(frequency, low, high):
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"fewer than two points between {low:.3g} and {high:.3g} Hz")
+    return inside
+
+
+def shunt(frequency, admittance, low=1e6, high=300e6):
+    """Conductance and capacitance of an admittance G + jwC, least squares over a band."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = _band(frequency, low, high)
+    omega = 2 * np.pi * frequency[inside]
+    conductance = float(np.mean(admittance[inside].real))
+    capacitance = float(np.dot(omega, admittance[inside].imag) / np.dot(omega, omega))
+    return conductance, capacitance
+
+
+def stage(frequency, gain, impedance, external=0.0, at=1e6, low=10e6, high=1e9):
+    """Transconductance, output conductance and node capacitance of an inverting stage.
+
+    gain is the stage's voltage gain with its load, and impedance the node's impedance to ground
+    under the same load with the stage input held. The stage is then a current gm into go + jwC,
+    and external, an admittance that the model carries apart (such as the feedback network), is
+    taken out of go and C.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    total = 1 / np.asarray(impedance, dtype=complex)
+    own = total - np.asarray(external, dtype=complex)
+    conductance, capacitance = shunt(frequency, own, low, high)
+    if conductance <= 0 or capacitance <= 0:
+        raise FitError(f"node admittance {conductance:.3g} S, {capacitance:.3g} F is not passive")
+    index = int(np.argmin(np.abs(frequency - at)))
+    transconductance = float((-np.asarray(gain, dtype=complex)[index] * total[index]).real)
+    if transconductance <= 0:
+        raise FitError("the stage does not invert")
+    return transconductance, conductance, capacitance
+
+
+def ekv(voltage, current, threshold, slope):
+    """Square of a softplus: exponential below the threshold, square law above it."""
+    argument = np.clip((np.asarray(voltage, dtype=float) - threshold) / slope, -200, 200)
+    return current * np.log1p(np.exp(argument)) ** 2
+
+
+def fit_ekv(voltage, current, floor=1e-9):
+    """Current, threshold and slope of ekv() through the points whose current exceeds floor."""
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = current > floor
+    if np.count_nonzero(keep) < 4:
+        raise FitError("fewer than four points carry current")
+    voltage, current = voltage[keep], current[keep]
+    middle = voltage[int(np.argmin(np.abs(np.log(current) - np.log(np.sqrt(current.min() * current.max())))))]
+
+    def residual(values):
+        return np.log(ekv(voltage, *values)) - np.log(current)
+
+    fit = least_squares(residual, [current.max() / 4, middle, 0.05],
+                        bounds=([1e-12, voltage.min() - 1, 1e-3], [1.0, voltage.max() + 1, 1.0]))
+    if not fit.success or np.max(np.abs(fit.fun)) > 1.0:
+        raise FitError(f"the square-law fit misses by a factor of {math.exp(np.max(np.abs(fit.fun))):.3g}")
+    return tuple(float(value) for value in fit.x)
+
+
+def swing(excursion, limited):
+    """Limit s of s tanh(e / s) through open-circuit excursions e of one sign."""
+    excursion = np.asarray(excursion, dtype=float)
+    limited = np.asarray(limited, dtype=float)
+    if len(excursion) < 3:
+        raise FitError("fewer than three points on one side of the stage's swing")
+    top = float(np.max(np.abs(limited)))
+
+    def residual(values):
+        return values[0] * np.tanh(excursion / values[0]) - limited
+
+    fit = least_squares(residual, [top], bounds=([top * 0.5], [top * 3]))
+    return float(fit.x[0])
+
+
+def first_order_tau(frequency, response):
+    """Time constant of a first-order low-pass from its -3 dB frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(response, dtype=complex))
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude < level)
+    if not len(below) or below[0] == 0:
+        raise FitError("the low-pass does not fall 3 dB within the sweep")
+    last = below[0]
+    share = (magnitude[last - 1] - level) / (magnitude[last - 1] - magnitude[last])
+    corner = frequency[last - 1] * (frequency[last] / frequency[last - 1]) ** share
+    return 1 / (2 * math.pi * corner)
+
+
+def integrator(frequency, admittance):
+    """Leak, hold capacitance, integrating capacitance and series resistance of G + jwC2 + jwC1 / (1 + jwRC1)."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    high = admittance[-1].imag / omega[-1]
+    leak = max(admittance[0].real, 1e-15)
+    series = admittance[-1].real - leak
+
+    def residual(values):
+        conductance, hold, integ, resistance = np.exp(values)
+        model = conductance + 1j * omega * hold + 1j * omega * integ / (1 + 1j * omega * resistance * integ)
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([leak, max(high, total * 0.05), max(total - high, total * 0.5), 1 / max(series, leak)])
+    fit = least_squares(residual, start)
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.2:
+        raise FitError("the integrator admittance does not fit two capacitors, a resistor and a leak")
+    return tuple(float(value) for value in np.exp(fit.x))
+
+
+def step(delta, current, threshold, width):
+    """A current that sets in smoothly once delta passes threshold (upward for a positive threshold)."""
+    sign = 1.0 if threshold >= 0 else -1.0
+    return sign * current * 0.5 * (1 + np.tanh((sign * delta - abs(threshold)) / width))
+
+
+def transconductor(delta, current):
+    """tanh transconductor with an offset, plus slew currents that set in beyond a dead band each way."""
+    delta = np.asarray(delta, dtype=float)
+    current = np.asarray(current, dtype=float)
+    scale = float(np.max(np.abs(current)))
+    if scale <= 0:
+        raise FitError("the transconductor carries no current")
+    offset = crossing(delta, current, 0.0)
+    small = np.abs(delta - offset) < 0.02
+    slope = np.polyfit(delta[small], current[small], 1)[0]
+    if slope <= 0:
+        raise FitError("the transconductor has the wrong sign")
+
+    # the pair inside the slew dead band first, then the slew currents on what it leaves
+    near = np.abs(delta) < 0.06
+    main = float(np.max(np.abs(current[near])))
+
+    def residual_main(values):
+        return (values[0] * np.tanh((delta[near] - values[2]) / values[1]) - current[near]) / main
+
+    fit = least_squares(residual_main, [main * 2, main * 2 / slope, offset],
+                        bounds=([1e-12, 1e-3, offset - 0.05], [1e-3, 1.0, offset + 0.05]))
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
+        raise FitError(f"the transconductor's pair misses by {np.max(np.abs(fit.fun)) * main:.3g} A")
+    pair = tuple(float(value) for value in fit.x)
+    rest = current - pair[0] * np.tanh((delta - pair[2]) / pair[1])
+
+    def residual(values):
+        up, up_threshold, down, down_threshold, width = values
+        return (step(delta, up, up_threshold, width) + step(delta, down, -down_threshold, width) - rest) / scale
+
+    top, bottom = float(rest.max()), float(-rest.min())
+    fit = least_squares(residual, [top, 0.12, bottom, 0.12, 0.03],
+                        bounds=([0.0, 0.0, 0.0, 0.0, 1e-3], [1e-3, 0.5, 1e-3, 0.5, 0.3]))
+    if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
+        raise FitError(f"the transconductor's slew currents miss by {np.max(np.abs(fit.fun)) * scale:.3g} A")
+    names = ("ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_down",
+             "slew_down_voltage", "slew_width")
+    return dict(zip(names, pair + tuple(float(value) for value in fit.x)))
+
+
+def crossing(x, y, level):
+    """First x at which y crosses level, linearly interpolated."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    index = np.flatnonzero(np.sign(y[1:]) != np.sign(y[:-1]))
+    if not len(index):
+        raise FitError(f"the curve never crosses {level:.4g}")
+    k = index[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+# eye and error rate
+
+def q_for_rate(rate):
+    """Q of a symmetric eye at a chip error rate, from rate = 0.5 erfc(Q / sqrt 2)."""
+    return float(math.sqrt(2) * erfcinv(2 * rate))
+
+
+def error_rate(high, low, sigma_high, sigma_low, threshold=0.0):
+    """Chip error rate of equally likely levels with Gaussian spreads about a threshold."""
+    if sigma_high <= 0 or sigma_low <= 0:
+        raise FitError("an eye level has no spread")
+    q_high = (high - threshold) / sigma_high
+    q_low = (threshold - low) / sigma_low
+    return float(0.25 * erfc(q_high / math.sqrt(2)) + 0.25 * erfc(q_low / math.sqrt(2)))
+
+
+def q_factor(high, low, sigma_high, sigma_low):
+    if sigma_high + sigma_low <= 0:
+        raise FitError("the eye has no spread")
+    return float((high - low) / (sigma_high + sigma_low))
+
+
+def eye(samples, sent):
+    """Mean and spread of the decision samples of light chips and of dark ones."""
+    samples = np.asarray(samples, dtype=float)
+    sent = np.asarray(sent, dtype=bool)
+    if len(samples) != len(sent) or np.all(sent) or not np.any(sent):
+        raise FitError("the eye needs samples of both levels")
+    light, dark = samples[sent], samples[~sent]
+    return float(light.mean()), float(dark.mean()), float(light.std()), float(dark.std())
+
+
+def sensitivity(high, low, spread_high, spread_low, noise, offset=0.0, rate=1e-9, largest=1e-3):
+    """Peak-to-peak input at which the chip error rate falls to rate.
+
+    The eye levels and their pattern-dependent spreads are per ampere of peak-to-peak input,
+    so they scale with it; the noise and the decision offset do not.
+    """
+    if high <= low:
+        raise FitError("the eye is closed")
+
+    def excess(amplitude):
+        sigma_high = math.hypot(noise, amplitude * spread_high)
+        sigma_low = math.hypot(noise, amplitude * spread_low)
+        value = error_rate(amplitude * high, amplitude * low, sigma_high, sigma_low, offset)
+        return math.log(max(value, 1e-300)) - math.log(rate)
+
+    smallest = 1e-12
+    if excess(largest) > 0:
+        raise FitError(f"the error rate stays above {rate:.3g} up to {largest:.3g} A")
+    if excess(smallest) < 0:
+        raise FitError("the error rate is below the target with no input")
+    return float(brentq(excess, smallest, largest, xtol=1e-12))
+
+
+# seeded noise
+
+def noise_waveform(frequency, density, step, points, seed):
+    """A seeded current waveform whose one-sided spectrum follows density (A/rtHz).
+
+    The density is interpolated on a log-frequency scale and held flat outside the given range.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise FitError("the noise density is not finite and positive")
+    rng = np.random.default_rng(seed)
+    bins = np.fft.rfftfreq(points, step)
+    sampling = 1 / step
+    power = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density ** 2)
+    power[0] = 0.0
+    spectrum = np.sqrt(power * sampling * points / 4) * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins)))
+    if points % 2 == 0:
+        spectrum[-1] = spectrum[-1].real * math.sqrt(2)
+    return np.fft.irfft(spectrum, n=points)
+
+
+def band_rms(frequency, density, low, high):
+    """rms of a one-sided density over a band, trapezoidal on the given points."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = _band(frequency, low, high)
+    return float(math.sqrt(np.trapezoid(np.asarray(density)[inside] ** 2, frequency[inside])))

@@ -1,0 +1,106 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module front_end(pd, tia_out, thr, chips, hold);
+    inout pd, tia_out, thr, chips, hold;
+    electrical pd, tia_out, thr, chips, hold;
+    electrical n1, n2, integ;
+
+    // operating point
+    parameter real vdd = 1.8 from (0:inf);                     // V
+    parameter real vstar = 0.8 from (0:inf);                   // V, dark level of pd, n1, n2 and tia_out
+
+    // input node: photodiode, stage 1 gate with its Miller share, wiring
+    parameter real cin = 4.3e-12 from [0:inf);                 // F
+    parameter real gin = 0.0 from [0:inf);                     // S
+
+    // three stages: transconductance, own output conductance, node capacitance
+    parameter real gm1 = 4e-3 from [0:inf);                    // S
+    parameter real go1 = 1.3e-3 from (0:inf);                  // S
+    parameter real c1 = 100e-15 from (0:inf);                  // F
+    parameter real gm2 = 4e-3 from [0:inf);                    // S
+    parameter real go2 = 1.3e-3 from (0:inf);                  // S
+    parameter real c2 = 100e-15 from (0:inf);                  // F
+    parameter real gm3 = 4e-3 from [0:inf);                    // S
+    parameter real go3 = 1.3e-3 from (0:inf);                  // S
+    parameter real c3 = 100e-15 from (0:inf);                  // F
+
+    // open-circuit swing of the last stage above and below vstar
+    parameter real swing_high = 0.6 from (0:inf);              // V
+    parameter real swing_low = 0.6 from (0:inf);               // V
+
+    // feedback network
+    parameter real rf = 10e3 from (0:inf);                     // Ohm
+    parameter real cf = 34e-15 from [0:inf);                   // F
+    parameter real clamp_current = 1e-6 from [0:inf);          // A
+    parameter real clamp_voltage = 0.4;                        // V
+    parameter real clamp_slope = 0.05 from (0:inf);            // V
+
+    // mean detector
+    parameter real tau_mean = 0.5e-6 from (0:inf);             // s
+
+    // ambient loop
+    parameter real ambient = 1.0 from [0:1];                   // 1 closes the loop, 0 holds the source off
+    parameter real ota_current = 1e-6 from [0:inf);            // A
+    parameter real ota_voltage = 0.05 from (0:inf);            // V
+    parameter real ota_offset = 0.0;                           // V
+    parameter real slew_up = 0.0 from [0:inf);                 // A, thr above pd
+    parameter real slew_up_voltage = 0.1 from [0:inf);         // V
+    parameter real slew_down = 0.0 from [0:inf);               // A, thr below pd
+    parameter real slew_down_voltage = 0.1 from [0:inf);       // V
+    parameter real slew_width = 0.03 from (0:inf);             // V
+    parameter real hold_cap = 2.5e-12 from (0:inf);            // F
+    parameter real integ_cap = 20e-12 from (0:inf);            // F
+    parameter real integ_res = 160e3 from (0:inf);             // Ohm
+    parameter real hold_leak = 1e-12 from (0:inf);             // S
+    parameter real preset = 1.0;                               // V
+    parameter real source_current = 1e-6 from [0:inf);        // A
+    parameter real source_voltage = 1.0;                       // V
+    parameter real source_slope = 0.05 from (0:inf);           // V
+
+    // decision
+    parameter real offset = 0.0;                               // V, at tia_out against thr
+    parameter real decision_width = 1e-3 from (0:inf);         // V
+    parameter real unit_conductance = 1e-3 from (0:inf);       // S, scales the unloaded internal branches
+
+    real excursion, limited, drop, clamp, delta, isource, ota, catch_up;
+
+    analog begin
+        // input node
+        I(pd) <+ cin * ddt(V(pd)) + gin * (V(pd) - vstar);
+
+        // stages 1 and 2
+        I(n1) <+ gm1 * (V(pd) - vstar) + go1 * (V(n1) - vstar) + c1 * ddt(V(n1));
+        I(n2) <+ gm2 * (V(n1) - vstar) + go2 * (V(n2) - vstar) + c2 * ddt(V(n2));
+
+        // stage 3, its open-circuit excursion limited smoothly on each side
+        excursion = -gm3 / go3 * (V(n2) - vstar);
+        if (excursion > 0)
+            limited = swing_high * tanh(excursion / swing_high);
+        else
+            limited = swing_low * tanh(excursion / swing_low);
+        I(tia_out) <+ go3 * (V(tia_out) - vstar - limited) + c3 * ddt(V(tia_out));
+
+        // feedback: rf, cf and the clamp
+        drop = V(tia_out, pd);
+        clamp = clamp_current * pow(ln(1 + limexp((drop - clamp_voltage) / clamp_slope)), 2);
+        I(tia_out, pd) <+ drop / rf + clamp + cf * ddt(drop);
+
+        // mean detector, a first-order low-pass that does not load tia_out
+        I(thr) <+ unit_conductance * (V(thr) - V(tia_out)) + unit_conductance * tau_mean * ddt(V(thr));
+
+        // ambient loop: transconductor and slew current on the integrator, source into pd
+        delta = V(thr, pd);
+        ota = ambient * ota_current * tanh((delta - ota_offset) / ota_voltage);
+        catch_up = ambient * 0.5 * (slew_up * (1 + tanh((delta - slew_up_voltage) / slew_width))
+                                    - slew_down * (1 + tanh((-delta - slew_down_voltage) / slew_width)));
+        I(hold) <+ ota + hold_cap * ddt(V(hold)) + hold_leak * (V(hold) - preset);
+        I(integ) <+ catch_up + integ_cap * ddt(V(integ));
+        I(hold, integ) <+ V(hold, integ) / integ_res;
+        isource = ambient * source_current * pow(ln(1 + limexp((source_voltage - V(hold)) / source_slope)), 2);
+        I(pd) <+ -isource;
+
+        // decision, a steep smooth step of the input difference
+        V(chips) <+ 0.5 * vdd * (1 + tanh((V(tia_out, thr) - offset) / decision_width));
+    end
+endmodule
