@@ -139,7 +139,8 @@ def reference(bench):
 save v(pd) v(tia_out)
 op
 let vstar = v(pd)
-echo "vstar = $&vstar"
+let dark_drop = v(tia_out) - v(pd)
+print vstar dark_drop
 ac dec 40 1e5 1e10
 set filetype=binary
 set wr_singlescale
@@ -148,14 +149,15 @@ write reference_ac.raw v(tia_out)
 """
     values = bench.run("reference", body)
     response = bench.raw("reference_ac.raw")
-    return printed(values, "vstar")[0], response["frequency"], response["tia_out"]
+    vstar, drop = printed(values, "vstar", "dark_drop")
+    return vstar, drop, response["frequency"], response["tia_out"]
 
 
-def open_loop(bench, vstar):
+def open_loop(bench, vstar, dark_drop):
     """The core with its loop broken between pd and fb: stage gains, node admittances, Rf and Cf, Cin."""
     body = circuit("tia_ac.sp", [("xtia pd pd tia_out", "xtia pd fb tia_out"), ("iph pd 0 dc 0 ac 1", f"""
-vpd pd 0 dc {vstar} ac 0
-vfb fb 0 dc {vstar} ac 0
+vpd pd 0 dc {vstar:.10e} ac 0
+vfb fb 0 dc {vstar:.10e} ac 0
 iinj1 0 xtia.n1 dc 0 ac 0
 iinj2 0 xtia.n2 dc 0 ac 0
 iinj3 0 tia_out dc 0 ac 0""")]) + f"""
@@ -163,6 +165,9 @@ iinj3 0 tia_out dc 0 ac 0""")]) + f"""
 set filetype=binary
 set wr_singlescale
 save v(xtia.n1) v(xtia.n2) v(tia_out) v(fb) i(vpd) i(vfb)
+op
+let open_drop = v(tia_out) - v(fb)
+print open_drop
 
 * drive pd
 alter @vpd[acmag] = 1
@@ -205,7 +210,12 @@ dc vpd {vstar - 0.1} {vstar + 0.1} 1m
 wrdata open_dc.txt v(xtia.n2) v(tia_out)
 .endc
 """
-    bench.run("open_loop", body)
+    values = bench.run("open_loop", body)
+    # The clamp's capacitances step where its drain and source swap, at zero volts across it, so the
+    # broken loop must keep the sign that the closed loop has in the dark.
+    open_drop, = printed(values, "open_drop")
+    if open_drop * dark_drop <= 0:
+        raise BenchError(f"the broken loop puts {open_drop:.3g} V across the clamp, the closed loop {dark_drop:.3g} V")
     runs = {name: bench.raw(f"open_{name}.raw") for name in ("drive", "n1", "n2", "out", "feedback")}
     runs["dc"] = bench.columns("open_dc.txt", ("vpd", "n2", "out"))
     return runs
@@ -332,9 +342,13 @@ write ambient_integ.raw admittance
 
 
 def decision(bench, vstar):
-    """Post-amplifier, trim DAC and buffer: balance point at the reset code and one step either side."""
+    """Post-amplifier, trim DAC and buffer: balance point at the reset code and one step either side.
+
+    A coarse sweep finds each balance point and a fine one resolves it, since every DC point of
+    this chain costs several milliseconds.
+    """
     codes = {"reset": 0b100000, "up": 0b100001, "down": 0b011111}
-    body = f"""
+    circuit_lines = f"""
 vdd vdd 0 {{vdd}}
 ibias vdd ibias 20u
 xbias ibias tail_bias dac_bias vdd 0 bias
@@ -349,23 +363,23 @@ xamp inp inn out mir tail_bias vdd 0 post_amp
 xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
 xbuf out chips vdd 0 chip_buffer
 cload chips 0 50f
-.control
-set wr_singlescale
 """
-    for name, code in codes.items():
-        body += "".join(f"alter vt{bit} dc = {self_level(code, bit)}\n" for bit in range(6))
-        body += f"dc vd -0.06 0.06 0.1m\nwrdata decision_{name}.txt v(chips)\n"
-    body += ".endc\n"
-    bench.run("decision", body.replace("{level}", str(bench.vdd)))
-    results = {}
-    for name in codes:
-        sweep = bench.columns(f"decision_{name}.txt", ("difference", "chips"))
-        results[name] = (sweep["difference"], sweep["chips"])
+    half = bench.vdd / 2
+    windows = {name: (-0.06, 0.06, 2e-3) for name in codes}
+    for stage in ("coarse", "fine"):
+        body = circuit_lines + ".control\nset wr_singlescale\n"
+        for name, code in codes.items():
+            low, high, step = windows[name]
+            body += "".join(f"alter vt{bit} dc = {bench.vdd if code >> bit & 1 else 0}\n" for bit in range(6))
+            body += f"dc vd {low:.6g} {high:.6g} {step:.6g}\nwrdata decision_{stage}_{name}.txt v(chips)\n"
+        bench.run(f"decision_{stage}", body + ".endc\n")
+        results = {}
+        for name in codes:
+            sweep = bench.columns(f"decision_{stage}_{name}.txt", ("difference", "chips"))
+            results[name] = (sweep["difference"], sweep["chips"])
+            centre = model_fit.crossing(*results[name], half)
+            windows[name] = (centre - 1e-3, centre + 1e-3, 10e-6)
     return results
-
-
-def self_level(code, bit):
-    return "{level}" if code >> bit & 1 else "0"
 
 
 # fit
@@ -448,8 +462,8 @@ def fit_source(hold, current):
 
 MODEL_KEYS = ("vdd", "vstar", "cin", "gin", "gm1", "go1", "c1", "gm2", "go2", "c2", "gm3", "go3", "c3",
               "swing_high", "swing_low", "rf", "cf", "clamp_current", "clamp_voltage", "clamp_slope", "tau_mean",
-              "ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_down",
-              "slew_down_voltage", "slew_width",
+              "ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
+              "slew_down", "slew_down_voltage", "slew_down_width",
               "hold_leak", "hold_cap", "integ_cap", "integ_res", "preset", "source_current", "source_voltage", "source_slope",
               "offset", "decision_width")
 
@@ -492,8 +506,11 @@ def write_pwl(path, times, values):
     Path(path).write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in zip(times, values)))
 
 
-def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="model_eye"):
-    """One transient of several model instances: per amplitude a clean copy and a noisy copy."""
+def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="model_eye", band=None):
+    """One transient of several model instances: per amplitude a clean copy and a noisy copy.
+
+    With a band, a third copy carries noise limited to it.
+    """
     sent = stimulus.pattern_chips()
     levels = stimulus.manchester([0] * (EYE_PREAMBLE // 2)) + sent * periods + [0]
     start = EYE_START + EYE_PREAMBLE * stimulus.CHIP
@@ -501,26 +518,29 @@ def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="mod
     points = stimulus.ramp_points(EYE_START, levels, stimulus.CHIP)
     steps = int(math.ceil(stop / NOISE_STEP)) + 1
     times = np.arange(steps) * NOISE_STEP
-    current = model_fit.noise_waveform(density[0], density[1], NOISE_STEP, steps, seed)
-    write_pwl(bench.folder / f"{name}_noise.pwl", times, current)
+    sources = {"noisy": model_fit.noise_waveform(density[0], density[1], NOISE_STEP, steps, seed)}
+    if band is not None:
+        sources["band"] = model_fit.noise_waveform(density[0], density[1], NOISE_STEP, steps, seed, band)
+    for copy, current in sources.items():
+        write_pwl(bench.folder / f"{name}_{copy}.pwl", times, current)
 
     lines = [model_card(parameters)]
     saves = []
+    copies = ["clean"] + list(sources)
     for index, amplitude in enumerate(amplitudes):
-        for copy in ("clean", "noisy"):
+        for copy in copies:
             tag = f"{copy}{index}"
             lines.append(f"n{tag} pd_{tag} out_{tag} thr_{tag} chips_{tag} hold_{tag} front_end_fit")
             lines.append(f"i{tag} pd_{tag} 0 pwl({pwl(points, amplitude)})")
             lines.append(f".ic v(hold_{tag})={parameters['preset']:.9g}")
             saves += [f"out_{tag}", f"thr_{tag}"]
-            if copy == "noisy":
+            if copy != "clean":
                 lines.append(f"a{tag} [%id(pd_{tag} 0)] noise_{tag}")
-                lines.append(f".model noise_{tag} filesource (file=\"{name}_noise.pwl\" amploffset=[0] amplscale=[1])")
+                lines.append(f".model noise_{tag} filesource (file=\"{name}_{copy}.pwl\" amploffset=[0] amplscale=[1])")
     body = "\n".join(lines) + f"""
 .options reltol=1e-4
 .control
 set filetype=binary
-set wr_singlescale
 save {' '.join(saves)}
 tran 0.1n {stop:.6g} 0 0.1n
 write {name}.raw {' '.join(saves)}
@@ -530,7 +550,7 @@ write {name}.raw {' '.join(saves)}
     waves = bench.raw(f"{name}.raw")
     results = []
     for index in range(len(amplitudes)):
-        results.append({copy: waves[f"out_{copy}{index}"] - waves[f"thr_{copy}{index}"] for copy in ("clean", "noisy")})
+        results.append({copy: waves[f"out_{copy}{index}"] - waves[f"thr_{copy}{index}"] for copy in copies})
     return waves["time"], start, sent * periods, results
 
 
@@ -541,6 +561,23 @@ def decision_samples(time, difference, sent, start):
     return np.interp(centres, time, difference), delay
 
 
+def eye_figures(time, start, sent, run, offset, amplitude=REFERENCE_AMPLITUDE):
+    """Eye levels and spreads of the clean copy, the noise of the noisy ones, and the sensitivity from them."""
+    samples, delay = decision_samples(time, run["clean"], sent, start)
+    high, low, spread_high, spread_low = model_fit.eye(samples, sent)
+    values = {"high": high, "low": low, "delay": delay}
+    noisy, _ = decision_samples(time, run["noisy"], sent, start)
+    values["q"] = model_fit.q_factor(*model_fit.eye(noisy, sent))
+    for copy, suffix in (("noisy", ""), ("band", "_band")):
+        if copy not in run:
+            continue
+        sigma = noise_sigma(time, run["clean"], run[copy], start)
+        values["sigma" + suffix] = sigma
+        values["sensitivity" + suffix] = model_fit.sensitivity(high / amplitude, low / amplitude, spread_high / amplitude,
+                                                               spread_low / amplitude, sigma, offset)
+    return values
+
+
 def noise_sigma(time, clean, noisy, start):
     keep = time >= start
     residual = (noisy - clean)[keep]
@@ -548,8 +585,8 @@ def noise_sigma(time, clean, noisy, start):
 
 
 def analyse(bench):
-    vstar, reference_frequency, reference_response = reference(bench)
-    open_runs = open_loop(bench, vstar)
+    vstar, dark_drop, reference_frequency, reference_response = reference(bench)
+    open_runs = open_loop(bench, vstar, dark_drop)
     clamp = clamp_curve(bench)
     frequency, density, in_rms, decision_noise = noise(bench)
     mean_tau = mean_detector(bench, vstar)
@@ -576,22 +613,20 @@ def analyse(bench):
     figures["decision_noise_mv"] = decision_noise * 1e3
 
     # eye at a small reference amplitude, where the model is linear, and the noise at the decision point
-    time, start, sent, runs = model_eye(bench, parameters, (frequency, density), [REFERENCE_AMPLITUDE], bench.seed)
-    samples, delay = decision_samples(time, runs[0]["clean"], sent, start)
-    high, low, spread_high, spread_low = model_fit.eye(samples, sent)
-    sigma = noise_sigma(time, runs[0]["clean"], runs[0]["noisy"], start)
-    noisy, _ = decision_samples(time, runs[0]["noisy"], sent, start)
-    sensitivity = model_fit.sensitivity(high / REFERENCE_AMPLITUDE, low / REFERENCE_AMPLITUDE,
-                                        spread_high / REFERENCE_AMPLITUDE, spread_low / REFERENCE_AMPLITUDE,
-                                        sigma, parameters["offset"])
-    figures["sensitivity_ua"] = sensitivity * 1e6
-    figures["eye_high_mv"] = high * 1e3
-    figures["eye_low_mv"] = low * 1e3
-    figures["model_noise_mv"] = sigma * 1e3
-    figures["q_reference"] = model_fit.q_factor(*model_fit.eye(noisy, sent))
-    figures["eye_delay_ns"] = delay * 1e9
-    figures["offset_raw_ua"] = parameters["offset_raw"] / 10 ** (figures["model_zt_dbohm"] / 20) * 1e6
-    figures["offset_cal_ua"] = parameters["offset"] / 10 ** (figures["model_zt_dbohm"] / 20) * 1e6
+    time, start, sent, runs = model_eye(bench, parameters, (frequency, density), [REFERENCE_AMPLITUDE], bench.seed,
+                                        band=NOISE_BAND)
+    eye = eye_figures(time, start, sent, runs[0], parameters["offset"])
+    figures["sensitivity_ua"] = eye["sensitivity"] * 1e6
+    figures["sensitivity_band_ua"] = eye["sensitivity_band"] * 1e6
+    figures["eye_high_mv"] = eye["high"] * 1e3
+    figures["eye_low_mv"] = eye["low"] * 1e3
+    figures["model_noise_mv"] = eye["sigma"] * 1e3
+    figures["model_band_noise_mv"] = eye["sigma_band"] * 1e3
+    figures["q_reference"] = eye["q"]
+    figures["eye_delay_ns"] = eye["delay"] * 1e9
+    zt = 10 ** (figures["model_zt_dbohm"] / 20)
+    figures["offset_raw_ua"] = parameters["offset_raw"] / zt * 1e6
+    figures["offset_cal_ua"] = parameters["offset"] / zt * 1e6
 
     figures.update(printable(parameters))
     return figures
@@ -604,7 +639,8 @@ UNITS = {"cin": ("cin_pf", 1e12), "gin": ("gin_us", 1e6), "rf": ("rf_kohm", 1e-3
          "ota_current": ("ota_current_ua", 1e6), "ota_voltage": ("ota_voltage_mv", 1e3),
          "ota_offset": ("ota_offset_mv", 1e3), "slew_up": ("slew_up_ua", 1e6),
          "slew_up_voltage": ("slew_up_voltage_mv", 1e3), "slew_down": ("slew_down_ua", 1e6),
-         "slew_down_voltage": ("slew_down_voltage_mv", 1e3), "slew_width": ("slew_width_mv", 1e3), "hold_cap": ("hold_cap_pf", 1e12),
+         "slew_down_voltage": ("slew_down_voltage_mv", 1e3), "slew_up_width": ("slew_up_width_mv", 1e3),
+         "slew_down_width": ("slew_down_width_mv", 1e3), "hold_cap": ("hold_cap_pf", 1e12),
          "integ_cap": ("integ_cap_pf", 1e12), "hold_leak": ("hold_leak_ns", 1e9), "integ_res": ("integ_res_kohm", 1e-3),
          "source_current": ("source_current_ua", 1e6), "source_voltage": ("source_voltage_v", 1),
          "source_slope": ("source_slope_mv", 1e3), "offset_raw": ("offset_raw_mv", 1e3),

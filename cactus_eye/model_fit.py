@@ -148,7 +148,7 @@ def transconductor(delta, current):
         raise FitError("the transconductor has the wrong sign")
 
     # the pair inside the slew dead band first, then the slew currents on what it leaves
-    near = np.abs(delta) < 0.06
+    near = np.abs(delta) < 0.05
     main = float(np.max(np.abs(current[near])))
 
     def residual_main(values):
@@ -162,16 +162,16 @@ def transconductor(delta, current):
     rest = current - pair[0] * np.tanh((delta - pair[2]) / pair[1])
 
     def residual(values):
-        up, up_threshold, down, down_threshold, width = values
-        return (step(delta, up, up_threshold, width) + step(delta, down, -down_threshold, width) - rest) / scale
+        up, up_threshold, up_width, down, down_threshold, down_width = values
+        return (step(delta, up, up_threshold, up_width) + step(delta, down, -down_threshold, down_width) - rest) / scale
 
     top, bottom = float(rest.max()), float(-rest.min())
-    fit = least_squares(residual, [top, 0.12, bottom, 0.12, 0.03],
-                        bounds=([0.0, 0.0, 0.0, 0.0, 1e-3], [1e-3, 0.5, 1e-3, 0.5, 0.3]))
+    fit = least_squares(residual, [top, 0.12, 0.03, bottom, 0.12, 0.03],
+                        bounds=([0.0, 0.0, 1e-3, 0.0, 0.0, 1e-3], [1e-3, 0.5, 0.3, 1e-3, 0.5, 0.3]))
     if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
         raise FitError(f"the transconductor's slew currents miss by {np.max(np.abs(fit.fun)) * scale:.3g} A")
-    names = ("ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_down",
-             "slew_down_voltage", "slew_width")
+    names = ("ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
+             "slew_down", "slew_down_voltage", "slew_down_width")
     return dict(zip(names, pair + tuple(float(value) for value in fit.x)))
 
 
@@ -243,10 +243,11 @@ def sensitivity(high, low, spread_high, spread_low, noise, offset=0.0, rate=1e-9
 
 # seeded noise
 
-def noise_waveform(frequency, density, step, points, seed):
+def noise_waveform(frequency, density, step, points, seed, band=None):
     """A seeded current waveform whose one-sided spectrum follows density (A/rtHz).
 
-    The density is interpolated on a log-frequency scale and held flat outside the given range.
+    The density is interpolated on a log-frequency scale and held flat outside the given range;
+    a band (low, high) keeps only the noise inside it.
     """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
@@ -257,6 +258,8 @@ def noise_waveform(frequency, density, step, points, seed):
     sampling = 1 / step
     power = np.interp(np.log(np.maximum(bins, frequency[0])), np.log(frequency), density ** 2)
     power[0] = 0.0
+    if band is not None:
+        power[(bins < band[0]) | (bins > band[1])] = 0.0
     spectrum = np.sqrt(power * sampling * points / 4) * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins)))
     if points % 2 == 0:
         spectrum[-1] = spectrum[-1].real * math.sqrt(2)

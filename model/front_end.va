@@ -46,9 +46,10 @@ module front_end(pd, tia_out, thr, chips, hold);
     parameter real ota_offset = 0.0;                           // V
     parameter real slew_up = 0.0 from [0:inf);                 // A, thr above pd
     parameter real slew_up_voltage = 0.1 from [0:inf);         // V
+    parameter real slew_up_width = 0.03 from (0:inf);          // V
     parameter real slew_down = 0.0 from [0:inf);               // A, thr below pd
     parameter real slew_down_voltage = 0.1 from [0:inf);       // V
-    parameter real slew_width = 0.03 from (0:inf);             // V
+    parameter real slew_down_width = 0.03 from (0:inf);        // V
     parameter real hold_cap = 2.5e-12 from (0:inf);            // F
     parameter real integ_cap = 20e-12 from (0:inf);            // F
     parameter real integ_res = 160e3 from (0:inf);             // Ohm
@@ -92,8 +93,8 @@ module front_end(pd, tia_out, thr, chips, hold);
         // ambient loop: transconductor and slew current on the integrator, source into pd
         delta = V(thr, pd);
         ota = ambient * ota_current * tanh((delta - ota_offset) / ota_voltage);
-        catch_up = ambient * 0.5 * (slew_up * (1 + tanh((delta - slew_up_voltage) / slew_width))
-                                    - slew_down * (1 + tanh((-delta - slew_down_voltage) / slew_width)));
+        catch_up = ambient * 0.5 * (slew_up * (1 + tanh((delta - slew_up_voltage) / slew_up_width))
+                                    - slew_down * (1 + tanh((-delta - slew_down_voltage) / slew_down_width)));
         I(hold) <+ ota + hold_cap * ddt(V(hold)) + hold_leak * (V(hold) - preset);
         I(integ) <+ catch_up + integ_cap * ddt(V(integ));
         I(hold, integ) <+ V(hold, integ) / integ_res;
