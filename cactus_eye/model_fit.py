@@ -135,44 +135,47 @@ def step(delta, current, threshold, width):
 
 
 def transconductor(delta, current):
-    """tanh transconductor with an offset, plus slew currents that set in beyond a dead band each way."""
+    """tanh transconductor with an offset, plus slew currents that set in beyond a dead band each way.
+
+    The pair is fitted inside 50 mV, where the slew currents must be negligible, and the slew
+    currents on what it leaves. Fitting both in turns or together let the slew steps take over
+    the pair on the ambient loop's own curves.
+    """
     delta = np.asarray(delta, dtype=float)
     current = np.asarray(current, dtype=float)
     scale = float(np.max(np.abs(current)))
     if scale <= 0:
         raise FitError("the transconductor carries no current")
     offset = crossing(delta, current, 0.0)
-    small = np.abs(delta - offset) < 0.02
-    slope = np.polyfit(delta[small], current[small], 1)[0]
+    near = np.abs(delta) < 0.05
+    slope = np.polyfit(delta[near], current[near], 1)[0]
     if slope <= 0:
         raise FitError("the transconductor has the wrong sign")
 
-    # the pair inside the slew dead band first, then the slew currents on what it leaves
-    near = np.abs(delta) < 0.05
-    main = float(np.max(np.abs(current[near])))
-
-    def residual_main(values):
-        return (values[0] * np.tanh((delta[near] - values[2]) / values[1]) - current[near]) / main
-
-    fit = least_squares(residual_main, [main * 2, main * 2 / slope, offset],
-                        bounds=([1e-12, 1e-3, offset - 0.05], [1e-3, 1.0, offset + 0.05]))
-    if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
-        raise FitError(f"the transconductor's pair misses by {np.max(np.abs(fit.fun)) * main:.3g} A")
-    pair = tuple(float(value) for value in fit.x)
-    rest = current - pair[0] * np.tanh((delta - pair[2]) / pair[1])
-
-    def residual(values):
+    def slew(values):
         up, up_threshold, up_width, down, down_threshold, down_width = values
-        return (step(delta, up, up_threshold, up_width) + step(delta, down, -down_threshold, down_width) - rest) / scale
+        return step(delta, up, up_threshold, up_width) + step(delta, down, -down_threshold, down_width)
 
-    top, bottom = float(rest.max()), float(-rest.min())
-    fit = least_squares(residual, [top, 0.12, 0.03, bottom, 0.12, 0.03],
-                        bounds=([0.0, 0.0, 1e-3, 0.0, 0.0, 1e-3], [1e-3, 0.5, 0.3, 1e-3, 0.5, 0.3]))
-    if not fit.success or np.max(np.abs(fit.fun)) > 0.1:
-        raise FitError(f"the transconductor's slew currents miss by {np.max(np.abs(fit.fun)) * scale:.3g} A")
+    main = float(np.max(np.abs(current[near])))
+    pair = np.array([main * 2, main * 2 / slope, offset])
+    tails = np.array([max(current.max(), 0.0), 0.12, 0.03, max(-current.min(), 0.0), 0.12, 0.03])
+    tails_low = [0.0, 0.0, 1e-3, 0.0, 0.0, 1e-3]
+    tails_high = [1e-3, 0.5, 0.3, 1e-3, 0.5, 0.3]
+    target = current[near]
+    fit = least_squares(lambda values: (values[0] * np.tanh((delta[near] - values[2]) / values[1]) - target) / main,
+                        pair, bounds=([1e-12, 1e-3, offset - 0.05], [1e-3, 1.0, offset + 0.05]))
+    pair = fit.x
+    rest = current - pair[0] * np.tanh((delta - pair[2]) / pair[1])
+    fit = least_squares(lambda values: (slew(values) - rest) / scale, np.clip(tails, tails_low, tails_high),
+                        bounds=(tails_low, tails_high))
+    tails = fit.x
+    left = slew(tails)
+    miss = np.max(np.abs(pair[0] * np.tanh((delta - pair[2]) / pair[1]) + left - current))
+    if miss > 0.1 * scale:
+        raise FitError(f"the transconductor curve misses by {miss:.3g} A")
     names = ("ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
              "slew_down", "slew_down_voltage", "slew_down_width")
-    return dict(zip(names, pair + tuple(float(value) for value in fit.x)))
+    return dict(zip(names, (float(value) for value in np.concatenate([pair, tails]))))
 
 
 def crossing(x, y, level):
