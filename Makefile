@@ -98,3 +98,31 @@ model: build/model/front_end.osdi
 build/model/front_end.osdi: model/front_end.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# long records on the model, outside CI, each from the model bench's fit at every corner
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_SOURCES := model/front_end.va cactus_eye/model_bench.py cactus_eye/model_fit.py benches/tia_ac.sp benches/tia_noise.sp benches/tia_loads.inc
+
+define model_fit
+build/signoff/model_$(1)/spec/model/$(1)/model_parameters.json: $(MODEL_SOURCES) build/model/front_end.osdi $(NETLISTS) $(patsubst %,build/layout/%.mag,$(LAYOUTS)) $(VENV)/installed
+	signoff sim signoff/cactus_eye.toml model --corner $(1) --out build/signoff/model_$(1) > build/model_fit_$(1).log 2>&1
+	@test -s $$@ || { echo "the model bench left no fit at $(1), see build/model_fit_$(1).log"; exit 1; }
+endef
+$(foreach corner,$(MODEL_CORNERS),$(eval $(call model_fit,$(corner))))
+
+MODEL_FITS := $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/model_parameters.json)
+
+.PHONY: model-fits model-sensitivity model-eye model-compression model-records
+
+model-fits: $(MODEL_FITS)
+
+model-sensitivity: $(MODEL_FITS)
+	$(PYTHON) scripts/model_records.py sensitivity
+
+model-eye: $(MODEL_FITS)
+	$(PYTHON) scripts/model_records.py eye
+
+model-compression: $(MODEL_FITS)
+	$(PYTHON) scripts/model_records.py compression
+
+model-records: model-sensitivity model-eye model-compression

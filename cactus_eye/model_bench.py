@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 from . import measure, model_fit, stimulus
 from .rawfile import RawFileError, read_raw
@@ -379,7 +380,16 @@ cload chips 0 50f
             results[name] = (sweep["difference"], sweep["chips"])
             centre = model_fit.crossing(*results[name], half)
             windows[name] = (centre - 1e-3, centre + 1e-3, 10e-6)
-    return results
+
+    # small-signal bandwidth of the post-amplifier with its load, at the balance point of the reset code
+    balance = model_fit.crossing(*results["reset"], half)
+    body = circuit_lines.replace("vd diff 0 0", f"vd diff 0 dc {balance:.6e} ac 1") + ".control\nset filetype=binary\n"
+    body += "".join(f"alter vt{bit} dc = {bench.vdd if codes['reset'] >> bit & 1 else 0}\n" for bit in range(6))
+    body += "ac dec 20 1e5 1e10\nlet gain = v(out)\nwrite decision_ac.raw gain\n.endc\n"
+    bench.run("decision_ac", body)
+    response = bench.raw("decision_ac.raw")
+    bandwidth = measure.bandwidth(response["frequency"], response["gain"])
+    return results, bandwidth
 
 
 # fit
@@ -465,7 +475,7 @@ MODEL_KEYS = ("vdd", "vstar", "cin", "gin", "gm1", "go1", "c1", "gm2", "go2", "c
               "ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
               "slew_down", "slew_down_voltage", "slew_down_width",
               "hold_leak", "hold_cap", "integ_cap", "integ_res", "preset", "source_current", "source_voltage", "source_slope",
-              "offset", "decision_width")
+              "offset", "decision_width", "decision_tau")
 
 
 def model_card(parameters, name="front_end_fit", **changes):
@@ -561,6 +571,15 @@ def decision_samples(time, difference, sent, start):
     return np.interp(centres, time, difference), delay
 
 
+def lowpass(time, wave, tau, step=0.1e-9):
+    """A first-order low-pass of a waveform on a uniform grid, starting settled."""
+    grid = np.arange(time[0], time[-1], step)
+    values = np.interp(grid, time, wave)
+    alpha = 1 - math.exp(-step / tau)
+    out, _ = lfilter([alpha], [1, alpha - 1], values, zi=[values[0] * (1 - alpha)])
+    return grid, out
+
+
 def eye_figures(time, start, sent, run, offset, amplitude=REFERENCE_AMPLITUDE):
     """Eye levels and spreads of the clean copy, the noise of the noisy ones, and the sensitivity from them."""
     samples, delay = decision_samples(time, run["clean"], sent, start)
@@ -591,9 +610,10 @@ def analyse(bench):
     frequency, density, in_rms, decision_noise = noise(bench)
     mean_tau = mean_detector(bench, vstar)
     ambient_runs = ambient(bench, vstar)
-    decisions = decision(bench, vstar)
+    decisions, decision_bandwidth = decision(bench, vstar)
 
     parameters = fit(bench, vstar, open_runs, clamp, mean_tau, ambient_runs, decisions)
+    parameters["decision_tau"] = 1 / (2 * math.pi * decision_bandwidth)
     (bench.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     np.savetxt(bench.folder / "noise_density.txt", np.column_stack([frequency, density]),
                header="frequency_hz input_density_a_per_rthz")
@@ -624,6 +644,13 @@ def analyse(bench):
     figures["model_band_noise_mv"] = eye["sigma_band"] * 1e3
     figures["q_reference"] = eye["q"]
     figures["eye_delay_ns"] = eye["delay"] * 1e9
+
+    # the same copies behind the post-amplifier's pole, for the noise that the decision itself sees
+    filtered = {copy: lowpass(time, wave, parameters["decision_tau"]) for copy, wave in runs[0].items()}
+    grid = filtered["clean"][0]
+    behind = eye_figures(grid, start, sent, {copy: pair[1] for copy, pair in filtered.items()}, parameters["offset"])
+    figures["sensitivity_post_amp_ua"] = behind["sensitivity"] * 1e6
+    figures["post_amp_noise_mv"] = behind["sigma"] * 1e3
     zt = 10 ** (figures["model_zt_dbohm"] / 20)
     figures["offset_raw_ua"] = parameters["offset_raw"] / zt * 1e6
     figures["offset_cal_ua"] = parameters["offset"] / zt * 1e6
@@ -645,7 +672,7 @@ UNITS = {"cin": ("cin_pf", 1e12), "gin": ("gin_us", 1e6), "rf": ("rf_kohm", 1e-3
          "source_current": ("source_current_ua", 1e6), "source_voltage": ("source_voltage_v", 1),
          "source_slope": ("source_slope_mv", 1e3), "offset_raw": ("offset_raw_mv", 1e3),
          "offset": ("offset_cal_mv", 1e3), "trim_step": ("trim_step_mv", 1e3),
-         "decision_width": ("decision_width_mv", 1e3)}
+         "decision_width": ("decision_width_mv", 1e3), "decision_tau": ("decision_tau_ns", 1e9)}
 
 
 def printable(parameters):

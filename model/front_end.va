@@ -4,7 +4,7 @@
 module front_end(pd, tia_out, thr, chips, hold);
     inout pd, tia_out, thr, chips, hold;
     electrical pd, tia_out, thr, chips, hold;
-    electrical n1, n2, integ;
+    electrical n1, n2, integ, difference;
 
     // operating point
     parameter real vdd = 1.8 from (0:inf);                     // V
@@ -62,6 +62,7 @@ module front_end(pd, tia_out, thr, chips, hold);
     // decision
     parameter real offset = 0.0;                               // V, at tia_out against thr
     parameter real decision_width = 1e-3 from (0:inf);         // V
+    parameter real decision_tau = 2.7e-9 from (0:inf);         // s, the post-amplifier's pole
     parameter real unit_conductance = 1e-3 from (0:inf);       // S, scales the unloaded internal branches
 
     real excursion, limited, drop, clamp, delta, isource, ota, catch_up;
@@ -101,7 +102,8 @@ module front_end(pd, tia_out, thr, chips, hold);
         isource = ambient * source_current * pow(ln(1 + limexp((source_voltage - V(hold)) / source_slope)), 2);
         I(pd) <+ -isource;
 
-        // decision, a steep smooth step of the input difference
-        V(chips) <+ 0.5 * vdd * (1 + tanh((V(tia_out, thr) - offset) / decision_width));
+        // decision: the difference through the post-amplifier's pole, then a steep smooth step
+        I(difference) <+ unit_conductance * (V(difference) - V(tia_out, thr)) + unit_conductance * decision_tau * ddt(V(difference));
+        V(chips) <+ 0.5 * vdd * (1 + tanh((V(difference) - offset) / decision_width));
     end
 endmodule
