@@ -83,6 +83,8 @@ def read_columns(path, names):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: no such data file")
+    if not path.read_text().strip():
+        raise BenchError(f"{path}: the data file is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:

@@ -49,6 +49,10 @@ class Fit:
         return model_bench.Bench(folder, None, None, self.parameters["vdd"], SEED)
 
 
+def rate_text(rate):
+    return f"{rate:.2g}" if rate > 0 else "under 1e-300"
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
@@ -109,7 +113,7 @@ def sensitivity():
             rates.append(eye["rate"])
             rows.append([corner, f"{amplitude * 1e6:.2f}", f"{eye['levels'][0] * 1e3:.2f}", f"{eye['levels'][1] * 1e3:.2f}",
                          f"{eye['levels'][2] * 1e3:.3f}", f"{eye['levels'][3] * 1e3:.3f}", f"{eye['q']:.2f}",
-                         f"{eye['rate']:.2g}", str(eye["errors"])])
+                         rate_text(eye["rate"]), str(eye["errors"])])
         q_axes.plot(np.array(AMPLITUDES) * 1e6, qs, "o-", label=corner)
         rate_axes.semilogy(np.array(AMPLITUDES) * 1e6, np.maximum(rates, 1e-30), "o-", label=corner)
 
@@ -186,7 +190,7 @@ def eye_statistics():
             high, low, sigma_high, sigma_low = eye["levels"]
             rows.append([corner, f"{amplitude * 1e6:.0f}", str(len(sent)), f"{high * 1e3:.2f}", f"{low * 1e3:.2f}",
                          f"{sigma_high * 1e3:.3f}", f"{sigma_low * 1e3:.3f}", f"{eye['sigma'] * 1e3:.3f}",
-                         f"{eye['q']:.1f}", f"{eye['rate']:.2g}", str(eye["errors"])])
+                         f"{eye['q']:.1f}", rate_text(eye["rate"]), str(eye["errors"])])
         frequency, density = fit.density
         axes.loglog(frequency, density * 1e12, label=corner)
     axes.set_xlim(1e4, 1e10)
@@ -208,7 +212,7 @@ The eye of the model is sampled at the chip centres over {EYE_PERIODS} PRBS7 Man
 
 {table(["Corner", "Input (uA)", "Chips", "Light level (mV)", "Dark level (mV)", "Light spread (mV)", "Dark spread (mV)", "Noise (mV rms)", "Q", "Error rate", "Errors"], rows)}
 
-At 30 uA the clamp and the last stage begin to compress the light level, so the eye is no longer symmetric about `thr`.
+At 30 uA the spreads are mostly the pattern's own, which grows with the input, and the noise is the same as at 2 uA.
 
 ## Noise
 

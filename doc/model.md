@@ -1,0 +1,76 @@
+# Front-end model
+
+model/front_end.va is a Verilog-A model of the channel's front end and decision, compiled by OpenVAF into build/model/front_end.osdi (`make model`, part of `make all`) and loaded in ngspice with `pre_osdi`. Photocurrent is drawn out of `pd`, and the model gives `tia_out`, `thr` and `chips`. The ambient loop's hold node is a port, so that a transient can start from its preset level with `.ic`. Every parameter comes from a block simulation of the transistors at the same corner, made by the model bench (`cactus_eye/model_bench.py`, bench `model`), and the closed-loop response of the model is a prediction from them.
+
+## Structure
+
+| Group | Equations | Ports and nodes |
+|---|---|---|
+| input node | cin and gin from `pd` to ground | `pd` |
+| three stages | each a current gm (V(in) - vstar) into go and c, to vstar | `n1`, `n2`, `tia_out` |
+| last stage swing | the open-circuit excursion of stage 3 is limited by swing_high tanh(e / swing_high) above vstar and swing_low tanh(e / swing_low) below | `tia_out` |
+| feedback | rf and cf from `tia_out` to `pd`, and the clamp clamp_current ln(1 + exp((V - clamp_voltage) / clamp_slope))^2 | `tia_out`, `pd` |
+| mean detector | first-order low-pass of `tia_out` with tau_mean, not loading `tia_out` | `thr` |
+| ambient loop | a tanh transconductor with its offset and slew currents each way onto the integrator (hold_cap, integ_res, integ_cap, hold_leak to preset), and a square-law source into `pd` from the hold voltage | `hold`, `integ` |
+| decision | `tia_out` against `thr` through the post-amplifier's pole decision_tau, then a tanh step of width decision_width about the calibrated offset | `chips` |
+
+OpenVAF is continuous-time only, so the decision is a steep smooth function and the model has no event or delay. The noise is not in the module. The model's decks inject it as a seeded current at `pd` (an XSPICE filesource read from a generated file), shaped to the input-referred density of the transistors' .noise up to 1 GHz.
+
+## Parameters and their block runs
+
+Every run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn blocks are their extracted layouts. The loop-breaking runs use tia_ac's own circuit with the loop opened between `pd` and `fb`.
+
+| Parameters | Unit | Block run |
+|---|---|---|
+| vstar | V | closed-loop operating point, dark (tia_ac's circuit) |
+| gm1 to gm3, go1 to go3, c1 to c3 | S, S, F | loop broken at the closed loop's dark point: stage gains from a drive of `pd`, node admittances from a current into `n1`, `n2` and `tia_out` with `pd` and `fb` held, least squares from 10 MHz to 1 GHz |
+| rf, cf | Ohm, F | transfer admittance from `tia_out` to `fb` in the same run |
+| cin, gin | F, S | input admittance of `pd` with `fb` held, plus what `fb` has to ground |
+| clamp_current, clamp_voltage, clamp_slope | A, V, V | closed-loop DC sweep of the photocurrent to 200 uA, ambient source off: the current that rf does not carry |
+| swing_high, swing_low | V | open-loop DC transfer of the core, its load taken off |
+| tau_mean | s | AC of the mean detector with its loads, from its -3 dB frequency |
+| preset | V | ambient loop with `cal` high, operating point of `hold` |
+| ota_current, ota_voltage, ota_offset, slew_up, slew_down and their voltages and widths | A, V | ambient loop, DC sweep of `thr` against `pd` with `hold` held at the preset |
+| hold_leak, hold_cap, integ_cap, integ_res | S, F, F, Ohm | ambient loop, admittance of `hold` from 1 kHz to 100 MHz |
+| source_current, source_voltage, source_slope | A, V, V | ambient loop, DC sweep of `hold` with `pd` held at V* |
+| offset, decision_width | V | post-amplifier, trim DAC and buffer, DC sweep of the input difference at the reset code and one step either side; the offset is what an ideal trim leaves |
+| decision_tau | s | AC of the post-amplifier with its load at its balance point |
+
+The bench writes the parameters to model_parameters.json and the input noise density to noise_density.txt in its run folder.
+
+## Model bench
+
+The bench runs the blocks above, fits the model, and then runs the model's AC response and one transient eye. It prints each figure as `name = number`, and exits non-zero when a simulation fails, a file is short or garbled, a fit misses, or a figure is not finite. One run takes about 25 CPU seconds.
+
+| Figure | Meaning |
+|---|---|
+| bw_error_pct | magnitude of the model's -3 dB bandwidth error against tia_ac's circuit on transistors, in percent |
+| model_bw_mhz, tia_bw_mhz | -3 dB bandwidth of the model and of the transistors, each against its own 1 MHz transimpedance |
+| model_zt_dbohm, tia_zt_dbohm | transimpedance at 1 MHz |
+| in_rms_na | input-referred noise from 100 kHz to 100 MHz, .noise without KLU |
+| decision_noise_mv | transistors' noise at `tia_out` against `thr`, 10 kHz to 10 GHz |
+| sensitivity_ua | peak-to-peak input for a 1e-9 chip error rate at `tia_out` against `thr` |
+| sensitivity_band_ua, sensitivity_post_amp_ua | the same with the noise limited to 100 kHz to 100 MHz, and behind the post-amplifier's pole |
+| offset_raw_ua, offset_cal_ua | nominal decision offset at the reset code and after an ideal trim, over the 1 MHz transimpedance |
+
+The sensitivity comes from a transient of a clean and a noisy copy of the model at 2 uA, with 600 preamble chips before one PRBS7 Manchester period. The clean copy's samples at the chip centres give the eye levels and their pattern spread per ampere, and the noisy copy less the clean one gives the noise. The chip error rate is 0.25 erfc(Q1 / sqrt 2) + 0.25 erfc(Q0 / sqrt 2), with each level's distance to the decision offset over its spread, which is 0.5 erfc(Q / sqrt 2) for a centred symmetric eye (Q = 5.998 at 1e-9). The amplitude at which it reaches 1e-9 is solved with the pattern spread scaled by the amplitude and the noise held.
+
+## Results
+
+From `signoff sim signoff/cactus_eye.toml model --corner CORNER` (`make model-fits`), on the extracted tia_core, mean_detector and post_amp and the schematics of the other blocks.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| bw_error_pct (%) | 1.45 | 4.01 | 0.93 | at most 10 |
+| model_bw_mhz (MHz) | 93.8 | 82.1 | 99.7 | at least 80 (model_own_bandwidth) |
+| tia_bw_mhz (MHz) | 95.2 | 85.5 | 100.7 | |
+| model_zt_dbohm (dBOhm) | 79.72 | 80.53 | 78.64 | |
+| tia_zt_dbohm (dBOhm) | 79.73 | 80.54 | 78.65 | |
+| in_rms_na (nA) | 44.7 | 44.3 | 46.6 | |
+| sensitivity_ua (uA) | 2.05 | 1.89 | 2.17 | at most 1 (stretch, missed) |
+| sensitivity_post_amp_ua (uA) | 0.79 | 0.84 | 0.80 | |
+| offset_cal_ua (uA) | -0.009 | 0.023 | -0.005 | |
+
+The sensitivity miss and its attempts are in doc/failures/model_sensitivity_full_band_noise.md, and the bandwidth fit's history in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`).
+
+The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On that copy the model bench gave a model bandwidth of 82.7 MHz at tt, 71.3 MHz at ss_cold and 89.8 MHz at ff_hot (bw_error_pct 1.2, 3.2 and 0.8 %), so model_own_bandwidth fails at ss_cold while the model still agrees with the transistors.
