@@ -15,7 +15,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from cactus_eye import measure, model_bench, model_fit, stimulus
@@ -65,21 +64,18 @@ def write(name, text):
     print(f"wrote {path.relative_to(ROOT)}")
 
 
-def lowpass(time, wave, corner):
-    """A first-order low-pass of a waveform, on a uniform 0.1 ns grid."""
-    grid = np.arange(time[0], time[-1], 0.1e-9)
-    values = np.interp(grid, time, wave)
+def decision_path(time, wave, corner):
+    """The decision difference on a uniform 0.1 ns grid, behind a first-order low-pass where a corner is given."""
     if corner is None:
-        return grid, values
-    alpha = 1 - math.exp(-2 * math.pi * corner * 0.1e-9)
-    out, _ = lfilter([alpha], [1, alpha - 1], values, zi=[values[0] * (1 - alpha)])
-    return grid, out
+        grid = np.arange(time[0], time[-1], 0.1e-9)
+        return grid, np.interp(grid, time, wave)
+    return model_bench.lowpass(time, wave, 1 / (2 * math.pi * corner))
 
 
 def noisy_eye(time, start, sent, run, offset, corner=None):
     """Q and error rate from the noisy copy's samples, and the analytic sensitivity, after a decision low-pass."""
-    grid, clean = lowpass(time, run["clean"], corner)
-    _, noisy = lowpass(time, run["noisy"], corner)
+    grid, clean = decision_path(time, run["clean"], corner)
+    _, noisy = decision_path(time, run["noisy"], corner)
     samples, _ = model_bench.decision_samples(grid, clean, sent, start)
     high, low, spread_high, spread_low = model_fit.eye(samples, sent)
     noisy_samples, _ = model_bench.decision_samples(grid, noisy, sent, start)

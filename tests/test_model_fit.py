@@ -214,6 +214,20 @@ def test_missing_wrdata_file_fails(tmp_path):
         model_bench.read_columns(tmp_path / "none.txt", ("x", "y"))
 
 
+def test_lowpass_step_reaches_63_percent_at_tau():
+    time = np.linspace(0, 100e-9, 1001)
+    step = np.where(time > 10e-9, 1.0, 0.0)
+    grid, out = model_bench.lowpass(time, step, 5e-9)
+    assert np.interp(15e-9, grid, out) == pytest.approx(1 - math.exp(-1), abs=0.03)
+    assert np.interp(20e-9, grid, out) == pytest.approx(1 - math.exp(-2), abs=0.03)
+
+
+def test_failed_deck_raises(tmp_path):
+    bench = model_bench.Bench(tmp_path, None, None, 1.8, 1)
+    with pytest.raises(model_bench.BenchError):
+        bench.run("broken", "r1 a 0 1k\nnosuchelement a b c\n.control\nop\nprint v(a)\n.endc\n", transistors=False)
+
+
 def test_deck_line_that_is_not_there_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.circuit("tia_ac.sp", [("xtia nowhere", "xtia")])

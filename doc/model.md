@@ -36,7 +36,7 @@ Every run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn blocks are
 | offset, decision_width | V | post-amplifier, trim DAC and buffer, DC sweep of the input difference at the reset code and one step either side; the offset is what an ideal trim leaves |
 | decision_tau | s | AC of the post-amplifier with its load at its balance point |
 
-The bench writes the parameters to model_parameters.json and the input noise density to noise_density.txt in its run folder.
+The bench writes the parameters to model_parameters.json and the input noise density to noise_density.txt in its run folder. The file also holds offset_raw, the balance point at the reset code, so a run before trim sets the model's offset to it.
 
 ## Model bench
 
