@@ -9,7 +9,7 @@ XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist rtl venv layout model layout-plots test signoff channel nomograph compression crossings plots clean
+.PHONY: all netlist rtl venv layout layout-plots test signoff channel nomograph compression crossings plots clean
 
 all: netlist rtl venv layout model
 
@@ -112,7 +112,7 @@ $(foreach corner,$(MODEL_CORNERS),$(eval $(call model_fit,$(corner))))
 
 MODEL_FITS := $(foreach corner,$(MODEL_CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/model_parameters.json)
 
-.PHONY: model-fits model-sensitivity model-eye model-compression model-records
+.PHONY: model model-fits model-sensitivity model-eye model-compression model-records
 
 model-fits: $(MODEL_FITS)
 

@@ -616,9 +616,6 @@ def analyse(bench):
 
     parameters = fit(bench, vstar, open_runs, clamp, mean_tau, ambient_runs, decisions)
     parameters["decision_tau"] = 1 / (2 * math.pi * decision_bandwidth)
-    (bench.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
-    np.savetxt(bench.folder / "noise_density.txt", np.column_stack([frequency, density]),
-               header="frequency_hz input_density_a_per_rthz")
 
     figures = {}
     transistor_bw = measure.bandwidth(reference_frequency, reference_response,
@@ -653,11 +650,20 @@ def analyse(bench):
     behind = eye_figures(grid, start, sent, {copy: pair[1] for copy, pair in filtered.items()}, parameters["offset"])
     figures["sensitivity_post_amp_ua"] = behind["sensitivity"] * 1e6
     figures["post_amp_noise_mv"] = behind["sigma"] * 1e3
+
     zt = 10 ** (figures["model_zt_dbohm"] / 20)
     figures["offset_raw_ua"] = parameters["offset_raw"] / zt * 1e6
     figures["offset_cal_ua"] = parameters["offset"] / zt * 1e6
 
     figures.update(printable(parameters))
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"no finite value for {', '.join(bad)}")
+
+    # written last, so that the long records never read the fit of a run that failed
+    np.savetxt(bench.folder / "noise_density.txt", np.column_stack([frequency, density]),
+               header="frequency_hz input_density_a_per_rthz")
+    (bench.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     return figures
 
 
@@ -696,9 +702,6 @@ def main():
         figures = analyse(bench)
     except (BenchError, RawFileError, measure.MeasureError, model_fit.FitError) as error:
         sys.exit(f"model: {error}")
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        sys.exit(f"model: no finite value for {', '.join(bad)}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
