@@ -29,7 +29,7 @@ def shunt(frequency, admittance, low=1e6, high=300e6):
     return conductance, capacitance
 
 
-def stage(frequency, gain, impedance, external=0.0, at=1e6, low=10e6, high=1e9):
+def stage(frequency, gain, impedance, external=0.0, at=10e6, low=10e6, high=1e9):
     """Transconductance, output conductance and node capacitance of an inverting stage.
 
     gain is the stage's voltage gain with its load, and impedance the node's impedance to ground
@@ -39,11 +39,13 @@ def stage(frequency, gain, impedance, external=0.0, at=1e6, low=10e6, high=1e9):
     """
     frequency = np.asarray(frequency, dtype=float)
     total = 1 / np.asarray(impedance, dtype=complex)
-    own = total - np.asarray(external, dtype=complex)
-    conductance, capacitance = shunt(frequency, own, low, high)
+    own = total - np.asarray(external, dtype=complex) * np.ones_like(total)
+    index = int(np.argmin(np.abs(frequency - at)))
+    # the conductance at the low end, since the real part grows toward the stage's own pole
+    _, capacitance = shunt(frequency, own, low, high)
+    conductance = float(own[index].real)
     if conductance <= 0 or capacitance <= 0:
         raise FitError(f"node admittance {conductance:.3g} S, {capacitance:.3g} F is not passive")
-    index = int(np.argmin(np.abs(frequency - at)))
     transconductance = float((-np.asarray(gain, dtype=complex)[index] * total[index]).real)
     if transconductance <= 0:
         raise FitError("the stage does not invert")
