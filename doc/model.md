@@ -61,16 +61,18 @@ From `signoff sim signoff/cactus_eye.toml model --corner CORNER` (`make model-fi
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| bw_error_pct (%) | 1.45 | 4.01 | 0.93 | at most 10 |
-| model_bw_mhz (MHz) | 93.8 | 82.1 | 99.7 | at least 80 (model_own_bandwidth) |
+| bw_error_pct (%) | 0.13 | 1.09 | 0.03 | at most 10 |
+| model_bw_mhz (MHz) | 95.1 | 84.6 | 100.7 | at least 80 (model_own_bandwidth) |
 | tia_bw_mhz (MHz) | 95.2 | 85.5 | 100.7 | |
-| model_zt_dbohm (dBOhm) | 79.72 | 80.53 | 78.64 | |
+| model_zt_dbohm (dBOhm) | 79.72 | 80.54 | 78.64 | |
 | tia_zt_dbohm (dBOhm) | 79.73 | 80.54 | 78.65 | |
 | in_rms_na (nA) | 44.7 | 44.3 | 46.6 | |
-| sensitivity_ua (uA) | 2.05 | 1.89 | 2.17 | at most 1 (stretch, missed) |
-| sensitivity_post_amp_ua (uA) | 0.79 | 0.84 | 0.80 | |
+| sensitivity_ua (uA) | 2.07 | 1.94 | 2.18 | at most 1 (stretch, missed) |
+| sensitivity_band_ua (uA) | 0.57 | 0.61 | 0.58 | |
+| sensitivity_post_amp_ua (uA) | 0.78 | 0.85 | 0.80 | |
+| offset_raw_ua (uA) | 0.056 | 0.237 | -0.167 | |
 | offset_cal_ua (uA) | -0.009 | 0.023 | -0.005 | |
 
 The sensitivity miss and its attempts are in doc/failures/model_sensitivity_full_band_noise.md, and the bandwidth fit's history in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`).
 
-The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On that copy the model bench gave a model bandwidth of 82.7 MHz at tt, 71.3 MHz at ss_cold and 89.8 MHz at ff_hot (bw_error_pct 1.2, 3.2 and 0.8 %), so model_own_bandwidth fails at ss_cold while the model still agrees with the transistors.
+The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On a patched copy the model bench gave a model bandwidth of 83.7 MHz at tt, 73.1 MHz at ss_cold and 90.6 MHz at ff_hot (bw_error_pct 0.04, 0.78 and 0.07 %), so model_own_bandwidth fails at ss_cold while the model still agrees with the transistors.

@@ -25,7 +25,7 @@ The curve is the DC voltage across the feedback network (`tia_out` less `pd`) ag
 | ff_hot | 0.5 | 4.4 | 4.4 | -0.3 |
 | ff_hot | 2 | 17.7 | 17.7 | -0.1 |
 | ff_hot | 10 | 88.6 | 88.5 | -0.1 |
-| ff_hot | 30 | 258.8 | 258.6 | -0.0 |
+| ff_hot | 30 | 258.8 | 258.7 | -0.0 |
 | ff_hot | 50 | 361.9 | 361.9 | -0.0 |
 | ff_hot | 100 | 441.7 | 441.7 | +0.0 |
 | ff_hot | 150 | 475.9 | 476.0 | +0.0 |

@@ -6,12 +6,12 @@ The eye of the model is sampled at the chip centres over 16 PRBS7 Manchester per
 
 | Corner | Input (uA) | Chips | Light level (mV) | Dark level (mV) | Light spread (mV) | Dark spread (mV) | Noise (mV rms) | Q | Error rate | Errors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 4064 | 9.32 | -9.28 | 1.545 | 1.569 | 1.546 | 6.0 | 1.5e-09 | 0 |
-| tt | 30 | 4064 | 139.21 | -139.68 | 3.334 | 3.222 | 1.506 | 42.5 | under 1e-300 | 0 |
-| ss_cold | 2 | 4064 | 10.09 | -10.07 | 1.527 | 1.496 | 1.501 | 6.7 | 3e-11 | 0 |
-| ss_cold | 30 | 4064 | 149.21 | -150.39 | 5.453 | 4.935 | 1.430 | 28.8 | 6.1e-165 | 0 |
-| ff_hot | 2 | 4064 | 8.28 | -8.25 | 1.401 | 1.430 | 1.455 | 5.8 | 3.1e-09 | 0 |
-| ff_hot | 30 | 4064 | 123.74 | -123.94 | 2.539 | 2.587 | 1.433 | 48.3 | under 1e-300 | 0 |
+| tt | 2 | 4064 | 9.34 | -9.30 | 1.560 | 1.584 | 1.564 | 5.9 | 1.9e-09 | 0 |
+| tt | 30 | 4064 | 139.23 | -139.70 | 3.358 | 3.250 | 1.523 | 42.2 | under 1e-300 | 0 |
+| ss_cold | 2 | 4064 | 10.12 | -10.09 | 1.575 | 1.568 | 1.544 | 6.4 | 1e-10 | 0 |
+| ss_cold | 30 | 4064 | 150.26 | -151.40 | 5.006 | 4.514 | 1.470 | 31.7 | 6.6e-198 | 0 |
+| ff_hot | 2 | 4064 | 8.30 | -8.26 | 1.415 | 1.444 | 1.470 | 5.8 | 4.1e-09 | 0 |
+| ff_hot | 30 | 4064 | 123.95 | -124.14 | 2.487 | 2.538 | 1.448 | 49.4 | under 1e-300 | 0 |
 
 At 30 uA the spreads are mostly the pattern's own, which grows with the input, and the noise is the same as at 2 uA.
 
@@ -21,8 +21,8 @@ The noise comes from one .noise run of the transistors per corner (tia_noise's c
 
 | Corner | Input noise, 100 kHz to 100 MHz (nA rms) | Model noise at the decision (mV rms) | Transistor noise at the decision (mV rms) |
 |---|---|---|---|
-| tt | 44.7113 | 1.57779 | 2.38918 |
-| ss_cold | 44.2873 | 1.54184 | 1.96873 |
-| ff_hot | 46.6157 | 1.48639 | 2.43191 |
+| tt | 44.7113 | 1.59873 | 2.38918 |
+| ss_cold | 44.2873 | 1.58616 | 1.96873 |
+| ff_hot | 46.6157 | 1.49991 | 2.43191 |
 
 ![noise density](img/model_noise_density.png)

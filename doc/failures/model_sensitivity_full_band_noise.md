@@ -6,9 +6,9 @@ The stretch row sensitivity (peak-to-peak input for a 1e-9 chip error rate, from
 
 | Corner | Sensitivity (uA) | Noise at the decision, model (mV rms) | Q at 2 uA |
 |---|---|---|---|
-| tt | 2.05 | 1.58 | 5.7 |
-| ss_cold | 1.89 | 1.54 | 6.7 |
-| ff_hot | 2.17 | 1.49 | 5.4 |
+| tt | 2.07 | 1.60 | 5.6 |
+| ss_cold | 1.94 | 1.59 | 6.3 |
+| ff_hot | 2.18 | 1.50 | 5.6 |
 
 ## Cause
 
@@ -18,10 +18,10 @@ The eye is noise-limited. The pattern's own spread at the chip centres is under 
 
 Each attempt is a run of the same model eye (2 uA reference, seeded noise from .noise), taken from `make model-sensitivity` (doc/model_sensitivity.md) or from the model bench's own printout. None changes the circuit, and the row's figure stays the one at `tia_out`.
 
-1. Noise limited to the specification's noise band, 100 kHz to 100 MHz (model bench, sensitivity_band_ua): 0.57 uA at tt, 0.60 uA at ss_cold, 0.58 uA at ff_hot. This shows that the noise row's band holds the limit with margin.
-2. Decision difference behind a first-order low-pass at 200, 100 and 70 MHz (make model-sensitivity): 1.17, 0.87 and 0.78 uA at tt, 1.16, 0.89 and 0.84 uA at ss_cold, 1.22, 0.89 and 0.80 uA at ff_hot.
-3. Decision difference behind the post-amplifier's own pole, 58 MHz at tt from an AC run of post_amp with the trim DAC and buffer at its balance point (model bench, sensitivity_post_amp_ua): 0.79 uA at tt, 0.84 uA at ss_cold, 0.80 uA at ff_hot.
+1. Noise limited to the specification's noise band, 100 kHz to 100 MHz (model bench, sensitivity_band_ua): 0.57 uA at tt, 0.61 uA at ss_cold, 0.58 uA at ff_hot. This shows that the noise row's band holds the limit with margin.
+2. Decision difference behind a first-order low-pass at 200, 100 and 70 MHz (make model-sensitivity): 1.18, 0.87 and 0.78 uA at tt, 1.18, 0.89 and 0.84 uA at ss_cold, 1.23, 0.89 and 0.80 uA at ff_hot.
+3. Decision difference behind the post-amplifier's own pole, 58 MHz at tt, 64 MHz at ss_cold and 57 MHz at ff_hot, from an AC run of post_amp with the trim DAC and buffer at its balance point (model bench, sensitivity_post_amp_ua): 0.78 uA at tt, 0.85 uA at ss_cold, 0.80 uA at ff_hot.
 
 ## Status
 
-The row stays missed with its best figure at `tia_out`, 1.89 uA at ss_cold. The post-amplifier already filters the stages' noise before the decision is made, and judged behind its pole the model meets the limit at every corner. Taking the eye at the post-amplifier's output, or band-limiting the decision, is a change of the row's definition and is left to review.
+The row stays missed with its best figure at `tia_out`, 1.94 uA at ss_cold. The post-amplifier already filters the stages' noise before the decision is made, and judged behind its pole the model meets the limit at every corner. Taking the eye at the post-amplifier's output, or band-limiting the decision, is a change of the row's definition and is left to review.
