@@ -503,13 +503,6 @@ write model_ac.raw v(tia_out)
     return response["frequency"], response["tia_out"]
 
 
-def eye_pattern():
-    sent = stimulus.pattern_chips()
-    levels = stimulus.manchester([0] * (EYE_PREAMBLE // 2)) + sent + [0]
-    start = EYE_START + EYE_PREAMBLE * stimulus.CHIP
-    return sent, levels, start, start + len(sent) * stimulus.CHIP
-
-
 def pwl(points, scale=1.0):
     return " ".join(f"{time:.6g} {level * scale:.6g}" for time, level in points)
 

@@ -269,10 +269,3 @@ def noise_waveform(frequency, density, step, points, seed, band=None):
     if points % 2 == 0:
         spectrum[-1] = spectrum[-1].real * math.sqrt(2)
     return np.fft.irfft(spectrum, n=points)
-
-
-def band_rms(frequency, density, low, high):
-    """rms of a one-sided density over a band, trapezoidal on the given points."""
-    frequency = np.asarray(frequency, dtype=float)
-    inside = _band(frequency, low, high)
-    return float(math.sqrt(np.trapezoid(np.asarray(density)[inside] ** 2, frequency[inside])))
