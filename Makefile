@@ -74,8 +74,8 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 channel: all
 	signoff sim signoff/cactus_eye.toml channel --corner tt
 
-# outside CI
-plots: all
+# outside CI: every curve and layout picture of the datasheet
+plots: all model-records layout-plots flow-plot
 	$(PYTHON) scripts/datasheet_plots.py
 
 # block benches at the corner crossings, into doc/crossings.md

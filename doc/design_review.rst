@@ -182,6 +182,6 @@ Third round: the ambient loop
      - tia_loop's trough at every corner; compression map
      - covered: a split stage load and 26 fF across Rf leave 48 degrees at the ss_cold trough on the extracted core
 
-Three choices made while building the front end depart from the plan and go to the next review. Each stage's diode load is split into an nfet_01v8 of 6 um and an nfet_01v8_lvt of 2 um, because the all-nfet_01v8 load reached at most 42 degrees at the ss_cold trough. The feedback capacitor is 26 fF, not the map's 40 fF, because the drawn clamp adds 8 fF across Rf and extraction keeps a third of the well junction. The ambient loop crosses over near 400 kHz at 60 uA in the CI run and near 100 kHz at 15 uA in its design runs (ambient_loop bench, schematic), because its integrator carries a zero that cancels most of the Rm Cm lag.
+Three choices made while building the front end depart from the plan and go to the next review. Each stage's diode load is split into an nfet_01v8 of 6 um and an nfet_01v8_lvt of 2 um, because the all-nfet_01v8 load reached at most 42 degrees at the ss_cold trough. The feedback capacitor is 26 fF, not the map's 40 fF, because the drawn clamp adds 8 fF across Rf and extraction keeps a third of the well junction. The ambient loop crosses over near 400 kHz at 60 uA in the CI run and near 100 kHz at 15 uA in its design runs (ambient_loop bench, schematic), because its integrator carries a zero that cancels most of the Rm Cm lag. Two choices of the model bench go there too. The model carries a bandwidth row of its own at the specification's bandwidth limit, since the long records run on it. The sensitivity row is judged on the model's eye at ``tia_out`` against ``thr``, where the stages' own noise from 100 MHz to 1 GHz counts, and it reads 1.94 to 2.18 uA against the 1 uA stretch limit. Behind the post-amplifier's pole, which the decision passes through, it reads 0.78 to 0.85 uA (model bench, extracted core). Which of the two the row names is left to that review.
 
 Found sound in these rounds: a feedback capacitor of 50 fF costs no bandwidth, the clamp's dark leakage, the noise budget terms, the extra flicker of an lvt diode load, ``cal`` high in the dark, the 23 calibration cycles, power, start-up to a single operating point, the post-amplifier's common-mode range at ss_cold, the ambient loop's sign, range and small-signal margin, baseline wander, the transimpedance at 1 MHz, the mode changes at calibration and under the offset pulses, and the Layout section's matching and wiring margin.

@@ -1,5 +1,6 @@
-"""Datasheet curves from runs at tt on the extracted core: transimpedance and channel waveforms."""
+"""Datasheet curves from signoff sim runs on the extracted core."""
 
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -20,49 +21,102 @@ IMAGES = ROOT / "doc/img"
 CONFIG = "signoff/cactus_eye.toml"
 
 
-def simulate(bench, out, *at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", str(WORK / out)]
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LEVELS_UA = (2, 5, 10, 20, 30, 50, 70, 100)
+
+
+def simulate(bench, out, *at, corner="tt", samples=None):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(WORK / out), "-j", "2"]
     if at:
         command += ["--at", ",".join(at)]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return sorted((WORK / out / "spec" / bench).glob("tt*"))
+    return sorted((WORK / out / "spec" / bench).glob(f"{corner.split(',')[0]}*"))
+
+
+def values(out, row):
+    """Rows of values.csv that a run wrote, as (where, value) pairs."""
+    with open(WORK / out / "spec" / "values.csv", newline="") as table:
+        found = [(line["where"], float(line["value"])) for line in csv.DictReader(table) if line["row"] == row]
+    if not found:
+        raise SystemExit(f"no {row} in {out}/spec/values.csv")
+    return found
 
 
 def transimpedance():
-    run = simulate("tia_ac", "tia_ac")[0]
-    waves = read_raw(run / "tia_ac.raw")
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.semilogx(waves["frequency"], 20 * np.log10(np.abs(waves["tia_out"])))
+    for corner in CORNERS:
+        run = simulate("tia_ac", f"tia_ac_{corner}", corner=corner)[0]
+        waves = read_raw(run / "tia_ac.raw")
+        axes.semilogx(waves["frequency"], 20 * np.log10(np.abs(waves["tia_out"])), label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
     axes.set_ylim(40, 90)
     axes.grid(True, which="both", alpha=0.3)
-    axes.set_title("TIA with its loads, dark, tt, extracted core (tia_ac)", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.set_title("TIA with its loads, dark, extracted core (tia_ac)", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "transimpedance.png", dpi=90)
 
 
-def channel():
-    figure, rows = plt.subplots(2, 2, figsize=(9, 4.5), sharex=True)
-    for column, ipp in enumerate(("2e-06", "0.0001")):
-        run = simulate("channel", f"channel_{ipp}", f"ipp={ipp}")[0]
-        waves = read_raw(run / "channel.raw")
-        time = waves["time"]
-        window = (time > stimulus.PATTERN_START) & (time < stimulus.PATTERN_START + 200e-9)
-        shown = (time[window] - stimulus.PATTERN_START) * 1e9
-        rows[0][column].plot(shown, waves["tia_out"][window], label="tia_out")
-        rows[0][column].plot(shown, waves["thr"][window], label="thr")
-        rows[0][column].set_title(f"{float(ipp) * 1e6:g} uA peak-to-peak, tt, extracted core (channel)", fontsize=9)
-        rows[1][column].plot(shown, waves["chips"][window], color="black")
-        rows[1][column].set_xlabel("time from pattern start (ns)")
-    rows[0][0].set_ylabel("V")
-    rows[1][0].set_ylabel("chips (V)")
-    rows[0][0].legend(fontsize=8)
+def duty_cycle_distortion():
+    levels = ",".join(f"{level}e-6" for level in LEVELS_UA)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        out = f"channel_dcd_{corner}"
+        simulate("channel", out, f"ipp={levels}", corner=corner)
+        points = sorted((float(where.split("ipp=")[1]) * 1e6, value) for where, value in values(out, "dcd"))
+        axes.plot(*zip(*points), marker="o", label=corner)
+    axes.axhline(15, color="grey", linestyle="--", linewidth=1)
+    axes.set_xscale("log")
+    axes.set_xlabel("photocurrent, peak-to-peak (uA)")
+    axes.set_ylabel("duty-cycle distortion (% of a chip)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title("channel with cal_sar, extracted core (channel)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(IMAGES / "channel_tt.png", dpi=80)
+    figure.savefig(IMAGES / "dcd.png", dpi=90)
+
+
+def post_figures(run):
+    """Figures that a bench's post script printed for one run."""
+    found = {}
+    for line in (run / "post.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
+def offset():
+    simulate("offset", "offset_tt", samples=30)
+    offset_plot(WORK / "offset_tt")
+
+
+def offset_plot(folder):
+    runs = sorted((folder / "spec" / "offset").glob("tt_sample_*"))
+    if len(runs) != 30:
+        raise SystemExit(f"{folder} holds {len(runs)} offset samples, not 30")
+    figures = [post_figures(run) for run in runs]
+    raw = [figure["offset_raw_ua"] for figure in figures]
+    calibrated = [figure["offset_cal_ua"] for figure in figures]
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    bins = np.arange(-1.0, 1.0001, 0.05)
+    axes.hist(raw, bins=bins, alpha=0.6, label="before trim (signed)")
+    axes.hist(calibrated, bins=bins, alpha=0.8, label="after calibration (magnitude)")
+    axes.axvline(0.15, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("input-referred offset (uA)")
+    axes.set_ylabel("samples of 30")
+    axes.legend(fontsize=8)
+    axes.set_title("decision offset, tt, 30 mismatch samples, extracted core (offset)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "offset.png", dpi=90)
 
 
 if __name__ == "__main__":
     WORK.mkdir(parents=True, exist_ok=True)
     transimpedance()
     channel()
+    duty_cycle_distortion()
+    offset()
