@@ -19,7 +19,7 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit CIRUN (`bash .ci/run` on a clean clone with an empty HOME). The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
+Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit 6d0c8a3 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME). The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|

@@ -48,7 +48,7 @@ The light must stay off until `done` rises. After `done` the ambient source drai
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit CIRUN (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors with the drawn blocks extracted, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
+Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit 6d0c8a3 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors with the drawn blocks extracted, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The offsets of the settling and dark rows are 3 sigma of each corner's own 20 sa
 
 ## Typical curves
 
-The curves below are made by `make plots` from `signoff sim` runs of the named bench on the extracted core, at the commit that added them. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
+The curves below are made by `make plots` from `signoff sim` runs of the named bench on the extracted core, made on 2026-12-22 on the same circuits as the CI run above. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
 
 ![Transimpedance at the three corners](img/transimpedance.png)
 
@@ -188,9 +188,9 @@ The corner crossings were run once per block outside CI (`make crossings`, extra
 
 | Run | CPU time | Limit |
 |---|---|---|
-| one channel run, ss_cold, 100 uA | CHANNELCPU | 150 s |
-| one offset run, ss_cold | OFFSETCPU | 60 s |
-| one model bench run, ss_cold | MODELCPU | |
-| the whole CI run, 8 cores (wall) | CIWALL | 1800 s |
+| one channel run, ss_cold, 100 uA | 143 s | 150 s |
+| one offset run, ss_cold, the longest of 30 | 30 s | 60 s |
+| one model bench run, ss_cold (wall) | 26 s | |
+| the whole CI run, 8 cores (wall) | 1140 s | 1800 s |
 
-The CPU times are ngspice's analysis times in the run logs of the CI run, and the model bench's is the time of its command.
+The channel and offset times are ngspice's analysis times in the run logs of the CI run, taken while CI ran every bench at once on 8 cores. The earlier CI run at commit d24978e gave 128 s and 21 s for the same runs, with fewer benches running beside them. The model bench's time is the wall time of its run folder, from its first file to its last.
