@@ -46,6 +46,19 @@ module reset_power_up #(
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) unknown_bits[bit_index] = 1'b1;
   endtask
 
+  task automatic clock_periods(input int count);
+    repeat (count) begin
+      clk = 1'b1;
+      #1;
+      sample();
+      #49;
+      clk = 1'b0;
+      #1;
+      sample();
+      #49;
+    end
+  endtask
+
   initial begin
     checks = 0;
     finished = 1'b0;
@@ -60,16 +73,7 @@ module reset_power_up #(
     end
 
     // clock running through reset, other inputs still undriven
-    repeat (4) begin
-      clk = 1'b1;
-      #1;
-      sample();
-      #49;
-      clk = 1'b0;
-      #1;
-      sample();
-      #49;
-    end
+    clock_periods(4);
 
     // release between edges
     #20;
@@ -79,16 +83,7 @@ module reset_power_up #(
     #1;
     sample();
     #29;
-    repeat (EDGES_AFTER_RELEASE) begin
-      clk = 1'b1;
-      #1;
-      sample();
-      #49;
-      clk = 1'b0;
-      #1;
-      sample();
-      #49;
-    end
+    clock_periods(EDGES_AFTER_RELEASE);
 
     unknowns = $countones(unknown_bits);
     finished = 1'b1;

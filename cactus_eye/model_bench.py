@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from . import measure, model_fit, stimulus
+from . import measure, model_fit, post, stimulus
 from .rawfile import RawFileError, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ PARAMETERS = "model_parameters.json"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid|Unable to open|singular matrix|failed!", re.M)
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 # eye runs: the preamble lets the ambient loop and thr settle, then one PRBS7 period is judged
 EYE_START = 100e-9
@@ -69,7 +68,7 @@ class Bench:
         bad = [line for line in log.splitlines() if ERROR.search(line)]
         if result.returncode != 0 or bad:
             raise BenchError(f"{name}: ngspice failed: {'; '.join(bad[:3]) or f'exit {result.returncode}'}")
-        return {key: float(value) for key, value in PRINTED.findall(log) if _number(value)}
+        return post.printed(log)
 
     def raw(self, name):
         return read_raw(self.folder / name)
@@ -94,14 +93,6 @@ def read_columns(path, names):
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path}: a value is not finite")
     return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def _number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def circuit(deck, replacements=()):

@@ -1,11 +1,14 @@
 """Shared entry of the post scripts that signoff runs after a bench."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 from .measure import MeasureError
 from .rawfile import RawFileError
+
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 
 def report(tool, raw_name, figures):
@@ -20,3 +23,14 @@ def report(tool, raw_name, figures):
         sys.exit(f"{tool}: {error}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def printed(text):
+    """Figures printed as name = number in a log, as floats; other lines are left out."""
+    values = {}
+    for name, value in PRINTED.findall(text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
+    return values

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from cactus_eye import stimulus
+from cactus_eye import post, stimulus
 from cactus_eye.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -79,16 +79,6 @@ def duty_cycle_distortion():
     figure.savefig(IMAGES / "dcd.png", dpi=90)
 
 
-def post_figures(run):
-    """Figures that a bench's post script printed for one run."""
-    found = {}
-    for line in (run / "post.log").read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name.strip()] = float(value)
-    return found
-
-
 def offset():
     simulate("offset", "offset_tt", samples=30)
     offset_plot(WORK / "offset_tt")
@@ -98,7 +88,7 @@ def offset_plot(folder):
     runs = sorted((folder / "spec" / "offset").glob("tt_sample_*"))
     if len(runs) != 30:
         raise SystemExit(f"{folder} holds {len(runs)} offset samples, not 30")
-    figures = [post_figures(run) for run in runs]
+    figures = [post.printed((run / "post.log").read_text()) for run in runs]
     raw = [figure["offset_raw_ua"] for figure in figures]
     calibrated = [figure["offset_cal_ua"] for figure in figures]
     figure, axes = plt.subplots(figsize=(6, 3.2))

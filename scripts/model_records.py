@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from cactus_eye import measure, model_bench, model_fit
+from cactus_eye import measure, model_bench, model_fit, post
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -39,8 +39,13 @@ class Fit:
         self.parameters = json.loads(path.read_text())
         density = np.loadtxt(self.folder / "noise_density.txt", ndmin=2)
         self.density = (density[:, 0], density[:, 1])
-        self.printed = dict(line.split(" = ") for line in (self.folder / "command.log").read_text().split("\n")
-                            if " = " in line)
+        self.printed = post.printed((self.folder / "command.log").read_text())
+
+    def figure(self, name):
+        """A figure that the model bench printed, as written in the records."""
+        if name not in self.printed:
+            raise model_bench.BenchError(f"{self.folder / 'command.log'}: no {name} printed")
+        return f"{self.printed[name]:g}"
 
     def bench(self, record):
         folder = ROOT / "build" / "model_records" / record / self.corner
@@ -139,8 +144,8 @@ def sensitivity():
     figure.tight_layout()
     figure.savefig(IMAGES / "model_sensitivity.png", dpi=90)
 
-    summary = [[corner, Fit(corner).printed.get("sensitivity_ua", "?").strip(),
-                Fit(corner).printed.get("sensitivity_band_ua", "?").strip()] for corner in CORNERS]
+    summary = [[corner, Fit(corner).figure("sensitivity_ua"),
+                Fit(corner).figure("sensitivity_band_ua")] for corner in CORNERS]
     write("model_sensitivity.md", f"""# Model sensitivity sweep
 
 {GENERATED.format(target="model-sensitivity")}
@@ -198,8 +203,8 @@ def eye_statistics():
     figure.tight_layout()
     figure.savefig(IMAGES / "model_noise_density.png", dpi=90)
 
-    bands = [[corner, Fit(corner).printed.get("in_rms_na", "?").strip(), Fit(corner).printed.get("model_noise_mv", "?").strip(),
-              Fit(corner).printed.get("decision_noise_mv", "?").strip()] for corner in CORNERS]
+    bands = [[corner, Fit(corner).figure("in_rms_na"), Fit(corner).figure("model_noise_mv"),
+              Fit(corner).figure("decision_noise_mv")] for corner in CORNERS]
     write("model_eye.md", f"""# Model eye statistics
 
 {GENERATED.format(target="model-eye")}
