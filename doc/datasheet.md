@@ -10,7 +10,7 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and MIM bottom plates |
-| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.80 V at ss_cold, 0.87 V at tt, 0.94 V at ff_hot) |
+| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.80 V at ss_cold, 0.87 V at tt, 0.94 V at ff_hot, startup bench in the CI run, extracted core) |
 | ibias | input | reference current, 20 uA into the pin |
 | trim5 to trim0 | input | trim code, MSB first, from cal_sar |
 | cal | input | high while calibrating, from cal_sar |
@@ -28,15 +28,15 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 
 ## Normal operation
 
-The TIA is three identical class-AB inverter stages (nfet_01v8 and pfet_01v8_lvt, sized from the nomograph), each loaded by a diode-connected nfet_01v8 of 6 um in parallel with an nfet_01v8_lvt of 2 um. Rf is eight res_high_po segments of 1.25 kOhm from `tia_out` to `pd`, with 26 fF of MIM across it. A diode-connected nfet_01v8_lvt of 45 um across Rf compresses the transimpedance under strong light. Its isolated p-well sits over deep n-well with the body at the middle tap of Rf, which keeps every junction within 0.25 V of forward bias at the peak and the trough of a 100 uA signal.
+The TIA is three identical class-AB inverter stages (nfet_01v8 and pfet_01v8_lvt, sized from the nomograph), each loaded by a diode-connected nfet_01v8 of 6 um in parallel with an nfet_01v8_lvt of 2 um. Rf is eight res_high_po segments of 1.25 kOhm from `tia_out` to `pd`, with 26 fF of MIM across it. A diode-connected nfet_01v8_lvt of 45 um across Rf compresses the transimpedance under strong light. Its isolated p-well sits over deep n-well with the body at the middle tap of Rf, which keeps every junction within 0.25 V of forward bias at the peak and the trough of a 100 uA signal (tia_loop in the CI run, extracted core).
 
-The ambient loop compares `thr` with `pd` in a five-transistor transconductor, integrates the error on 20 pF of MIM in series with 26 kOhm, and drives a pfet_01v8 source from `vdd` into `pd`. With the mean photocurrent sourced back, the TIA sees about plus and minus half the peak-to-peak current. The loop rests 40 to 55 mV above `pd`, so the dark state and a 2 uA signal leave the source off.
+The ambient loop compares `thr` with `pd` in a five-transistor transconductor, integrates the error on 20 pF of MIM in series with 26 kOhm, and drives a pfet_01v8 source from `vdd` into `pd`. With the mean photocurrent sourced back, the TIA sees about plus and minus half the peak-to-peak current. The transconductor balances 40 to 50 mV above `pd` (39.5 mV at ss_cold to 49.8 mV at ff_hot, ambient_loop in the CI run, loop schematic), so the dark state and a 2 uA signal leave the source off.
 
-The mean detector (50 kOhm and 10 pF) sets `thr` to the middle of the chip levels, since Manchester coding holds the duty cycle at 50%. The post-amplifier compares `tia_out` with `thr`, and a chain of four lvt inverters restores the decision to the rails. The trim DAC steers 63 unit currents between the branches of the post-amplifier's mirror, and the largest code step is 0.58 to 0.74 mV at the post-amplifier's input over the corners.
+The mean detector (50 kOhm and 10 pF) sets `thr` to the middle of the chip levels, since Manchester coding holds the duty cycle at 50%. The post-amplifier compares `tia_out` with `thr`, and a chain of four lvt inverters restores the decision to the rails. The trim DAC steers 63 unit currents between the branches of the post-amplifier's mirror, and the largest code step is 0.58 to 0.74 mV at the post-amplifier's input over the corners (trim_sweep in the CI run).
 
 ## Power-up and calibration
 
-At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. While `cal` is high the ambient source is held off and its integrator is preset from a replica of the source. cal_sar waits 4 cycles after reset, then decides one bit every 3 cycles from bit 5 to bit 0. The third cycle is needed because the two-flop synchroniser delivers the comparison made with a trial code two edges after the analog path has settled on it. At the 23rd edge `cal` falls and `done` rises, 2.46 us after the supply settles.
+At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. While `cal` is high the ambient source is held off and its integrator is preset from a replica of the source. cal_sar waits 4 cycles after reset, then decides one bit every 3 cycles from bit 5 to bit 0. The third cycle is needed because the two-flop synchroniser delivers the comparison made with a trial code two edges after the analog path has settled on it. At the 23rd edge `cal` falls and `done` rises, 2.46 us after the supply settles (channel in the CI run, extracted core).
 
 | Edge after reset release | Event |
 |---|---|
@@ -44,7 +44,7 @@ At power-up `cal` holds a transmission gate across the mean detector's resistor,
 | 7, 10, 13, 16, 19, 22 | bits 5 to 0 decided, each from the comparison with its own trial code |
 | 23 | `cal` low, `done` high, code frozen |
 
-The light must stay off until `done` rises. After `done` the ambient source drains its preset current in the dark over a few microseconds, and the first light then needs up to about 4.5 us before the ambient loop has taken the mean away and `thr` is settled. The channel bench therefore sends a 6 us preamble before the judged pattern. With `cal_en` low the code stays at 100000, and `cal` and `done` follow the same 23-cycle sequence.
+The light must stay off until `done` rises. After `done` the ambient source drains its preset current in the dark over a few microseconds, and the first light then needs up to 4.44 us before the ambient loop has taken the mean away and `thr` is settled (ambient_loop in the CI run, except the case that is still open). The channel bench therefore sends a 6 us preamble before the judged pattern. With `cal_en` low the code stays at 100000, and `cal` and `done` follow the same 23-cycle sequence.
 
 ## Electrical characteristics
 
@@ -140,11 +140,11 @@ The curves below are made by `make plots` from `signoff sim` runs of the named b
 
 The Verilog-A model (model/front_end.va, compiled by OpenVAF and loaded through OSDI) covers the three stages and the feedback network (gain and bandwidth), the clamp and the last stage's swing (compression), the mean detector, the ambient loop's slow high-pass, and the decision through the post-amplifier's pole with its offset before and after trim. Noise is injected in transient as a seeded current at `pd`, shaped to the input-referred density from .noise. The model bench (`model`) fits every parameter from block simulations of the same netlists at the bench's corner, so the model's closed-loop bandwidth is a prediction from them. doc/model.md lists the parameters and their block runs.
 
-The sensitivity row is judged on the eye at `tia_out` against `thr`, where the stages' own noise from 100 MHz to 1 GHz still counts. It reads 1.94 to 2.18 uA against the 1 uA stretch limit. Behind the post-amplifier's pole (58 to 64 MHz), which the decision passes through, the same run reads 0.78 uA at tt, 0.85 uA at ss_cold and 0.80 uA at ff_hot (sensitivity_post_amp_ua), and with the noise limited to the noise row's band 0.57 to 0.61 uA. The long records on the model are in doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md. Over 16 PRBS7 periods (4064 chips) with seeded noise the model made no chip error at 2 or 30 uA at any corner.
+The sensitivity row is judged on the eye at `tia_out` against `thr`, where the stages' own noise from 100 MHz to 1 GHz still counts. It reads 1.94 to 2.18 uA against the 1 uA stretch limit (model bench in the CI run, model). Behind the post-amplifier's pole (57 to 64 MHz), which the decision passes through, the same run reads 0.78 uA at tt, 0.85 uA at ss_cold and 0.80 uA at ff_hot (sensitivity_post_amp_ua), and with the noise limited to the noise row's band 0.57 to 0.61 uA. The long records on the model are in doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md. Over 16 PRBS7 periods (4064 chips) with seeded noise the model made no chip error at 2 or 30 uA at any corner (`make model-eye`, model).
 
 ## Calibration logic
 
-cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56.6 um square die). The logic bench runs it in Icarus around a behavioural model of the trim DAC and the comparator that carries the analog path's settling, so the synchroniser's latency is the one of the channel. It covers 1280 offsets across the trim range and beyond both ends, with `cal_en` low and with resets in the middle of a search (doc/logic_bench.md). The reset test drives every input unknown or floating through reset. The flow (flow/run.sh) runs the stock OpenROAD flow with both Liberty corners and times the routed block at each on its own with a 5% derate.
+cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56.6 um square die, flow in the CI run, routed layout). The logic bench runs it in Icarus around a behavioural model of the trim DAC and the comparator that carries the analog path's settling, so the synchroniser's latency is the one of the channel. It covers 1280 offsets across the trim range and beyond both ends, with `cal_en` low and with resets in the middle of a search (doc/logic_bench.md). The reset test drives every input unknown or floating through reset. The flow (flow/run.sh) runs the stock OpenROAD flow with both Liberty corners and times the routed block at each on its own with a 5% derate.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -157,6 +157,8 @@ cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56
 
 ## Layout
 
+Areas are those that the block configurations printed in the CI run (extracted layout, and the flow's die for cal_sar).
+
 | Block | Area (um2) | Matching |
 |---|---|---|
 | tia_core | 1124 | three stages in one row at one orientation, dummies at both ends, Rf in eight segments beside the row, the clamp in a 65 um2 p-well over deep n-well |
@@ -164,7 +166,7 @@ cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56
 | mean_detector | 8027 | Rm in three segments, Cm as 4 by 2 units of 25 um, the transmission gate at Rm's `tia_out` end |
 | cal_sar | 3208 (die) | stock flow on sky130hd |
 
-Each drawn block passes the kit's DRC decks and LVS in its own configuration. Magic extracts 9.8 fF of the clamp's well junction, about a third of the 27 fF that the kit's diode gives at the drawn area, and the kit's diode can't stand in the schematic at the Rf tap (doc/failures/pw2dn_diode_dc_point.md), so the extracted netlist carries only what Magic finds.
+Each drawn block passes the kit's DRC decks and LVS in its own configuration. Magic extracts 9.8 fF of the clamp's well junction (the extraction of tia_core), about a third of the 27 fF that the kit's diode gives at the drawn area, and the kit's diode can't stand in the schematic at the Rf tap (doc/failures/pw2dn_diode_dc_point.md), so the extracted netlist carries only what Magic finds.
 
 ![tia_core](img/tia_core_layout.png)
 ![post_amp](img/post_amp_layout.png)
