@@ -35,10 +35,10 @@ aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 t
 set filetype=binary
 save chips done trim5 trim4 trim3 trim2 trim1 trim0
 if raw_phase = 1
-  tran 1n 18.05u
+  tran 1n 11.45u
   write offset.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
 else
-  tran 1n 8.05u
+  tran 1n 4.75u
   write offset_cal.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
 end
 rusage time

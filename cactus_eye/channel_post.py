@@ -28,8 +28,10 @@ def figures(raw, supply):
     cal_time, code = calibration(time, waves, threshold)
     errors, delay = measure.chip_errors(time, chips, sent, start, threshold)
     dcd = measure.duty_cycle_distortion(time, chips, sent, start, threshold, delay)
+    acquisition = measure.acquisition_time(time, chips, stimulus.light_chips(), stimulus.LIGHT_START, threshold, delay)
     power = measure.average_power(time, waves["isupply"], supply, start, stimulus.PATTERN_END)
-    return {"chip_errors": errors, "chip_delay_ns": delay * 1e9, "dcd_pct": dcd, "power_mw": power * 1e3,
+    return {"chip_errors": errors, "chip_delay_ns": delay * 1e9, "dcd_pct": dcd,
+            "acquisition_us": acquisition * 1e6, "power_mw": power * 1e3,
             "cal_time_us": cal_time * 1e6, "trim_code": code}
 
 

@@ -43,6 +43,17 @@ def chip_errors(time, wave, sent, start, threshold, chip=CHIP, **alignment):
     return int(np.count_nonzero(received != np.asarray(sent, dtype=bool))), delay
 
 
+def acquisition_time(time, wave, sent, start, threshold, delay, chip=CHIP):
+    """Time from the first sent chip to the end of the last chip received wrong, zero when none is.
+
+    Each chip is sampled at its centre, shifted by the delay found on the judged pattern.
+    """
+    centres = start + delay + (np.arange(len(sent)) + 0.5) * chip
+    _window(time, centres[0], centres[-1])
+    wrong = np.flatnonzero(_levels(time, wave, centres, threshold) != np.asarray(sent, dtype=bool))
+    return float((wrong[-1] + 1) * chip) if len(wrong) else 0.0
+
+
 def crossings(time, wave, threshold):
     """Times of the rising and of the falling crossings, linearly interpolated."""
     above = wave > threshold

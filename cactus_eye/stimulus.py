@@ -100,15 +100,14 @@ class Phase:
         return self.pulses()[-1].start + PULSE_PERIOD
 
 
-# Test pulses start once the ambient loop has drained its preset current in the
-# dark; its source still moves tia_out for a few us after cal falls, and thr lags it.
-SETTLED = 6.0e-6
+# done rises 2.65 us after each power-up, and the ambient source is off from then on
+CALIBRATED = 2.7e-6
 
 # The calibrated power-up comes first, so a run away from typical, where only
 # the calibrated offset is judged, stops after it.
-TRIMMED = Phase("cal", power_up=0.0, first_pulse=SETTLED, step=10e-9, largest=0.2e-6)
+TRIMMED = Phase("cal", power_up=0.0, first_pulse=CALIBRATED, step=10e-9, largest=0.2e-6)
 POWER_DOWN = TRIMMED.end
-RAW = Phase("raw", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 1.0e-6 + SETTLED, step=50e-9, largest=1.5e-6)
+RAW = Phase("raw", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 1.0e-6 + CALIBRATED, step=50e-9, largest=1.5e-6)
 PHASES = (TRIMMED, RAW)
 CAL_ONLY_STOP = TRIMMED.end + 50e-9
 OFFSET_STOP = RAW.end + 50e-9

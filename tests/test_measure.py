@@ -70,6 +70,46 @@ def test_short_record_raises():
         measure.chip_errors(time[keep], wave[keep], SENT, START, SUPPLY / 2)
 
 
+
+# acquisition
+
+PREAMBLE = [0, 1] * 60 + SENT
+
+
+@pytest.mark.parametrize("wrong", [[0], [3, 17], [17, 3], [130, 5]])
+def test_acquisition_ends_after_the_last_wrong_chip(wrong):
+    received = list(PREAMBLE)
+    for index in wrong:
+        received[index] ^= 1
+    time, wave = record(received, 4e-9, 4e-9)
+    found = measure.acquisition_time(time, wave, PREAMBLE, START, SUPPLY / 2, 4e-9)
+    assert found == pytest.approx((max(wrong) + 1) * CHIP)
+
+
+def test_acquisition_of_a_clean_record_is_zero():
+    time, wave = record(PREAMBLE, 2e-9, 6e-9)
+    assert measure.acquisition_time(time, wave, PREAMBLE, START, SUPPLY / 2, 4e-9) == 0
+
+
+def test_acquisition_of_a_dark_start_counts_the_light_chips():
+    received = [0] * 40 + PREAMBLE[40:]
+    time, wave = record(received)
+    found = measure.acquisition_time(time, wave, PREAMBLE, START, SUPPLY / 2, 3e-9)
+    assert found == pytest.approx(40 * CHIP)
+
+
+def test_acquisition_without_the_delay_reads_late_chips_wrong():
+    time, wave = record(PREAMBLE, 7e-9, 7e-9)
+    assert measure.acquisition_time(time, wave, PREAMBLE, START, SUPPLY / 2, 7e-9) == 0
+    assert measure.acquisition_time(time, wave, PREAMBLE, START, SUPPLY / 2, 0.0) > 100 * CHIP
+
+
+def test_acquisition_of_a_short_record_raises():
+    time, wave = record(PREAMBLE)
+    keep = time < START + 50 * CHIP
+    with pytest.raises(measure.MeasureError):
+        measure.acquisition_time(time[keep], wave[keep], PREAMBLE, START, SUPPLY / 2, 3e-9)
+
 # duty-cycle distortion
 
 @pytest.mark.parametrize("rise_delay, fall_delay", [(3.5e-9, 2.0e-9), (2.0e-9, 3.5e-9)])

@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SUPPLY = 1.8
 
 
-def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3, done_at=2.65e-6, code=27):
-    levels = stimulus.light_chips() + [0] * 5
+def channel_record(folder, rise_delay=3e-9, fall_delay=2e-9, current=1.5e-3, done_at=2.65e-6, code=27, dark=0):
+    levels = [0] * dark + stimulus.light_chips()[dark:] + [0] * 5
     points, previous = [(0.0, 0.0)], 0
     for index, level in enumerate(levels):
         if level != previous:
@@ -65,6 +65,15 @@ def test_channel_figures(tmp_path):
     assert values["chip_errors"] == 0
     assert values["dcd_pct"] == pytest.approx(10, abs=0.1)
     assert values["power_mw"] == pytest.approx(2.7, rel=1e-3)
+
+
+@pytest.mark.parametrize("dark", [0, 1, 20, 77])
+def test_channel_acquisition_time(tmp_path, dark):
+    values = channel_post.figures(channel_record(tmp_path, dark=dark), SUPPLY)
+    wrong = [index for index in range(dark) if stimulus.light_chips()[index]]
+    expected = (wrong[-1] + 1) * stimulus.CHIP * 1e6 if wrong else 0
+    assert values["acquisition_us"] == pytest.approx(expected)
+    assert values["chip_errors"] == 0
 
 
 @pytest.mark.parametrize("done_at, code", [(2.65e-6, 27), (2.05e-6, 40)])

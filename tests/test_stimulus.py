@@ -44,12 +44,12 @@ def test_pulse_schedules():
         assert all(second.start - first.stop >= 20e-9 - 1e-15 for first, second in zip(pulses, pulses[1:]))
 
 
-def test_pulses_wait_for_calibration():
+def test_pulses_follow_calibration():
     # done rises on the 23rd rising clock edge after the reset release (edges at 50 ns + k 100 ns)
     for phase in stimulus.PHASES:
         first_edge = 50e-9 + math.ceil((phase.reset_release - 50e-9) / 100e-9) * 100e-9
         done = first_edge + 22 * 100e-9
-        assert phase.first_pulse > done + 200e-9
+        assert done + 20e-9 < phase.first_pulse < done + 100e-9
     assert stimulus.RAW.power_up > stimulus.POWER_DOWN + stimulus.RAMP
 
 
