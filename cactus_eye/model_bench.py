@@ -17,6 +17,7 @@ from .rawfile import RawFileError, read_raw
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "front_end.osdi"
 PARAMETERS = "model_parameters.json"
+AMPLIFIER_DENSITY = "amp_noise_density.txt"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|is not a valid|Unable to open|singular matrix|failed!", re.M)
@@ -27,6 +28,8 @@ EYE_PREAMBLE = 600
 NOISE_STEP = 0.5e-9
 REFERENCE_AMPLITUDE = 2e-6
 NOISE_BAND = (1e5, 1e8)
+# the post-amplifier's noise is drawn from a stream of its own, independent of the front end's
+AMPLIFIER_STREAM = 1
 
 
 class BenchError(RuntimeError):
@@ -336,10 +339,11 @@ write ambient_integ.raw admittance
 
 
 def decision(bench, vstar):
-    """Post-amplifier, trim DAC and buffer: balance point at the reset code and one step either side.
+    """Post-amplifier, trim DAC and buffer: balance points, bandwidth and input noise.
 
-    A coarse sweep finds each balance point and a fine one resolves it, since every DC point of
-    this chain costs several milliseconds.
+    The balance point is found at the reset code and one step either side, and the bandwidth and
+    noise are taken at the reset code's balance point. A coarse sweep finds each balance point and a
+    fine one resolves it, since every DC point of this chain costs several milliseconds.
     """
     codes = {"reset": 0b100000, "up": 0b100001, "down": 0b011111}
     circuit_lines = f"""
@@ -382,7 +386,45 @@ cload chips 0 50f
     bench.run("decision_ac", body)
     response = bench.raw("decision_ac.raw")
     bandwidth = measure.bandwidth(response["frequency"], response["gain"])
-    return results, bandwidth
+    return results, bandwidth, amplifier_noise(bench, circuit_lines, balance, codes["reset"])
+
+
+def amplifier_noise(bench, circuit_lines, balance, code):
+    """Input-referred noise of the post-amplifier, trim DAC and buffer at the balance point, without KLU.
+
+    The source resistors stand for the outputs of the TIA and the mean detector, whose noise the
+    front end's own density already carries, so they are noiseless here.
+    """
+    lines = circuit_lines.replace("vd diff 0 0", f"vd diff 0 dc {balance:.6e} ac 1")
+    for name in ("rsp dp inp 680", "rsn dn inn 680"):
+        if name not in lines:
+            raise BenchError(f"the decision circuit has no line '{name}'")
+        lines = lines.replace(name, name + " noisy=0")
+    body = lines + ".options sparse\n.control\nset filetype=binary\nset wr_singlescale\n"
+    body += "".join(f"alter vt{bit} dc = {bench.vdd if code >> bit & 1 else 0}\n" for bit in range(6))
+    body += """ac lin 1 1e6 1e6
+let gain = mag(v(out))
+echo "amp_gain_1mhz = $&gain"
+noise v(out) vd dec 20 1e4 1e10 1
+setplot noise1
+let density = inoise_spectrum
+write decision_noise.raw density
+setplot noise2
+let total = onoise_total
+echo "amp_output_noise_v = $&total"
+.endc
+"""
+    values = bench.run("decision_noise", body)
+    gain, total = printed(values, "amp_gain_1mhz", "amp_output_noise_v")
+    spectrum = bench.raw("decision_noise.raw")
+    return spectrum["frequency"], np.abs(spectrum["density"]), amplifier_own_noise(total, gain)
+
+
+def amplifier_own_noise(output_noise, gain):
+    """The post-amplifier's own noise behind its pole, referred to its input by its gain at 1 MHz."""
+    if not gain > 0 or not output_noise > 0:
+        raise BenchError(f"the post-amplifier's noise run gives {output_noise:.3g} V over a gain of {gain:.3g}")
+    return output_noise / gain
 
 
 # fit
@@ -480,7 +522,7 @@ def model_card(parameters, name="front_end_fit", **changes):
 
 def model_ac(bench, parameters):
     body = model_card(parameters) + """
-nfe pd tia_out thr chips hold front_end_fit
+nfe pd tia_out thr chips hold difference 0 front_end_fit
 iph pd 0 dc 0 ac 1
 .control
 set filetype=binary
@@ -502,10 +544,13 @@ def write_pwl(path, times, values):
     Path(path).write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in zip(times, values)))
 
 
-def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="model_eye", band=None):
+def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="model_eye", band=None, amplifier=None):
     """One transient of several model instances: per amplitude a clean copy and a noisy copy.
 
-    With a band, a third copy carries noise limited to it.
+    density is the front end's input current noise. The noisy copy also carries the post-amplifier's
+    input voltage noise where its density is given, from a stream of its own, and with a band a
+    third copy carries the front end's noise limited to it. Each copy gives its difference at
+    tia_out against thr and at the decision, behind the post-amplifier's pole.
     """
     sent = stimulus.pattern_chips()
     levels = stimulus.manchester([0] * (EYE_PREAMBLE // 2)) + sent * periods + [0]
@@ -519,6 +564,9 @@ def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="mod
         sources["band"] = model_fit.noise_waveform(density[0], density[1], NOISE_STEP, steps, seed, band)
     for copy, current in sources.items():
         write_pwl(bench.folder / f"{name}_{copy}.pwl", times, current)
+    if amplifier is not None:
+        voltage = model_fit.noise_waveform(amplifier[0], amplifier[1], NOISE_STEP, steps, (seed, AMPLIFIER_STREAM))
+        write_pwl(bench.folder / f"{name}_amplifier.pwl", times, voltage)
 
     lines = [model_card(parameters)]
     saves = []
@@ -526,13 +574,17 @@ def model_eye(bench, parameters, density, amplitudes, seed, periods=1, name="mod
     for index, amplitude in enumerate(amplitudes):
         for copy in copies:
             tag = f"{copy}{index}"
-            lines.append(f"n{tag} pd_{tag} out_{tag} thr_{tag} chips_{tag} hold_{tag} front_end_fit")
+            amp_noise = f"amp_noise_{tag}" if copy == "noisy" and amplifier is not None else "0"
+            lines.append(f"n{tag} pd_{tag} out_{tag} thr_{tag} chips_{tag} hold_{tag} decision_{tag} {amp_noise} front_end_fit")
             lines.append(f"i{tag} pd_{tag} 0 pwl({pwl(points, amplitude)})")
             lines.append(f".ic v(hold_{tag})={parameters['preset']:.9g}")
-            saves += [f"out_{tag}", f"thr_{tag}"]
+            saves += [f"out_{tag}", f"thr_{tag}", f"decision_{tag}"]
             if copy != "clean":
                 lines.append(f"a{tag} [%id(pd_{tag} 0)] noise_{tag}")
                 lines.append(f".model noise_{tag} filesource (file=\"{name}_{copy}.pwl\" amploffset=[0] amplscale=[1])")
+            if amp_noise != "0":
+                lines.append(f"a{amp_noise} [%v({amp_noise})] {amp_noise}")
+                lines.append(f".model {amp_noise} filesource (file=\"{name}_amplifier.pwl\" amploffset=[0] amplscale=[1])")
     body = "\n".join(lines) + f"""
 .options reltol=1e-4
 .control
@@ -546,7 +598,8 @@ write {name}.raw {' '.join(saves)}
     waves = bench.raw(f"{name}.raw")
     results = []
     for index in range(len(amplitudes)):
-        results.append({copy: waves[f"out_{copy}{index}"] - waves[f"thr_{copy}{index}"] for copy in copies})
+        results.append({"tia_out": {copy: waves[f"out_{copy}{index}"] - waves[f"thr_{copy}{index}"] for copy in copies},
+                        "decision": {copy: waves[f"decision_{copy}{index}"] for copy in copies}})
     return waves["time"], start, sent * periods, results
 
 
@@ -596,7 +649,7 @@ def analyse(bench):
     frequency, density, in_rms, decision_noise = noise(bench)
     mean_tau = mean_detector(bench, vstar)
     ambient_runs = ambient(bench, vstar)
-    decisions, decision_bandwidth = decision(bench, vstar)
+    decisions, decision_bandwidth, (amp_frequency, amp_density, amp_noise) = decision(bench, vstar)
 
     parameters = fit(bench, vstar, open_runs, clamp, mean_tau, ambient_runs, decisions)
     parameters["decision_tau"] = 1 / (2 * math.pi * decision_bandwidth)
@@ -614,12 +667,23 @@ def analyse(bench):
     figures["tia_zt_dbohm"] = 20 * math.log10(np.interp(1e6, reference_frequency, np.abs(reference_response)))
     figures["in_rms_na"] = in_rms * 1e9
     figures["decision_noise_mv"] = decision_noise * 1e3
+    figures["amp_noise_mv"] = amp_noise * 1e3
 
-    # eye at a small reference amplitude, where the model is linear, and the noise at the decision point
+    # eye at a small reference amplitude, where the model is linear, judged at the decision behind the
+    # post-amplifier's pole with its own noise added
     time, start, sent, runs = model_eye(bench, parameters, (frequency, density), [REFERENCE_AMPLITUDE], bench.seed,
-                                        band=NOISE_BAND)
-    eye = eye_figures(time, start, sent, runs[0], parameters["offset"])
-    figures["sensitivity_ua"] = eye["sensitivity"] * 1e6
+                                        band=NOISE_BAND, amplifier=(amp_frequency, amp_density))
+    judged = eye_figures(time, start, sent, runs[0]["decision"], parameters["offset"])
+    figures["sensitivity_ua"] = judged["sensitivity"] * 1e6
+    figures["decision_high_mv"] = judged["high"] * 1e3
+    figures["decision_low_mv"] = judged["low"] * 1e3
+    figures["model_decision_noise_mv"] = judged["sigma"] * 1e3
+    figures["q_decision"] = judged["q"]
+    figures["decision_delay_ns"] = judged["delay"] * 1e9
+
+    # the same copies at tia_out against thr, the front end's noise alone
+    eye = eye_figures(time, start, sent, runs[0]["tia_out"], parameters["offset"])
+    figures["sensitivity_tia_out_ua"] = eye["sensitivity"] * 1e6
     figures["sensitivity_band_ua"] = eye["sensitivity_band"] * 1e6
     figures["eye_high_mv"] = eye["high"] * 1e3
     figures["eye_low_mv"] = eye["low"] * 1e3
@@ -628,8 +692,8 @@ def analyse(bench):
     figures["q_reference"] = eye["q"]
     figures["eye_delay_ns"] = eye["delay"] * 1e9
 
-    # the same copies behind the post-amplifier's pole, for the noise that the decision itself sees
-    filtered = {copy: lowpass(time, wave, parameters["decision_tau"]) for copy, wave in runs[0].items()}
+    # tia_out against thr behind a copy of the post-amplifier's pole, without the post-amplifier's noise
+    filtered = {copy: lowpass(time, wave, parameters["decision_tau"]) for copy, wave in runs[0]["tia_out"].items()}
     grid = filtered["clean"][0]
     behind = eye_figures(grid, start, sent, {copy: pair[1] for copy, pair in filtered.items()}, parameters["offset"])
     figures["sensitivity_post_amp_ua"] = behind["sensitivity"] * 1e6
@@ -647,6 +711,8 @@ def analyse(bench):
     # written last, so that the long records never read the fit of a run that failed
     np.savetxt(bench.folder / "noise_density.txt", np.column_stack([frequency, density]),
                header="frequency_hz input_density_a_per_rthz")
+    np.savetxt(bench.folder / AMPLIFIER_DENSITY, np.column_stack([amp_frequency, amp_density]),
+               header="frequency_hz input_density_v_per_rthz")
     (bench.folder / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     return figures
 

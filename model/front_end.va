@@ -1,10 +1,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module front_end(pd, tia_out, thr, chips, hold);
-    inout pd, tia_out, thr, chips, hold;
-    electrical pd, tia_out, thr, chips, hold;
-    electrical n1, n2, integ, difference;
+module front_end(pd, tia_out, thr, chips, hold, difference, amp_noise);
+    inout pd, tia_out, thr, chips, hold, difference, amp_noise;
+    electrical pd, tia_out, thr, chips, hold, difference, amp_noise;
+    electrical n1, n2, integ;
 
     // operating point
     parameter real vdd = 1.8 from (0:inf);                     // V
@@ -102,8 +102,9 @@ module front_end(pd, tia_out, thr, chips, hold);
         isource = ambient * source_current * pow(ln(1 + limexp((source_voltage - V(hold)) / source_slope)), 2);
         I(pd) <+ -isource;
 
-        // decision: the difference through the post-amplifier's pole, then a steep smooth step
-        I(difference) <+ unit_conductance * (V(difference) - V(tia_out, thr)) + unit_conductance * decision_tau * ddt(V(difference));
+        // decision: the difference and the post-amplifier's input noise through its pole, then a steep smooth step
+        I(difference) <+ unit_conductance * (V(difference) - V(tia_out, thr) - V(amp_noise))
+                         + unit_conductance * decision_tau * ddt(V(difference));
         V(chips) <+ 0.5 * vdd * (1 + tanh((V(difference) - offset) / decision_width));
     end
 endmodule

@@ -235,7 +235,7 @@ def compression():
         fit = Fit(corner)
         bench = fit.bench("compression")
         body = model_bench.model_card(fit.parameters, ambient=0) + """
-nfe pd tia_out thr chips hold front_end_fit
+nfe pd tia_out thr chips hold difference 0 front_end_fit
 iph pd 0 dc 0
 .control
 set wr_singlescale
