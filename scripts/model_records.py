@@ -37,9 +37,13 @@ class Fit:
         if not path.is_file():
             raise model_bench.BenchError(f"{path}: no fit; run the model bench at {corner} first")
         self.parameters = json.loads(path.read_text())
-        density = np.loadtxt(self.folder / "noise_density.txt", ndmin=2)
-        self.density = (density[:, 0], density[:, 1])
+        self.density = self.curve("noise_density.txt")
+        self.amplifier = self.curve(model_bench.AMPLIFIER_DENSITY)
         self.printed = post.printed((self.folder / "command.log").read_text())
+
+    def curve(self, name):
+        columns = model_bench.read_columns(self.folder / name, ("frequency", "density"))
+        return columns["frequency"], columns["density"]
 
     def figure(self, name):
         """A figure that the model bench printed, as written in the records."""
@@ -94,8 +98,14 @@ def noisy_eye(time, start, sent, run, offset, corner=None):
 
 # sensitivity sweep
 
-AMPLITUDES = (0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6)
+AMPLITUDES = (0.5e-6, 0.75e-6, 1e-6, 1.5e-6, 2e-6, 3e-6)
 DECISION_CORNERS = (None, 200e6, 100e6, 70e6)
+
+
+def analytic(eye, offset, amplitude=model_bench.REFERENCE_AMPLITUDE):
+    high, low, spread_high, spread_low = eye["clean"]
+    return model_fit.sensitivity(high / amplitude, low / amplitude, spread_high / amplitude, spread_low / amplitude,
+                                 eye["sigma"], offset)
 
 
 def sensitivity():
@@ -105,11 +115,11 @@ def sensitivity():
         fit = Fit(corner)
         bench = fit.bench("sensitivity")
         time, start, sent, runs = model_bench.model_eye(bench, fit.parameters, fit.density, AMPLITUDES, SEED,
-                                                        periods=2, name="sweep")
+                                                        periods=2, name="sweep", amplifier=fit.amplifier)
         offset = fit.parameters["offset"]
         qs, rates = [], []
         for amplitude, run in zip(AMPLITUDES, runs):
-            eye = noisy_eye(time, start, sent, run, offset)
+            eye = noisy_eye(time, start, sent, run["decision"], offset)
             qs.append(eye["q"])
             rates.append(eye["rate"])
             rows.append([corner, f"{amplitude * 1e6:.2f}", f"{eye['levels'][0] * 1e3:.2f}", f"{eye['levels'][1] * 1e3:.2f}",
@@ -118,19 +128,20 @@ def sensitivity():
         q_axes.plot(np.array(AMPLITUDES) * 1e6, qs, "o-", label=corner)
         rate_axes.semilogy(np.array(AMPLITUDES) * 1e6, np.maximum(rates, 1e-30), "o-", label=corner)
 
-        # the same runs behind a decision low-pass, to show what the noise above the band costs
+        # the 2 uA run at tia_out, bare and behind low-passes, against the model's own decision
         reference = runs[AMPLITUDES.index(model_bench.REFERENCE_AMPLITUDE)]
         post_amp = 1 / (2 * math.pi * fit.parameters["decision_tau"])
         for decision in DECISION_CORNERS + (post_amp,):
-            eye = noisy_eye(time, start, sent, reference, offset, decision)
-            high, low, spread_high, spread_low = eye["clean"]
-            amplitude = model_bench.REFERENCE_AMPLITUDE
-            value = model_fit.sensitivity(high / amplitude, low / amplitude, spread_high / amplitude,
-                                          spread_low / amplitude, eye["sigma"], offset)
+            eye = noisy_eye(time, start, sent, reference["tia_out"], offset, decision)
             label = "none" if decision is None else f"{decision / 1e6:.0f} MHz"
             if decision == post_amp:
-                label += ", the post-amplifier's own"
-            bandwidth_rows.append([corner, label, f"{eye['sigma'] * 1e3:.3f}", f"{value * 1e6:.3f}"])
+                label += ", a copy of the post-amplifier's pole"
+            bandwidth_rows.append([corner, f"`tia_out` against `thr`, low-pass {label}", "front end",
+                                   f"{eye['sigma'] * 1e3:.3f}", f"{analytic(eye, offset) * 1e6:.3f}"])
+        eye = noisy_eye(time, start, sent, reference["decision"], offset)
+        bandwidth_rows.append([corner, f"decision, behind the model's pole of {post_amp / 1e6:.0f} MHz",
+                               "front end and post-amplifier", f"{eye['sigma'] * 1e3:.3f}",
+                               f"{analytic(eye, offset) * 1e6:.3f}"])
 
     q_axes.axhline(model_fit.q_for_rate(TARGET), color="gray", linestyle="--", linewidth=0.8)
     rate_axes.axhline(TARGET, color="gray", linestyle="--", linewidth=0.8)
@@ -140,25 +151,25 @@ def sensitivity():
         axes.set_ylabel(label)
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
-    figure.suptitle("model eye at tia_out against thr, noise from .noise, two PRBS7 periods", fontsize=9)
+    figure.suptitle("model eye at the decision, behind the post-amplifier's pole, two PRBS7 periods", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "model_sensitivity.png", dpi=90)
 
-    summary = [[corner, Fit(corner).figure("sensitivity_ua"),
-                Fit(corner).figure("sensitivity_band_ua")] for corner in CORNERS]
+    names = ("sensitivity_ua", "sensitivity_tia_out_ua", "sensitivity_band_ua", "model_decision_noise_mv", "amp_noise_mv")
+    summary = [[corner] + [Fit(corner).figure(name) for name in names] for corner in CORNERS]
     write("model_sensitivity.md", f"""# Model sensitivity sweep
 
 {GENERATED.format(target="model-sensitivity")}
 
-The sensitivity is the peak-to-peak input at which the chip error rate reaches 1e-9, with Q taken from the eye of the model at the decision point (`tia_out` against `thr` at the chip centres, PRBS7 Manchester, 600 preamble chips) and the chip error rate 0.5 erfc(Q / sqrt 2), Q = {model_fit.q_for_rate(TARGET):.3f}. The noise is the input-referred density of the transistors' .noise (extracted core, dark), injected as a seeded current up to 1 GHz. The decision offset is the one left after an ideal trim of the nominal post-amplifier.
+The sensitivity is the peak-to-peak input at which the chip error rate reaches 1e-9, with Q taken from the eye of the model where the chips are decided. That is the model's decision difference, `tia_out` against `thr` behind the post-amplifier's fitted pole, sampled at the chip centres (PRBS7 Manchester, 600 preamble chips), and the chip error rate is 0.5 erfc(Q / sqrt 2), Q = {model_fit.q_for_rate(TARGET):.3f}, for a centred eye. Two seeded noises reach the decision and add in power. The front end's is a current at `pd`, shaped to the input-referred density of the transistors' .noise (extracted core, dark) up to 1 GHz. The post-amplifier's is a voltage added to the difference ahead of its pole, shaped to the input-referred density of a .noise run of the post-amplifier, trim DAC and buffer at their balance point, from a stream of its own. The decision offset is the one left after an ideal trim of the nominal post-amplifier.
 
-The model bench's own figures, from its clean eye at 2 uA and the noise of its noisy copy:
+The model bench's own figures, from its clean eye at 2 uA and the noise of its noisy copy over one PRBS7 period:
 
-{table(["Corner", "Sensitivity (uA)", "Noise limited to 100 kHz to 100 MHz (uA)"], summary)}
+{table(["Corner", "Sensitivity at the decision (uA)", "At `tia_out` (uA)", "At `tia_out`, noise limited to 100 kHz to 100 MHz (uA)", "Noise at the decision (mV rms)", "Post-amplifier's share (mV rms)"], summary)}
 
 ## Sweep
 
-Each amplitude has a clean and a noisy copy of the model in one transient of two PRBS7 periods (seed {SEED}). The levels and spreads are those of the noisy samples, and the error rate follows from them. The errors column counts the noisy samples on the wrong side of the decision offset.
+Each amplitude has a clean and a noisy copy of the model in one transient of two PRBS7 periods (seed {SEED}). The levels and spreads are those of the noisy decision samples, and the error rate follows from them. The errors column counts the noisy samples on the wrong side of the decision offset.
 
 {table(["Corner", "Input (uA)", "Light level (mV)", "Dark level (mV)", "Light spread (mV)", "Dark spread (mV)", "Q", "Error rate", "Errors"], rows)}
 
@@ -166,9 +177,9 @@ Each amplitude has a clean and a noisy copy of the model in one transient of two
 
 ## Decision bandwidth
 
-The eye is taken at `tia_out`, where the noise of the stages reaches well past the signal's bandwidth. The table repeats the 2 uA run behind a first-order low-pass of the decision difference, to show what that noise costs. The last row of each corner is the post-amplifier's own pole, from an AC run of the post-amplifier with the trim DAC and buffer at its balance point, which the model carries on its way to `chips`; the model bench prints that case as sensitivity_post_amp_ua.
+At `tia_out` the noise of the stages reaches well past the signal's bandwidth, and the post-amplifier's pole removes most of it before the chips are decided. The table takes the 2 uA run at `tia_out` bare, behind a first-order low-pass in post-processing, and behind a copy of the post-amplifier's pole, each with the front end's noise alone, and ends with the model's own decision difference, which the sensitivity row reads. The sensitivity column holds the noise and scales the clean eye, as the model bench does.
 
-{table(["Corner", "Decision low-pass", "Noise (mV rms)", "Sensitivity (uA)"], bandwidth_rows)}
+{table(["Corner", "Where the eye is taken", "Noise", "Noise (mV rms)", "Sensitivity (uA)"], bandwidth_rows)}
 """)
 
 
@@ -179,37 +190,42 @@ EYE_AMPLITUDES = (2e-6, 30e-6)
 
 
 def eye_statistics():
-    figure, axes = plt.subplots(figsize=(5.5, 3.2))
+    figure, (current_axes, voltage_axes) = plt.subplots(1, 2, figsize=(8, 3.2))
     rows = []
     for corner in CORNERS:
         fit = Fit(corner)
         bench = fit.bench("eye")
         time, start, sent, runs = model_bench.model_eye(bench, fit.parameters, fit.density, EYE_AMPLITUDES, SEED,
-                                                        periods=EYE_PERIODS, name="eye")
+                                                        periods=EYE_PERIODS, name="eye", amplifier=fit.amplifier)
         for amplitude, run in zip(EYE_AMPLITUDES, runs):
-            eye = noisy_eye(time, start, sent, run, fit.parameters["offset"])
+            eye = noisy_eye(time, start, sent, run["decision"], fit.parameters["offset"])
             high, low, sigma_high, sigma_low = eye["levels"]
             rows.append([corner, f"{amplitude * 1e6:.0f}", str(len(sent)), f"{high * 1e3:.2f}", f"{low * 1e3:.2f}",
                          f"{sigma_high * 1e3:.3f}", f"{sigma_low * 1e3:.3f}", f"{eye['sigma'] * 1e3:.3f}",
                          f"{eye['q']:.1f}", rate_text(eye["rate"]), str(eye["errors"])])
         frequency, density = fit.density
-        axes.loglog(frequency, density * 1e12, label=corner)
-    axes.set_xlim(1e4, 1e10)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title("input-referred noise density, .noise, dark, extracted core", fontsize=9)
+        current_axes.loglog(frequency, density * 1e12, label=corner)
+        frequency, density = fit.amplifier
+        voltage_axes.loglog(frequency, density * 1e9, label=corner)
+    for axes, label, title in ((current_axes, "input noise (pA/rtHz)", "front end, extracted core, dark"),
+                               (voltage_axes, "input noise (nV/rtHz)", "post-amplifier at its balance point")):
+        axes.set_xlim(1e4, 1e10)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_ylabel(label)
+        axes.set_title(title, fontsize=8)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle("input-referred noise density from .noise", fontsize=9)
     figure.tight_layout()
     figure.savefig(IMAGES / "model_noise_density.png", dpi=90)
 
-    bands = [[corner, Fit(corner).figure("in_rms_na"), Fit(corner).figure("model_noise_mv"),
-              Fit(corner).figure("decision_noise_mv")] for corner in CORNERS]
+    names = ("in_rms_na", "model_noise_mv", "decision_noise_mv", "amp_noise_mv", "model_decision_noise_mv")
+    bands = [[corner] + [Fit(corner).figure(name) for name in names] for corner in CORNERS]
     write("model_eye.md", f"""# Model eye statistics
 
 {GENERATED.format(target="model-eye")}
 
-The eye of the model is sampled at the chip centres over {EYE_PERIODS} PRBS7 Manchester periods ({EYE_PERIODS * 254} chips) after a preamble of 600 chips, with seeded noise (seed {SEED}) from the input-referred density of the transistors' .noise. The light and dark levels are those of `tia_out` against `thr`, and the noise column is the rms of the noisy copy less the clean one over the whole record. The error rate follows from the levels and spreads as in the sensitivity sweep, and the errors column counts the samples on the wrong side of the decision offset.
+The eye of the model is sampled at the chip centres over {EYE_PERIODS} PRBS7 Manchester periods ({EYE_PERIODS * 254} chips) after a preamble of 600 chips, with seeded noise (seed {SEED}) from the input-referred densities of the transistors' .noise. The light and dark levels are those of the model's decision difference, `tia_out` against `thr` behind the post-amplifier's pole, with the post-amplifier's own input noise added ahead of the pole. The noise column is the rms of the noisy copy less the clean one over the whole record. The error rate follows from the levels and spreads as in the sensitivity sweep, and the errors column counts the samples on the wrong side of the decision offset.
 
 {table(["Corner", "Input (uA)", "Chips", "Light level (mV)", "Dark level (mV)", "Light spread (mV)", "Dark spread (mV)", "Noise (mV rms)", "Q", "Error rate", "Errors"], rows)}
 
@@ -217,9 +233,9 @@ At 30 uA the spreads are mostly the pattern's own, which grows with the input, a
 
 ## Noise
 
-The noise comes from one .noise run of the transistors per corner (tia_noise's circuit, without KLU). The band figure is the specification's noise row, 100 kHz to 100 MHz over the 1 MHz transimpedance. The last column is the transistors' own noise at `tia_out` against `thr` integrated from 10 kHz to 10 GHz, which the model's injected noise, limited to 1 GHz, reaches only in part.
+The front end's noise comes from one .noise run of the transistors per corner (tia_noise's circuit, without KLU), and the post-amplifier's from one .noise run of the post-amplifier, trim DAC and buffer at their balance point, with noiseless source resistors. The band figure is the specification's noise row, 100 kHz to 100 MHz over the 1 MHz transimpedance. The transistors' noise at `tia_out` against `thr` is integrated from 10 kHz to 10 GHz, which the model's injected noise, limited to 1 GHz, reaches only in part. The post-amplifier's share is its output noise over its gain at 1 MHz. The last column is what the model bench's eye sees at the decision.
 
-{table(["Corner", "Input noise, 100 kHz to 100 MHz (nA rms)", "Model noise at the decision (mV rms)", "Transistor noise at the decision (mV rms)"], bands)}
+{table(["Corner", "Input noise, 100 kHz to 100 MHz (nA rms)", "Model noise at `tia_out` (mV rms)", "Transistor noise at `tia_out` (mV rms)", "Post-amplifier's share (mV rms)", "Model noise at the decision (mV rms)"], bands)}
 
 ![noise density](img/model_noise_density.png)
 """)
