@@ -12,7 +12,8 @@ vpd pd 0 dc 0.873 ac 1
 vthr thr pd dc 0 ac -1
 vhold hold 0 0.75
 vcal cal 0 0
-xloop pd thr cal hold tail_bias vdd 0 ambient_loop
+xloop pd thr tia_out cal hold fast thr tail_bias vdd 0 ambient_loop
+vto tia_out 0 dc 0.873
 
 .control
 dc vthr -0.1 0.2 0.5m

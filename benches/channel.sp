@@ -37,7 +37,7 @@ aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 t
 .control
 set filetype=binary
 save pd xdut.tia_out xdut.thr chips done trim5 trim4 trim3 trim2 trim1 trim0 vsupply#branch
-tran 0.5n 11.6u
+tran 0.5n 7.6u
 let tia_out = v(xdut.tia_out)
 let thr = v(xdut.thr)
 let isupply = -vsupply#branch

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 xtia pd pd tia_out vdd 0 tia_core
 
 * ambient loop, dark, on its own integrator
-xambient pd thr cal ambient_hold tail_bias vdd 0 ambient_loop
+xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd 0 ambient_loop
 
 * bench photodiode, junction 10 um x 10 um beside its 4 pF
 iph pd 0 dc 0 ac 1

@@ -15,7 +15,7 @@ cph pd 0 4p
 xdph 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
 
 * ambient loop, its integrator held from the bench
-xamb pd thr cal hold tail_bias vdd 0 ambient_loop
+xamb pd thr tia_out cal hold amb_fast thr tail_bias vdd 0 ambient_loop
 vhold hold 0 {vdd}
 
 * next stages

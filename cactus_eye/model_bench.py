@@ -270,7 +270,7 @@ xmean in thr cal vdd 0 mean_detector
 xpost in thr pa_out mir tail_bias vdd 0 post_amp
 xbuf pa_out chips vdd 0 chip_buffer
 cchips chips 0 50f
-xamb pd_held thr cal hold tail_bias vdd 0 ambient_loop
+xamb pd_held thr in cal hold amb_fast thr tail_bias vdd 0 ambient_loop
 vpd pd_held 0 dc {vstar}
 xbias ibias tail_bias dac_bias vdd 0 bias
 iref vdd ibias 20u
@@ -291,7 +291,7 @@ write mean_ac.raw response
 
 AMBIENT = """
 vdd vdd 0 {{vdd}}
-xamb pd thr cal hold tail_bias vdd 0 ambient_loop
+xamb pd thr pd cal hold amb_fast thr tail_bias vdd 0 ambient_loop
 xbias ibias tail_bias dac_bias vdd 0 bias
 iref vdd ibias 20u
 vpd pd 0 dc {vstar}

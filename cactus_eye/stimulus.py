@@ -9,9 +9,9 @@ CLOCK_EDGE = 0.625e-9
 RAMP = 200e-9
 RESET_DELAY = 200e-9
 
-# channel bench: dark until calibration is done, then 6 us of preamble for the ambient loop
+# channel bench: dark until calibration is done, then 2 us of preamble for the ambient loop
 LIGHT_START = 3.0e-6
-PREAMBLE_CHIPS = 600
+PREAMBLE_CHIPS = 200
 PATTERN_START = LIGHT_START + PREAMBLE_CHIPS * CHIP
 PATTERN_CHIPS = 254
 PATTERN_END = PATTERN_START + PATTERN_CHIPS * CHIP

@@ -40,7 +40,7 @@ def reset_text():
 
 
 def channel_text():
-    return (HEADER + "\n* light, 0 to 1 V for dark to ipp: dark through calibration, 6 us preamble, one PRBS7 period\n"
+    return (HEADER + "\n* light, 0 to 1 V for dark to ipp: dark through calibration, 2 us preamble, one PRBS7 period\n"
             + pwl("vlight", "light", "0", stimulus.light_points()) + reset_text())
 
 

@@ -3,7 +3,7 @@
 * front end
 xtia pd pd tia_out vdd vss tia_core
 xmean tia_out thr cal vdd vss mean_detector
-xambient pd thr cal ambient_hold tail_bias vdd vss ambient_loop
+xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd vss ambient_loop
 
 * decision
 xpost tia_out thr pa_out mir tail_bias vdd vss post_amp

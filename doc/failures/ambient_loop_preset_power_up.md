@@ -33,3 +33,13 @@ Three scaled integrators were then tried on draft copies of the schematic (C1 5 
 | 8 | L 4 um, 150 kOhm | 2.52, 1.50, 1.76 us | 3.44, 3.52, 3.26 us | 57.0, 49.7, 59.5 deg (missed) |
 
 A smaller capacitor charges faster during calibration, but the weaker tail that keeps the crossover also drains the leftover preset current more slowly after it. The remaining lever is a replica current of about 1 uA on a replica about 20 times wider than the source, or a calibration that ends later.
+
+## Fix
+
+The preset was rebuilt around the three rules of the plan's Acquisition section, and the slew path went with it.
+
+- While `cal` is high an lvt pfet diode (MPU, behind the switch MPS) charges the 20 pF plate to where the clamp takes its current through R1, 50 to 150 mV above the preset. No replica has to charge 20 pF at tens of nanoamperes any more.
+- The preset is a clamp on `hold` at all times: a replica of the source at its off limit (MX, 128 um, twice the source) against a sink of about 25 nA (three nfets of L 10 um in series), with a cascode on its drain, drives a pfet (MK) that sinks `hold` while the replica carries less than the sink. The source therefore rests at about 11 nA at the preset, `hold` comes down to it within tens of nanoseconds when `cal` falls, and the dark loop, which integrates toward off, can't walk the gate past it after any dark time. Elsewhere the clamp is inert.
+- The acquisition is a one-shot fast path on a fast mean of `tia_out` (doc/failures/ambient_loop_oneshot_race.md), which puts its charge on the 20 pF plate.
+
+The case of this note, 2 uA with the offset at +3 sigma, now leaves the source off, and the mean settles with Rm Cm alone: 1.60 to 1.80 us (tt), 2.00 us (ss_cold) and 1.32 to 1.52 us (ff_hot) after the first light, whether the light comes at `done` or 50 us after it, and the source carries 1 to 4 pA 0.5 us after `cal` falls. The ambient_settling rows are met at all 12 cases of each corner (at most 3.10 us at tt, 3.56 us at ss_cold and 4.00 us at ff_hot, `signoff sim signoff/cactus_eye.toml ambient_loop`, schematic of the loop, extracted core and mean detector).
