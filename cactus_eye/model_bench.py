@@ -220,7 +220,7 @@ wrdata open_dc.txt v(xtia.n2) v(tia_out)
 
 def clamp_curve(bench, largest=200e-6):
     """Closed-loop DC sweep of the photocurrent, ambient source held off: the feedback network's I-V."""
-    body = circuit("tia_ac.sp", [("xambient pd thr cal ambient_hold", "xambient pd thr cal hold_off"),
+    body = circuit("tia_ac.sp", [("xambient pd thr tia_out cal ambient_hold", "xambient pd thr tia_out cal hold_off"),
                                  ("iph pd 0 dc 0 ac 1", "iph pd 0 dc 0\nvhold_off hold_off 0 {vdd}")]) + f"""
 .control
 set filetype=binary
@@ -292,6 +292,8 @@ write mean_ac.raw response
     return model_fit.first_order_tau(response["frequency"], response["response"])
 
 
+CLAMP_CLEARANCE = 0.1
+
 AMBIENT = """
 vdd vdd 0 {{vdd}}
 xamb pd thr pd cal hold amb_fast thr tail_bias vdd 0 ambient_loop
@@ -314,10 +316,13 @@ echo "preset_v = $&preset_v"
 .endc
 """)
     preset, = printed(preset, "preset_v")
+
+    # The off-side clamp sinks hold at the preset and above, so the transconductor is swept with
+    # the source a little on, where the clamp carries nothing.
     bench.run("ambient", AMBIENT.format(vstar=vstar) + f"""
 vcal cal_in 0 0
 rcal cal_in cal 50
-vhold hold 0 dc {preset} ac 0
+vhold hold 0 dc {preset - CLAMP_CLEARANCE} ac 0
 .control
 set filetype=binary
 set wr_singlescale
