@@ -29,16 +29,20 @@ ainputs [clk rst_n cal_en chips] [clk_d rst_n_d cal_en_d decision_d] to_logic
 asar [clk_d rst_n_d cal_en_d decision_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] sar_logic
 aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 trim4 trim3 trim2 trim1 trim0 cal done] to_analog
 
+* reltol 1e-3, as in the channel bench; five samples at each corner gave the same
+* offsets and codes at 1e-4 and 1e-3 (doc/datasheet.md, simulation time)
+.options reltol=1e-3
+
 * Icarus can't be restarted within one ngspice process, so both power-ups
 * share one transient with the supply cycled between them.
 .control
 set filetype=binary
 save chips done trim5 trim4 trim3 trim2 trim1 trim0
 if raw_phase = 1
-  tran 1n 11.45u
+  tran 1n 11.85u
   write offset.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
 else
-  tran 1n 4.75u
+  tran 1n 4.95u
   write offset_cal.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
 end
 rusage time

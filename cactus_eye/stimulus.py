@@ -100,8 +100,9 @@ class Phase:
         return self.pulses()[-1].start + PULSE_PERIOD
 
 
-# done rises 2.65 us after each power-up, and the ambient source is off from then on
-CALIBRATED = 2.7e-6
+# done rises 2.65 us after each power-up; the chain settles from the release of cal within
+# about 100 ns, and the ambient source stays off from then on
+CALIBRATED = 2.9e-6
 
 # The calibrated power-up comes first, so a run away from typical, where only
 # the calibrated offset is judged, stops after it.

@@ -49,7 +49,7 @@ def test_pulses_follow_calibration():
     for phase in stimulus.PHASES:
         first_edge = 50e-9 + math.ceil((phase.reset_release - 50e-9) / 100e-9) * 100e-9
         done = first_edge + 22 * 100e-9
-        assert done + 20e-9 < phase.first_pulse < done + 100e-9
+        assert done + 200e-9 < phase.first_pulse < done + 300e-9
     assert stimulus.RAW.power_up > stimulus.POWER_DOWN + stimulus.RAMP
 
 
