@@ -293,6 +293,9 @@ write mean_ac.raw response
 
 
 CLAMP_CLEARANCE = 0.1
+# the off-side clamp's sweep, about the preset
+CLAMP_SWEEP = (-0.35, 0.05, 2e-3)
+KNEE_SWEEPS = 3
 
 AMBIENT = """
 vdd vdd 0 {{vdd}}
@@ -305,7 +308,7 @@ vthr thr 0 dc {vstar}
 
 
 def ambient(bench, vstar):
-    """Ambient loop alone: preset level, transconductor, integrator and source."""
+    """Ambient loop alone: preset level, transconductor, off-side clamp, integrator and source."""
     preset = bench.run("ambient_preset", AMBIENT.format(vstar=vstar) + """
 vcal cal_in 0 {vdd}
 rcal cal_in cal 50
@@ -317,20 +320,26 @@ echo "preset_v = $&preset_v"
 """)
     preset, = printed(preset, "preset_v")
 
-    # The off-side clamp sinks hold at the preset and above, so the transconductor is swept with
-    # the source a little on, where the clamp carries nothing.
+    # The off-side clamp sinks hold near the preset and above, so the transconductor is swept with
+    # the source a little on, where the clamp carries nothing. The clamp's own sweep crosses it with
+    # thr at pd, and its current is what hold sinks beyond the transconductor's straight share.
+    low, high, step = CLAMP_SWEEP
+    hold = preset - CLAMP_CLEARANCE
     bench.run("ambient", AMBIENT.format(vstar=vstar) + f"""
 vcal cal_in 0 0
 rcal cal_in cal 50
-vhold hold 0 dc {preset - CLAMP_CLEARANCE} ac 0
+vhold hold 0 dc {hold:.6f} ac 0
 .control
 set filetype=binary
 set wr_singlescale
 dc vthr {vstar - 0.25} {vstar + 0.25} 2m
 wrdata ambient_ota.txt i(vhold)
 alter vthr dc = {vstar}
+dc vhold {preset + low:.6f} {preset + high:.6f} {step:g}
+wrdata ambient_clamp.txt i(vhold)
 dc vhold {bench.vdd} {bench.vdd - 1.2:.4f} -5m
 wrdata ambient_source.txt i(vpd)
+alter vhold dc = {hold:.6f}
 alter @vhold[acmag] = 1
 ac dec 10 1e3 1e8
 let admittance = -i(vhold)
@@ -339,8 +348,33 @@ write ambient_integ.raw admittance
 """)
     ota = bench.columns("ambient_ota.txt", ("thr", "current"))
     ota["delta"] = ota["thr"] - vstar
+    coarse = bench.columns("ambient_clamp.txt", ("hold", "current"))
+
+    # The clamp is fitted up to twice what the transconductor can source against it. Its knee is
+    # swept again in a hundred steps until enough points lie on it, since at ff_hot it rises by
+    # microamperes within a tenth of a millivolt.
+    largest = 2 * float(np.max(ota["current"]))
+    clamp = coarse
+    for attempt in range(KNEE_SWEEPS):
+        window = model_fit.clamp_window(clamp["hold"], -clamp["current"], largest)
+        if window is None:
+            break
+        start, stop = window
+        bench.run(f"ambient_knee{attempt}", AMBIENT.format(vstar=vstar) + f"""
+vcal cal_in 0 0
+rcal cal_in cal 50
+vhold hold 0 dc {hold:.6f}
+.control
+set wr_singlescale
+dc vhold {start:.9f} {stop:.9f} {(stop - start) / 100:.6g}
+wrdata ambient_knee{attempt}.txt i(vhold)
+.endc
+""")
+        fine = bench.columns(f"ambient_knee{attempt}.txt", ("hold", "current"))
+        clamp = {name: np.concatenate([clamp[name], fine[name]]) for name in ("hold", "current")}
     source = bench.columns("ambient_source.txt", ("hold", "source"))
-    return preset, ota, source, bench.raw("ambient_integ.raw")
+    return {"preset": preset, "hold": hold, "ota": ota, "clamp": clamp, "largest": largest, "source": source,
+            "integ": bench.raw("ambient_integ.raw")}
 
 
 def decision(bench, vstar):
@@ -476,14 +510,21 @@ def fit(bench, vstar, open_runs, clamp, mean_tau, ambient_runs, decisions):
 
     parameters["tau_mean"] = mean_tau
 
-    # ambient loop
-    preset, ota, source, integ = ambient_runs
-    parameters["preset"] = preset
+    # ambient loop, the transconductor and the clamp as currents that hold sinks
+    parameters["preset"] = ambient_runs["preset"]
+    parameters["hold_reference"] = ambient_runs["hold"]
+    ota = ambient_runs["ota"]
     parameters.update(model_fit.transconductor(ota["delta"], -ota["current"]))
+    clamp = ambient_runs["clamp"]
+    (parameters["off_clamp_current"], parameters["off_clamp_voltage"], parameters["off_clamp_slope"],
+     parameters["off_clamp_level"], parameters["off_clamp_width"]) = model_fit.off_clamp(
+        clamp["hold"], -clamp["current"], ambient_runs["largest"])
+    source = ambient_runs["source"]
     hold, source_current = source["hold"], source["source"]
     usable = (source_current > 1e-9) & (source_current < 100e-6)
     (parameters["source_current"], parameters["source_voltage"],
      parameters["source_slope"]) = fit_source(hold[usable], source_current[usable])
+    integ = ambient_runs["integ"]
     parameters["hold_leak"], parameters["hold_cap"], parameters["integ_cap"], parameters["integ_res"] = model_fit.integrator(
         integ["frequency"], integ["admittance"])
 
@@ -512,9 +553,10 @@ def fit_source(hold, current):
 
 MODEL_KEYS = ("vdd", "vstar", "cin", "gin", "gm1", "go1", "c1", "gm2", "go2", "c2", "gm3", "go3", "c3",
               "swing_high", "swing_low", "rf", "cf", "clamp_current", "clamp_voltage", "clamp_slope", "tau_mean",
-              "ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
-              "slew_down", "slew_down_voltage", "slew_down_width",
-              "hold_leak", "hold_cap", "integ_cap", "integ_res", "preset", "source_current", "source_voltage", "source_slope",
+              "ota_sink", "ota_source", "ota_voltage", "ota_offset", "hold_leak", "hold_cap", "integ_cap", "integ_res",
+              "hold_reference", "off_clamp_current", "off_clamp_voltage", "off_clamp_slope", "off_clamp_level",
+              "off_clamp_width",
+              "source_current", "source_voltage", "source_slope",
               "offset", "decision_width", "decision_tau")
 
 
@@ -726,11 +768,11 @@ UNITS = {"cin": ("cin_pf", 1e12), "gin": ("gin_us", 1e6), "rf": ("rf_kohm", 1e-3
          "clamp_current": ("clamp_current_ua", 1e6), "clamp_voltage": ("clamp_voltage_v", 1),
          "clamp_slope": ("clamp_slope_mv", 1e3), "swing_high": ("swing_high_v", 1), "swing_low": ("swing_low_v", 1),
          "tau_mean": ("tau_mean_us", 1e6), "vstar": ("vstar_v", 1), "preset": ("preset_v", 1),
-         "ota_current": ("ota_current_ua", 1e6), "ota_voltage": ("ota_voltage_mv", 1e3),
-         "ota_offset": ("ota_offset_mv", 1e3), "slew_up": ("slew_up_ua", 1e6),
-         "slew_up_voltage": ("slew_up_voltage_mv", 1e3), "slew_down": ("slew_down_ua", 1e6),
-         "slew_down_voltage": ("slew_down_voltage_mv", 1e3), "slew_up_width": ("slew_up_width_mv", 1e3),
-         "slew_down_width": ("slew_down_width_mv", 1e3), "hold_cap": ("hold_cap_pf", 1e12),
+         "ota_sink": ("ota_sink_ua", 1e6), "ota_source": ("ota_source_ua", 1e6), "ota_voltage": ("ota_voltage_mv", 1e3),
+         "ota_offset": ("ota_offset_mv", 1e3), "hold_reference": ("hold_reference_v", 1),
+         "off_clamp_current": ("off_clamp_current_ua", 1e6), "off_clamp_voltage": ("off_clamp_voltage_v", 1),
+         "off_clamp_slope": ("off_clamp_slope_mv", 1e3), "off_clamp_level": ("off_clamp_level_v", 1),
+         "off_clamp_width": ("off_clamp_width_mv", 1e3), "hold_cap": ("hold_cap_pf", 1e12),
          "integ_cap": ("integ_cap_pf", 1e12), "hold_leak": ("hold_leak_ns", 1e9), "integ_res": ("integ_res_kohm", 1e-3),
          "source_current": ("source_current_ua", 1e6), "source_voltage": ("source_voltage_v", 1),
          "source_slope": ("source_slope_mv", 1e3), "offset_raw": ("offset_raw_mv", 1e3),
@@ -748,6 +790,8 @@ def printable(parameters):
         values[f"stage{index}_pole_mhz"] = parameters[f"go{index}"] / (2 * math.pi * parameters[f"c{index}"]) / 1e6
     for key, (name, scale) in UNITS.items():
         values[name] = parameters[key] * scale
+    values["ota_balance_mv"] = model_fit.balance(parameters["ota_sink"], parameters["ota_source"],
+                                                 parameters["ota_voltage"], parameters["ota_offset"]) * 1e3
     return values
 
 

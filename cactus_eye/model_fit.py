@@ -107,10 +107,17 @@ def first_order_tau(frequency, response):
     return 1 / (2 * math.pi * corner)
 
 
-def integrator(frequency, admittance):
-    """Leak, hold capacitance, integrating capacitance and series resistance of G + jwC2 + jwC1 / (1 + jwRC1)."""
+def integrator(frequency, admittance, high=10e6):
+    """Leak, hold capacitance, integrating capacitance and series resistance of G + jwC2 + jwC1 / (1 + jwRC1).
+
+    The fit stops at high, since the off-side clamp's coupling capacitor adds a lossy branch above it.
+    """
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
+    inside = frequency <= high
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"fewer than eight points of the integrator's admittance up to {high:.3g} Hz")
+    frequency, admittance = frequency[inside], admittance[inside]
     omega = 2 * np.pi * frequency
     total = admittance[0].imag / omega[0]
     high = admittance[-1].imag / omega[-1]
@@ -130,54 +137,118 @@ def integrator(frequency, admittance):
     return tuple(float(value) for value in np.exp(fit.x))
 
 
-def step(delta, current, threshold, width):
-    """A current that sets in smoothly once delta passes threshold (upward for a positive threshold)."""
-    sign = 1.0 if threshold >= 0 else -1.0
-    return sign * current * 0.5 * (1 + np.tanh((sign * delta - abs(threshold)) / width))
+def transconductor_current(delta, sink, source, voltage, offset):
+    """Current that a tanh transconductor sinks from the integrator, between -source and +sink."""
+    delta = np.asarray(delta, dtype=float)
+    return 0.5 * (sink - source) + 0.5 * (sink + source) * np.tanh((delta - offset) / voltage)
 
 
 def transconductor(delta, current):
-    """tanh transconductor with an offset, plus slew currents that set in beyond a dead band each way.
+    """Sinking and sourcing limits, voltage and offset of transconductor_current() through a swept curve.
 
-    The pair is fitted inside 50 mV, where the slew currents must be negligible, and the slew
-    currents on what it leaves. Fitting both in turns or together let the slew steps take over
-    the pair on the ambient loop's own curves.
+    current is what the transconductor sinks for delta, thr less pd. Its limits differ each way
+    (the five-transistor transconductor's 1:3 mirror), so the offset is the centre of the tanh, not
+    the balance point where the current crosses zero.
     """
     delta = np.asarray(delta, dtype=float)
     current = np.asarray(current, dtype=float)
-    scale = float(np.max(np.abs(current)))
-    if scale <= 0:
-        raise FitError("the transconductor carries no current")
-    offset = crossing(delta, current, 0.0)
-    near = np.abs(delta) < 0.05
-    slope = np.polyfit(delta[near], current[near], 1)[0]
-    if slope <= 0:
+    if delta.shape != current.shape or len(delta) < 8:
+        raise FitError("the transconductor curve needs at least eight points of delta and current")
+    if not np.all(np.isfinite(delta)) or not np.all(np.isfinite(current)):
+        raise FitError("the transconductor curve is not finite")
+    order = np.argsort(delta)
+    delta, current = delta[order], current[order]
+    sink, source = float(current.max()), float(-current.min())
+    if sink <= 0 or source <= 0:
+        raise FitError("the transconductor does not both sink and source")
+    middle = 0.5 * (sink - source)
+    offset = crossing(delta, current, middle)
+    slope = float(np.interp(offset, delta, np.gradient(current, delta)))
+    if slope <= 0 or current[-1] <= current[0]:
         raise FitError("the transconductor has the wrong sign")
-
-    def slew(values):
-        up, up_threshold, up_width, down, down_threshold, down_width = values
-        return step(delta, up, up_threshold, up_width) + step(delta, down, -down_threshold, down_width)
-
-    main = float(np.max(np.abs(current[near])))
-    pair = np.array([main * 2, main * 2 / slope, offset])
-    tails = np.array([max(current.max(), 0.0), 0.12, 0.03, max(-current.min(), 0.0), 0.12, 0.03])
-    tails_low = [0.0, 0.0, 1e-3, 0.0, 0.0, 1e-3]
-    tails_high = [1e-3, 0.5, 0.3, 1e-3, 0.5, 0.3]
-    target = current[near]
-    fit = least_squares(lambda values: (values[0] * np.tanh((delta[near] - values[2]) / values[1]) - target) / main,
-                        pair, bounds=([1e-12, 1e-3, offset - 0.05], [1e-3, 1.0, offset + 0.05]))
-    pair = fit.x
-    rest = current - pair[0] * np.tanh((delta - pair[2]) / pair[1])
-    fit = least_squares(lambda values: (slew(values) - rest) / scale, np.clip(tails, tails_low, tails_high),
-                        bounds=(tails_low, tails_high))
-    tails = fit.x
-    left = slew(tails)
-    miss = np.max(np.abs(pair[0] * np.tanh((delta - pair[2]) / pair[1]) + left - current))
-    if miss > 0.1 * scale:
+    scale = sink + source
+    span = float(delta[-1] - delta[0])
+    start = [sink, source, min(max(0.5 * scale / slope, 1e-3), span), offset]
+    lower = [0.2 * sink, 0.2 * source, 1e-3, delta[0]]
+    upper = [5 * sink, 5 * source, span, delta[-1]]
+    fit = least_squares(lambda values: (transconductor_current(delta, *values) - current) / scale,
+                        np.clip(start, lower, upper), bounds=(lower, upper), x_scale=[scale, scale, span, span])
+    miss = float(np.max(np.abs(transconductor_current(delta, *fit.x) - current)))
+    if miss > 0.03 * scale:
         raise FitError(f"the transconductor curve misses by {miss:.3g} A")
-    names = ("ota_current", "ota_voltage", "ota_offset", "slew_up", "slew_up_voltage", "slew_up_width",
-             "slew_down", "slew_down_voltage", "slew_down_width")
-    return dict(zip(names, (float(value) for value in np.concatenate([pair, tails]))))
+    names = ("ota_sink", "ota_source", "ota_voltage", "ota_offset")
+    return dict(zip(names, (float(value) for value in fit.x)))
+
+
+def balance(sink, source, voltage, offset):
+    """delta at which transconductor_current() is zero."""
+    return float(offset + voltage * math.atanh((source - sink) / (source + sink)))
+
+
+def gated_ekv(voltage, current, threshold, slope, level, width):
+    """ekv() switched in by a smooth step of the given width at level."""
+    voltage = np.asarray(voltage, dtype=float)
+    return ekv(voltage, current, threshold, slope) * 0.5 * (1 + np.tanh((voltage - level) / width))
+
+
+def clamp_excess(hold, current):
+    """Sorted hold, and what hold sinks beyond the straight line through the lowest quarter of its span."""
+    hold = np.asarray(hold, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if hold.shape != current.shape or len(hold) < 16:
+        raise FitError("the clamp sweep needs at least sixteen points of hold and current")
+    if not np.all(np.isfinite(hold)) or not np.all(np.isfinite(current)):
+        raise FitError("the clamp sweep is not finite")
+    order = np.argsort(hold)
+    hold, current = hold[order], current[order]
+    low = hold < hold[0] + 0.25 * (hold[-1] - hold[0])
+    if np.count_nonzero(low) < 4:
+        raise FitError("the clamp sweep has fewer than four points in the lowest quarter of its span")
+    excess = current - np.polyval(np.polyfit(hold[low], current[low], 1), hold)
+    noise = float(np.max(np.abs(excess[low])))
+    if excess[-1] < max(100 * noise, 1e-9):
+        raise FitError("the clamp sinks nothing over the sweep")
+    return hold, excess
+
+
+def clamp_window(hold, current, largest, points=8):
+    """Range of hold over which the clamp sets in and reaches largest, or None where points of the sweep lie on it."""
+    hold, excess = clamp_excess(hold, current)
+    if np.count_nonzero((excess > 0.02 * largest) & (excess <= largest)) >= points:
+        return None
+    above = np.flatnonzero(excess > largest)
+    top = above[0] if len(above) else len(hold) - 1
+    quiet = np.flatnonzero(excess[:top] < 0.02 * largest)
+    bottom = max((quiet[-1] if len(quiet) else 0) - 2, 0)
+    return float(hold[bottom]), float(hold[top])
+
+
+def off_clamp(hold, current, largest):
+    """Current, threshold, slope, level and width of gated_ekv() on a sweep of hold across the off-side clamp.
+
+    current is what hold sinks, the transconductor's own share included. That share is the straight
+    line through the lowest quarter of the sweep's span, which must lie clear of the clamp, and the
+    clamp is what hold sinks beyond it. The clamp device's square law is switched in where its
+    replica trips, and only the points up to where the clamp carries largest are fitted, the range
+    that the transconductor can drive against it.
+    """
+    hold, excess = clamp_excess(hold, current)
+    above = np.flatnonzero(excess > largest)
+    last = above[0] if len(above) else len(hold)
+    hold, excess = hold[:last], excess[:last]
+    scale = float(excess[-1])
+    if scale <= 0 or np.count_nonzero(excess > 0.02 * scale) < 4:
+        raise FitError("fewer than four points of the clamp sweep lie on its knee")
+    level = crossing(hold, excess, 0.02 * scale)
+    start = [scale, level, 0.02, level, 2e-3]
+    lower = [1e-3 * scale, hold[0] - 0.3, 1e-3, level - 0.02, 1e-5]
+    upper = [1e3 * scale, hold[-1] + 0.3, 0.2, level + 0.01, 0.02]
+    fit = least_squares(lambda values: (gated_ekv(hold, *values) - excess) / scale, np.clip(start, lower, upper),
+                        bounds=(lower, upper), x_scale=[scale, 0.05, 0.01, 0.01, 1e-3])
+    miss = float(np.max(np.abs(fit.fun)))
+    if miss > 0.05:
+        raise FitError(f"the off-side clamp misses by {miss * scale:.3g} A")
+    return tuple(float(value) for value in fit.x)
 
 
 def crossing(x, y, level):

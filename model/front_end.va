@@ -41,21 +41,21 @@ module front_end(pd, tia_out, thr, chips, hold, difference, amp_noise);
 
     // ambient loop
     parameter real ambient = 1.0 from [0:1];                   // 1 closes the loop, 0 holds the source off
-    parameter real ota_current = 1e-6 from [0:inf);            // A
-    parameter real ota_voltage = 0.05 from (0:inf);            // V
-    parameter real ota_offset = 0.0;                           // V
-    parameter real slew_up = 0.0 from [0:inf);                 // A, thr above pd
-    parameter real slew_up_voltage = 0.1 from [0:inf);         // V
-    parameter real slew_up_width = 0.03 from (0:inf);          // V
-    parameter real slew_down = 0.0 from [0:inf);               // A, thr below pd
-    parameter real slew_down_voltage = 0.1 from [0:inf);       // V
-    parameter real slew_down_width = 0.03 from (0:inf);        // V
-    parameter real hold_cap = 2.5e-12 from (0:inf);            // F
+    parameter real ota_sink = 0.5e-6 from (0:inf);             // A, limit with thr well above pd
+    parameter real ota_source = 1.5e-6 from (0:inf);           // A, limit with thr well below pd
+    parameter real ota_voltage = 0.08 from (0:inf);            // V
+    parameter real ota_offset = 0.0;                           // V, centre of the tanh
+    parameter real hold_cap = 0.2e-12 from (0:inf);            // F
     parameter real integ_cap = 20e-12 from (0:inf);            // F
-    parameter real integ_res = 160e3 from (0:inf);             // Ohm
-    parameter real hold_leak = 1e-12 from (0:inf);             // S
-    parameter real preset = 1.0;                               // V
-    parameter real source_current = 1e-6 from [0:inf);        // A
+    parameter real integ_res = 26e3 from (0:inf);              // Ohm
+    parameter real hold_leak = 1e-12 from [0:inf);             // S
+    parameter real hold_reference = 1.1;                       // V, hold level of the transconductor's sweep
+    parameter real off_clamp_current = 1e-8 from [0:inf);      // A
+    parameter real off_clamp_voltage = 1.15;                   // V
+    parameter real off_clamp_slope = 2e-3 from (0:inf);        // V
+    parameter real off_clamp_level = 1.18;                     // V, where the replica switches the clamp in
+    parameter real off_clamp_width = 1e-3 from (0:inf);        // V
+    parameter real source_current = 1e-6 from [0:inf);         // A
     parameter real source_voltage = 1.0;                       // V
     parameter real source_slope = 0.05 from (0:inf);           // V
 
@@ -65,7 +65,7 @@ module front_end(pd, tia_out, thr, chips, hold, difference, amp_noise);
     parameter real decision_tau = 2.7e-9 from (0:inf);         // s, the post-amplifier's pole
     parameter real unit_conductance = 1e-3 from (0:inf);       // S, scales the unloaded internal branches
 
-    real excursion, limited, drop, clamp, delta, isource, ota, catch_up;
+    real excursion, limited, drop, clamp, delta, isource, ota, off_clamp;
 
     analog begin
         // input node
@@ -91,13 +91,13 @@ module front_end(pd, tia_out, thr, chips, hold, difference, amp_noise);
         // mean detector, a first-order low-pass that does not load tia_out
         I(thr) <+ unit_conductance * (V(thr) - V(tia_out)) + unit_conductance * tau_mean * ddt(V(thr));
 
-        // ambient loop: transconductor and slew current on the integrator, source into pd
+        // ambient loop: transconductor and off-side clamp on hold, integrator, source into pd
         delta = V(thr, pd);
-        ota = ambient * ota_current * tanh((delta - ota_offset) / ota_voltage);
-        catch_up = ambient * 0.5 * (slew_up * (1 + tanh((delta - slew_up_voltage) / slew_up_width))
-                                    - slew_down * (1 + tanh((-delta - slew_down_voltage) / slew_down_width)));
-        I(hold) <+ ota + hold_cap * ddt(V(hold)) + hold_leak * (V(hold) - preset);
-        I(integ) <+ catch_up + integ_cap * ddt(V(integ));
+        ota = ambient * 0.5 * (ota_sink - ota_source + (ota_sink + ota_source) * tanh((delta - ota_offset) / ota_voltage));
+        off_clamp = off_clamp_current * pow(ln(1 + limexp((V(hold) - off_clamp_voltage) / off_clamp_slope)), 2)
+                    * 0.5 * (1 + tanh((V(hold) - off_clamp_level) / off_clamp_width));
+        I(hold) <+ ota + off_clamp + hold_cap * ddt(V(hold)) + hold_leak * (V(hold) - hold_reference);
+        I(integ) <+ integ_cap * ddt(V(integ));
         I(hold, integ) <+ V(hold, integ) / integ_res;
         isource = ambient * source_current * pow(ln(1 + limexp((source_voltage - V(hold)) / source_slope)), 2);
         I(pd) <+ -isource;

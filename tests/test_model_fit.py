@@ -144,14 +144,121 @@ def test_integrator_of_known_network():
     assert fitted == pytest.approx((0.16e-6, 2.5e-12, 20e-12, 30e3), rel=1e-2)
 
 
-def test_transconductor_with_offset_and_slew():
+def test_integrator_above_its_band_fails():
+    frequency = np.logspace(7.5, 8, 11)
+    omega = 2 * np.pi * frequency
+    with pytest.raises(model_fit.FitError):
+        model_fit.integrator(frequency, 0.16e-6 + 1j * omega * 20e-12 / (1 + 1j * omega * 30e3 * 20e-12))
+
+
+# sinking limit, sourcing limit, voltage and offset, each order of the limits
+TRANSCONDUCTORS = [(0.48e-6, 1.38e-6, 0.085, -0.005), (1.38e-6, 0.48e-6, 0.085, 0.02)]
+
+
+@pytest.mark.parametrize("known", TRANSCONDUCTORS)
+def test_transconductor_with_unequal_limits(known):
     delta = np.linspace(-0.25, 0.25, 251)
-    current = (10e-6 * np.tanh((delta - 0.04) / 1.0) + model_fit.step(delta, 15e-6, 0.14, 0.015)
-               + model_fit.step(delta, 20e-6, -0.13, 0.015))
-    fitted = model_fit.transconductor(delta, current)
-    assert fitted["ota_offset"] == pytest.approx(0.04, abs=2e-3)
-    assert fitted["ota_current"] / fitted["ota_voltage"] == pytest.approx(10e-6, rel=0.05)
-    assert fitted["slew_down"] == pytest.approx(20e-6, rel=0.05)
+    fitted = model_fit.transconductor(delta, model_fit.transconductor_current(delta, *known))
+    names = ("ota_sink", "ota_source", "ota_voltage", "ota_offset")
+    assert [fitted[name] for name in names[:3]] == pytest.approx(known[:3], rel=1e-3)
+    assert fitted["ota_offset"] == pytest.approx(known[3], abs=1e-4)
+
+
+def test_transconductor_balance_of_a_known_curve():
+    sink, source, voltage, offset = TRANSCONDUCTORS[0]
+    balance = model_fit.balance(sink, source, voltage, offset)
+    assert model_fit.transconductor_current(balance, sink, source, voltage, offset) == pytest.approx(0, abs=1e-12)
+    assert balance == pytest.approx(0.0398, abs=2e-4)
+    assert model_fit.balance(source, sink, voltage, offset) == pytest.approx(2 * offset - balance, abs=1e-9)
+
+
+def test_transconductor_of_the_wrong_sign_fails():
+    delta = np.linspace(-0.25, 0.25, 251)
+    with pytest.raises(model_fit.FitError):
+        model_fit.transconductor(delta, -model_fit.transconductor_current(delta, *TRANSCONDUCTORS[0]))
+
+
+@pytest.mark.parametrize("current", [np.full(251, 1e-6), np.full(251, np.nan), np.zeros(251), np.zeros(5)])
+def test_garbled_transconductor_curve_fails(current):
+    with pytest.raises(model_fit.FitError):
+        model_fit.transconductor(np.linspace(-0.25, 0.25, len(current)), current)
+
+
+def test_transconductor_with_slew_tails_misses():
+    delta = np.linspace(-0.25, 0.25, 251)
+    current = model_fit.transconductor_current(delta, *TRANSCONDUCTORS[0]) + 20e-6 * (delta > 0.15)
+    with pytest.raises(model_fit.FitError):
+        model_fit.transconductor(delta, current)
+
+
+# off-side clamp above a straight share of the transconductor: a square law switched in at a level,
+# the level above the square law's knee (as at tt) and below it (as at ss_cold)
+CLAMPS = [(5e-9, 1.157, 1.6e-3, 1.1777, 2e-3), (1e-6, 1.156, 0.053, 1.041, 5e-3)]
+
+
+def clamp_sweep(clamp, offset=-0.41e-6, line=0.16e-6):
+    hold = np.arange(0.857, 1.257, 2e-3)
+    return hold, offset + line * (hold - hold[0]) + model_fit.gated_ekv(hold, *clamp)
+
+
+@pytest.mark.parametrize("offset", [-0.41e-6, 0.48e-6])
+def test_off_clamp_of_a_known_knee(offset):
+    fitted = model_fit.off_clamp(*clamp_sweep(CLAMPS[0], offset), 3e-6)
+    hold = np.linspace(1.17, 1.20, 16)
+    assert model_fit.gated_ekv(hold, *fitted) == pytest.approx(model_fit.gated_ekv(hold, *CLAMPS[0]), rel=0.01, abs=1e-9)
+    assert fitted[3] == pytest.approx(CLAMPS[0][3], abs=1e-3)
+
+
+def test_off_clamp_of_a_known_square_law():
+    fitted = model_fit.off_clamp(*clamp_sweep(CLAMPS[1]), 3e-6)
+    hold = np.linspace(1.16, 1.23, 15)
+    assert model_fit.gated_ekv(hold, *fitted) == pytest.approx(model_fit.gated_ekv(hold, *CLAMPS[1]), rel=0.02)
+
+
+def test_off_clamp_fits_only_what_the_transconductor_can_drive():
+    hold, current = clamp_sweep(CLAMPS[0])
+    current = current + 0.5 * np.maximum(current - current[0] - 3e-6, 0)
+    fitted = model_fit.off_clamp(hold, current, 3e-6)
+    probe = np.linspace(1.17, 1.19, 11)
+    assert model_fit.gated_ekv(probe, *fitted) == pytest.approx(model_fit.gated_ekv(probe, *CLAMPS[0]), rel=0.02, abs=1e-9)
+
+
+def test_clamp_window_brackets_a_wall():
+    hold = np.arange(1.156, 1.556, 2e-3)
+    current = -0.57e-6 + 0.18e-6 * (hold - hold[0]) + model_fit.gated_ekv(hold, 1e-6, 1.49, 5e-3, 1.5063, 1e-4)
+    start, stop = model_fit.clamp_window(hold, current, 3.6e-6)
+    assert start == pytest.approx(1.502, abs=1e-6)
+    assert stop == pytest.approx(1.508, abs=1e-6)
+    fine = np.linspace(start, stop, 101)
+    both = np.concatenate([hold, fine])
+    current = -0.57e-6 + 0.18e-6 * (both - hold[0]) + model_fit.gated_ekv(both, 1e-6, 1.49, 5e-3, 1.5063, 1e-4)
+    fitted = model_fit.off_clamp(both, current, 3.6e-6)
+    assert fitted[3] == pytest.approx(1.5063, abs=2e-4)
+    narrower = model_fit.clamp_window(both, current, 3.6e-6)
+    assert narrower is None or narrower[1] - narrower[0] < 0.2 * (stop - start)
+    with pytest.raises(model_fit.FitError):
+        model_fit.off_clamp(hold, current[:len(hold)], 3.6e-6)
+
+
+def test_off_clamp_that_sources_fails():
+    hold, current = clamp_sweep(CLAMPS[0])
+    with pytest.raises(model_fit.FitError):
+        model_fit.off_clamp(hold, -current, 3e-6)
+
+
+@pytest.mark.parametrize("change", ["flat", "nan", "short", "unequal"])
+def test_garbled_off_clamp_sweep_fails(change):
+    hold, current = clamp_sweep(CLAMPS[0])
+    if change == "flat":
+        current = np.full_like(hold, -0.41e-6)
+    elif change == "nan":
+        current[40] = np.nan
+    elif change == "short":
+        hold, current = hold[:10], current[:10]
+    else:
+        hold = hold[:-1]
+    with pytest.raises(model_fit.FitError):
+        model_fit.off_clamp(hold, current, 3e-6)
 
 
 def test_crossing_of_a_line():
