@@ -294,7 +294,7 @@ write mean_ac.raw response
 
 CLAMP_CLEARANCE = 0.1
 # the off-side clamp's sweep, about the preset
-CLAMP_SWEEP = (-0.35, 0.05, 2e-3)
+CLAMP_SWEEP = (-0.35, 0.15, 2e-3)
 KNEE_SWEEPS = 3
 
 AMBIENT = """
