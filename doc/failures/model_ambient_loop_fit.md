@@ -2,26 +2,27 @@
 
 ## Seen
 
-Once the ambient loop lost its slew pair and its 2.5 pF hold capacitor and gained the off-side clamp and the one-shot fast path, `signoff sim signoff/cactus_eye.toml model --corner tt --out build/signoff_model_tt` stopped with "the transconductor curve misses by 1.63e-06 A", so model_bandwidth, model_own_bandwidth and sensitivity had no figure. The swept curve (current into `hold` against `thr`, `hold` 0.1 V below the preset) ran from +1.38 uA to -0.48 uA with no slew tails. Before the change the pair's ota_voltage had already settled at its upper bound of 1000 mV at every corner.
+Once the ambient loop lost its slew pair and its 2.5 pF hold capacitor and gained the off-side clamp and the one-shot fast path, `signoff sim signoff/cactus_eye.toml model --corner tt --out build/signoff_model_tt` stopped with "the transconductor curve misses by 1.63e-06 A", so model_bandwidth, model_own_bandwidth and sensitivity had no figure. The swept curve (current into `hold` against `thr`, `hold` 0.1 V below the preset) ran from +1.38 uA to -0.48 uA with no slew tails.
 
 The first fits of the new clamp then failed in turn at the model bench:
 
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1. conductance times a softplus above a knee, fitted to 5 uA | misses by 0.25 uA | | |
+| 1. conductance times a softplus above a knee, fitted to 5 uA | misses by 0.25 uA | not run | not run |
 | 2. the same, fitted to twice the transconductor's sourcing limit | misses by 0.14 uA | passes, with a 31 mV knee | the clamp's current falls as hold rises |
-| 3. square law switched in by a tanh step, one 2 mV sweep | passes | passes | no point of the sweep on the knee |
-| 4. as 3, with sweeps of 100 steps across the knee | passes | passes | the integrator admittance does not fit |
-| 5. as 4, integrator fitted up to 10 MHz | passes | passes | passes |
+| 3. square law switched in by a tanh step, one 2 mV sweep | passes | not run | no point of the sweep on the knee (the fit's bounds cross) |
+| 4. as 3, with one more sweep of 100 steps across the knee | not run | passes | fewer than four points on the knee |
+| 5. as 4, the knee swept again until 8 points lie on it | passes | not run | the integrator admittance does not fit |
+| 6. as 5, integrator fitted up to 10 MHz | passes | passes | passes |
 
 ## Cause
 
 The fit was written for a symmetric pair with slew currents beyond a dead band. The five-transistor transconductor with its 1:3 mirror sinks at most its tail current and sources at most three times it, so its curve is a tanh between unequal limits, centred a few millivolts from zero and crossing zero 26 to 47 mV above `pd`.
 
-The clamp changes its shape over the corners. At tt the replica trips about 30 mV below the preset and switches in a clamp device that already carries about a microampere, so the current steps up and then follows the device's square law. At ss_cold the replica holds the clamp device's gate low over the whole sweep, and the clamp is that device's own exponential and square law in the hold voltage. At ff_hot the clamp sets in at the preset itself and rises by 5 uA within 0.1 mV, so a 2 mV sweep holds no point on the knee. A softplus conductance follows none of these shapes closely, while a square law gated by a step follows all three.
+The clamp changes its shape over the corners. At tt the replica trips about 30 mV below the preset and switches in a clamp device that would already carry about 0.8 uA, so the current steps up and then follows the device's square law. At ss_cold the replica holds the clamp device's gate low over the whole sweep, and the clamp is that device's own exponential and square law in the hold voltage. At ff_hot the clamp sets in at the preset itself and rises by 5 uA within 0.1 mV, so a 2 mV sweep holds no point on the knee. A softplus conductance follows none of these shapes closely, while a square law gated by a step follows all three.
 
 At ff_hot the admittance of `hold` above 10 MHz carries a lossy branch through the clamp's 0.2 pF coupling capacitor, which the integrator's lumped network (leak, hold capacitance, 20 pF in series with 26 kOhm) does not have.
 
 ## Fix
 
-The transconductor is fitted as 0.5 (ota_sink - ota_source) + 0.5 (ota_sink + ota_source) tanh((delta - ota_offset) / ota_voltage), and the slew parameters are gone from the model. The clamp is a square law in `hold` switched in by a tanh step, fitted to what `hold` sinks beyond the straight line through the lowest quarter of a sweep from 0.35 V below the preset to 0.05 V above it, up to twice the transconductor's sourcing limit. Where fewer than 8 points lie on the knee, the bench sweeps the knee again in 100 steps, at most three times (twice at ff_hot, none at tt and ss_cold). The integrator is fitted from 1 kHz to 10 MHz, well above the slow loop's own bandwidth. Attempt 5 is the result, in doc/model.md.
+The transconductor is fitted as 0.5 (ota_sink - ota_source) + 0.5 (ota_sink + ota_source) tanh((delta - ota_offset) / ota_voltage), and the slew parameters are gone from the model. The clamp is a square law in `hold` switched in by a tanh step, fitted to what `hold` sinks beyond the straight line through the lowest quarter of a sweep from 0.35 V below the preset to 0.15 V above it, up to twice the transconductor's sourcing limit. Attempts 1 to 6 swept to 0.05 V above the preset, which at ss_cold reached only 0.98 uA of clamp current, so the final runs sweep further. Where fewer than 8 points lie on the knee, the bench sweeps the knee again in 100 steps, at most three times. The integrator is fitted from 1 kHz to 10 MHz, well above the slow loop's own bandwidth. The fits of the final runs are in doc/model.md.
