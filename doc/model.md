@@ -124,6 +124,8 @@ The ambient loop's parameters from the same runs:
 
 The clamp takes a different shape at each corner. At tt its replica switches it in 29 mV below the preset, at ff_hot at the preset itself and within a tenth of a millivolt. At ss_cold the clamp device's own square law sets in first, so off_clamp_level sits at the lower bound of its fit and changes the clamp's current only below about 40 nA. At ff_hot off_clamp_slope sits at its lower bound of 1 mV, and the step alone makes the clamp. The balance point is where the transconductor's current crosses zero, printed as ota_balance_mv. A 2 uA input raises the mean of `tia_out` by about 10 mV, below the balance point at every corner, so the model bench's eye runs with the source off.
 
-The sensitivity at the decision meets the 1 uA stretch limit at every corner, with the least margin at ss_cold. The post-amplifier's own noise adds 1.2 to 3.6% to the power of the front end's noise behind its pole, so the decision's noise is almost all the stages' own. The sensitivity figures come from one PRBS7 period of noise with seed 1. On the fits made before the ambient loop's redesign, seeds 1 to 6 (the model bench's eye alone, from a script outside the project) gave 0.77 to 0.83 uA at tt, 0.82 to 0.87 uA at ss_cold and 0.79 to 0.85 uA at ff_hot, and 0.80, 0.85 and 0.82 uA with seed 1. `make model-sensitivity` gives the error rate against the input over two periods with seed 11. The eye at `tia_out` needs about 2 uA, because the stages' noise from 100 MHz to 1 GHz reaches it unfiltered (doc/failures/model_sensitivity_full_band_noise.md). The bandwidth fit's history is in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`). In doc/model_compression.md the model's DC transimpedance now reads 0.3 to 0.6% below the transistors' at currents up to 30 uA, where it read 0.0 to 0.3% below before the ambient loop's redesign. The loop's filter of `pd` for its fast path (about 97 kOhm into a MIM capacitor, a corner near 1 MHz) now loads `pd`, and the input fit from 1 to 100 MHz turns it into gin of 9 to 10 uS. The model applies gin at DC as well, where it takes gin Rf over the loop gain, about 0.3%, of the current away from Rf. The bandwidth row is unaffected.
+The sensitivity at the decision meets the 1 uA stretch limit at every corner, with the least margin at ss_cold. The post-amplifier's own noise adds 1.2 to 3.6% to the power of the front end's noise behind its pole, so the decision's noise is almost all the stages' own. The sensitivity figures come from one PRBS7 period of noise with seed 1. On the fits made before the ambient loop's redesign, seeds 1 to 6 (the model bench's eye alone, from a script outside the project) gave 0.77 to 0.83 uA at tt, 0.82 to 0.87 uA at ss_cold and 0.79 to 0.85 uA at ff_hot, and 0.80, 0.85 and 0.82 uA with seed 1. `make model-sensitivity` gives the error rate against the input over two periods with seed 11. The eye at `tia_out` needs about 2 uA, because the stages' noise from 100 MHz to 1 GHz reaches it unfiltered (doc/failures/model_sensitivity_full_band_noise.md). The bandwidth fit's history is in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`).
 
-The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On a patched copy, before the ambient loop's redesign, the model bench gave a model bandwidth of 83.7 MHz at tt, 73.1 MHz at ss_cold and 90.6 MHz at ff_hot (bw_error_pct 0.04, 0.78 and 0.07 %), so model_own_bandwidth fails at ss_cold while the model still agrees with the transistors.
+In doc/model_compression.md the model's DC transimpedance now reads 0.3 to 0.6% below the transistors' at currents up to 30 uA, where it read 0.0 to 0.3% below before the ambient loop's redesign. The loop's filter of `pd` for its fast path (about 97 kOhm into a MIM capacitor, a corner near 1 MHz) now loads `pd`, and the input fit from 1 to 100 MHz turns it into gin of 9 to 10 uS. The model applies gin at DC as well, where it takes gin Rf over the loop gain, about 0.3%, of the current away from Rf. The bandwidth row is unaffected.
+
+The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On a copy of commit dbcca98 with the fault's patch applied, `signoff sim signoff/cactus_eye.toml model --corner CORNER` gave a model bandwidth of 80.3 MHz at tt, 73.7 MHz at ss_cold and 84.0 MHz at ff_hot (bw_error_pct 0.13, 0.50 and 0.13 %), so model_own_bandwidth fails at ss_cold alone while the model still agrees with the transistors.
