@@ -30,6 +30,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# the core's netlist carries its stages
+build/xschem/tia_core.spice: xschem/tia_stage.sch
+
 # drawn blocks, each script writes its cell and the generated devices beside it
 LAYOUTS := post_amp mean_detector tia_core
 PDK_ROOT ?= /opt/pdk

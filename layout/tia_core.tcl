@@ -5,20 +5,23 @@ load tia_core -force
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-# three stages in one row, each with m1, m3 and m4 below, m2 above, all at
-# the same place in the stage; gates are contacted on the inner side only,
-# so sources run straight out to the rings
-set w3 3.0
-set w4 2.0
-set pitch 10.5
+# three stages in one row, each with m1, m3, m4 and the trough load's nfets
+# below, m2 and m6 above, all at the same place in the stage; gates are
+# contacted on the inner side only, so sources run straight out to the rings
+set w2 9.0
+set w3 1.75
+set w4 2.25
+set pitch 19.0
 set stages [list 0 $pitch [expr {2 * $pitch}]]
-set yp 8.2
+set yp 10.2
 set nbot -2.655
-set ptop [expr {$yp + 2.5 + 0.18}]
-set pbot [expr {$yp - 2.5 + 0.18}]
-set yout -1.2
+set ptop [expr {$yp + $w2 / 2.0 + 0.18}]
+set pbot [expr {$yp - $w2 / 2.0 + 0.18}]
+set yout -2.0
 set ypout 8.0
 set ylink 4.1
+set ysense 0.8
+set yv [expr {$ptop + 0.475}]
 
 # nfet centred on x with its diffusion bottom on nbot
 proc lower {name type x w nf} {
@@ -26,13 +29,16 @@ proc lower {name type x w nf} {
     return [expr {$::nbot + $w}]
 }
 
-# diode-connected nfet: sources to the ring, drains and gates to the out rail
-proc diode {name type x w nf} {
+# diode-connected nfet: sources to the ring, drains and gates to the rail at y
+proc diode {name type x w nf {y ""}} {
+    if {$y eq ""} {
+        set y $::yout
+    }
     set top [lower $name $type $x $w $nf]
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$x + ($i - $nf / 2.0) * 0.64}]
         if {$i % 2} {
-            via1 $xs $::yout
+            via1 $xs $y
         } else {
             rect m1 [expr {$xs - 0.115}] [expr {$::nbot - 0.5}] [expr {$xs + 0.115}] $::nbot
         }
@@ -40,14 +46,21 @@ proc diode {name type x w nf} {
     set xg [expr {($nf - 1) / 2.0 * 0.64 + 0.2}]
     rect m1 [expr {$x - $xg}] [expr {$top + 0.16}] [expr {$x + $xg}] [expr {$top + 0.435}]
     via1 $x [expr {$top + 0.2975}] h
-    rect m2 [expr {$x - 0.13}] $::yout [expr {$x + 0.13}] [expr {$top + 0.2975}]
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$top + 0.2975}]
+    return $top
+}
+
+# via stack from metal1 to metal3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
 }
 
 foreach xs $stages n {1 2 3} {
     set top [lower m1_$n nfet_01v8 [expr {$xs - 1.7}] 5 4]
     diode m3_$n nfet_01v8 [expr {$xs + 2.3}] $w3 2
-    diode m4_$n nfet_01v8_lvt [expr {$xs + 5.13}] $w4 1
-    device m2_$n pfet_01v8_lvt $xs $yp w 5 l 0.35 nf 4 guard 1 topc 0 viagt 100
+    diode m4_$n nfet_01v8_lvt [expr {$xs + 5.55}] $w4 2
+    device m2_$n pfet_01v8_lvt $xs $yp w $w2 l 0.35 nf 4 guard 1 topc 0 viagt 100
 
     # m1: sources to the ring, drains to the out rail, gates up to m2
     for {set i 0} {$i <= 4} {incr i} {
@@ -60,7 +73,7 @@ foreach xs $stages n {1 2 3} {
     }
     rect m1 [expr {$xs - 2.815}] [expr {$top + 0.16}] [expr {$xs - 0.585}] [expr {$top + 0.435}]
     rect m1 [expr {$xs - 1.85}] [expr {$top + 0.16}] [expr {$xs - 1.55}] [expr {$pbot - 0.205}]
-    rect m2 [expr {$xs - 2.6}] [expr {$yout - 0.25}] [expr {$xs + 5.6}] [expr {$yout + 0.25}]
+    rect m2 [expr {$xs - 2.6}] [expr {$yout - 0.25}] [expr {$xs + 8.32}] [expr {$yout + 0.25}]
 
     # m2: sources up to the ring, drains to its out rail
     for {set i 0} {$i <= 4} {incr i} {
@@ -79,31 +92,71 @@ foreach xs $stages n {1 2 3} {
     rect m3 [expr {$xo - 0.2}] $yout [expr {$xo + 0.2}] $ypout
     via2 $xo $yout
     via2 $xo $ypout
+    via2 $xo $ylink
     if {$n < 3} {
-        via2 $xo $ylink
         rect m2 $xo [expr {$ylink - 0.15}] [expr {$xs + $pitch - 1.7}] [expr {$ylink + 0.15}]
         via1 [expr {$xs + $pitch - 1.7}] $ylink
     }
+
+    # trough load: m8 follows from vdd into out, gated by sense, the output of
+    # m5, m6 and m7, an eighth of the stage driven by out
+    set x8 [expr {$xs + 8.48}]
+    set x5 [expr {$xs + 11.09}]
+    set x7 [expr {$xs + 13.7}]
+    set top8 [lower m8_$n nfet_01v8_lvt $x8 2 1]
+    via1 [expr {$x8 - 0.32}] $yout
+    stack [expr {$x8 + 0.32}] -1.2
+    rect m3 [expr {$x8 + 0.17}] -1.2 [expr {$x8 + 0.47}] $yv
+    stack [expr {$x8 + 0.32}] $yv
+    rect m1 [expr {$x8 - 0.2}] [expr {$top8 + 0.16}] [expr {$x8 + 0.2}] [expr {$top8 + 0.435}]
+    via1 $x8 [expr {$top8 + 0.2975}] h
+    rect m2 [expr {$x8 - 0.13}] [expr {$top8 + 0.2975}] [expr {$x8 + 0.13}] $ysense
+
+    set top5 [lower m5_$n nfet_01v8 $x5 2.5 1]
+    rect m1 [expr {$x5 - 0.435}] [expr {$nbot - 0.5}] [expr {$x5 - 0.205}] $nbot
+    stack [expr {$x5 + 0.32}] -1.2
+    rect m1 [expr {$x5 - 0.2}] [expr {$top5 + 0.16}] [expr {$x5 + 0.2}] [expr {$top5 + 0.435}]
+    rect m1 [expr {$x5 - 0.15}] [expr {$top5 + 0.16}] [expr {$x5 + 0.15}] [expr {$pbot - 0.205}]
+    via1 $x5 $ylink
+    if {$n == 3} {
+        rect m2 $xo [expr {$ylink - 0.15}] [expr {$x5 + 0.13}] [expr {$ylink + 0.15}]
+    }
+
+    set top7 [lower m7_$n nfet_01v8 $x7 1 1]
+    rect m1 [expr {$x7 - 0.435}] [expr {$nbot - 0.5}] [expr {$x7 - 0.205}] $nbot
+    via1 [expr {$x7 + 0.32}] -2.2
+    rect m2 [expr {$x7 - 0.13}] -2.36 [expr {$x7 + 0.45}] -2.04
+    rect m1 [expr {$x7 - 0.2}] [expr {$top7 + 0.16}] [expr {$x7 + 0.2}] [expr {$top7 + 0.435}]
+    via1 $x7 [expr {$top7 + 0.2975}] h
+    rect m2 [expr {$x7 - 0.13}] -2.36 [expr {$x7 + 0.13}] $ysense
+    rect m2 [expr {$x8 - 0.13}] [expr {$ysense - 0.15}] [expr {$x7 + 0.13}] [expr {$ysense + 0.15}]
+
+    device m6_$n pfet_01v8_lvt $x5 [expr {$pbot + 2.25 - 0.18}] w 4.5 l 0.35 nf 1 guard 1 topc 0 viagt 100
+    rect m1 [expr {$x5 - 0.435}] [expr {$pbot + 4.5}] [expr {$x5 - 0.205}] [expr {$ptop + 0.5}]
+    rect m1 [expr {$x5 - 0.2}] [expr {$pbot - 0.435}] [expr {$x5 + 0.2}] [expr {$pbot - 0.205}]
+    stack [expr {$x5 + 0.32}] $ypout
+    rect m3 [expr {$x5 + 0.17}] -1.2 [expr {$x5 + 0.47}] $ypout
+    via2 [expr {$x5 + 0.32}] $ysense
 }
 
 # dummies at both ends of the row, tied off
 set xlast [lindex $stages 2]
-foreach {name x} [list dn_l -5.5 dn_r [expr {$xlast + 7.96}]] {
+foreach {name x} [list dn_l -5.5 dn_r [expr {$xlast + 16.53}]] {
     lower $name nfet_01v8 $x 5 2
     rect m1 [expr {$x - 0.76}] [expr {$nbot - 0.5}] [expr {$x + 0.76}] [expr {$nbot + 5.435}]
 }
-foreach {name x} [list dp_l -3.7 dp_r [expr {$xlast + 3.7}]] {
-    device $name pfet_01v8_lvt $x $yp w 5 l 0.35 nf 2 guard 1 topc 0 viagt 100
+foreach {name x} [list dp_l -3.7 dp_r [expr {$xlast + 13.83}]] {
+    device $name pfet_01v8_lvt $x $yp w $w2 l 0.35 nf 2 guard 1 topc 0 viagt 100
     rect m1 [expr {$x - 0.76}] [expr {$pbot - 0.435}] [expr {$x + 0.76}] [expr {$ptop + 0.5}]
 }
-rect nwell -5.3 [expr {$yp - 3.45}] [expr {$xlast + 5.5}] [expr {$yp + 3.45}]
-rect m1 -6.8 [expr {$nbot - 0.59}] [expr {$xlast + 9.3}] [expr {$nbot - 0.36}]
-rect m1 -5.0 [expr {$ptop + 0.36}] [expr {$xlast + 5.0}] [expr {$ptop + 0.59}]
+rect nwell -5.3 [expr {$pbot - 1.13}] [expr {$xlast + 15.64}] [expr {$ptop + 0.77}]
+rect m1 -6.8 [expr {$nbot - 0.59}] [expr {$xlast + 17.87}] [expr {$nbot - 0.36}]
+rect m1 -5.0 [expr {$ptop + 0.36}] [expr {$xlast + 15.2}] [expr {$ptop + 0.59}]
 
 # rf in equal segments under the row, fb at the top of the first, tia_out at the
 # top of the last; the clamp body taps the string after segment $tap
 set segments 8
-set length 4.22
+set length 3.9
 set tap 4
 set half [expr {$length / 2.0}]
 set xr 3.5
@@ -170,30 +223,31 @@ puts "p-well hole [expr {2 * $wellx}] um x [expr {2 * $welly}] um"
 # clamp to rf: tia_out and fb rails over both, up to the ends of rf
 set xfb [segment 0]
 set xout [segment [expr {$segments - 1}]]
-rect m2 [expr {$xout - 0.13}] [expr {$ytop - 0.15}] [expr {$xc + 3.1}] [expr {$ytop + 0.15}]
+set xo3 [expr {[lindex $stages 2] + 0.6}]
+rect m2 [expr {$xout - 0.13}] [expr {$ytop - 0.15}] [expr {$xo3 + 0.2}] [expr {$ytop + 0.15}]
 rect m2 [expr {$xfb - 0.13}] [expr {$yfb - 0.15}] [expr {$xc + 3.1}] [expr {$yfb + 0.15}]
 rect m2 [expr {$xout - 0.13}] $ytop [expr {$xout + 0.13}] $yend
 rect m2 [expr {$xfb - 0.13}] $yfb [expr {$xfb + 0.13}] $yend
 via1 $xout $yend
 via1 $xfb $yend
 
-# body from the tap of rf over to the clamp's ring, on metal3 until it has
-# passed the tia_out strap of stage 3
+# body from the tap of rf over to the clamp's ring on metal3, which stops
+# short of the tia_out strap of stage 3
 set xtie [expr {$xc - 2.0}]
 set ytie [expr {$yd + $fw / 2.0 + 0.785}]
-set xturn [expr {[lindex $stages 2] - 1.0}]
+set xturn [expr {$xtie + 1.0}]
 via1 $xbody $ybody h
 via2 $xbody $ybody
 rect m3 [expr {$xbody - 0.2}] [expr {$ybody - 0.2}] [expr {$xturn + 0.2}] [expr {$ybody + 0.2}]
 via2 $xturn $ybody
-rect m2 $xturn [expr {$ybody - 0.13}] [expr {$xtie + 0.13}] [expr {$ybody + 0.13}]
+rect m2 [expr {$xtie - 0.13}] [expr {$ybody - 0.13}] $xturn [expr {$ybody + 0.13}]
 rect m2 [expr {$xtie - 0.13}] $ytie [expr {$xtie + 0.13}] $ybody
 via1 $xtie $ytie h
 
 # cf between rf and the clamp, under the tia_out rail and over the fb rail,
 # so that neither plate runs beside the other net
 set cf_w 3.6
-set cf_l 3.6
+set cf_l 2.5
 set xf 16.0
 set yf [expr {$ytop - $cf_l / 2.0 - 1.9}]
 device cf cap_mim_m3_1 $xf $yf w $cf_w l $cf_l
@@ -203,11 +257,9 @@ via2 [expr {$xf - 1.0}] $ytop
 rect m4 [expr {$xf - 1.25}] [expr {$yf + $cf_l / 2.0 - 0.4}] [expr {$xf - 0.75}] $ytop
 
 # tia_out strap of stage 3 down to the clamp, vdd of the ring up to the row
-set xo3 [expr {[lindex $stages 2] + 0.6}]
 rect m3 [expr {$xo3 - 0.2}] $ytop [expr {$xo3 + 0.2}] $yout
 via2 $xo3 $ytop
 set xv $xt2
-set yv [expr {$ptop + 0.475}]
 via1 $xv [expr {$yc + 4.0}]
 via2 $xv [expr {$yc + 4.0}]
 rect m3 [expr {$xv - 0.2}] [expr {$yc + 4.0}] [expr {$xv + 0.2}] $yv
