@@ -3,7 +3,6 @@
 
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,12 +40,15 @@ def run_bench(bench, extra):
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        results = dict(pool.map(lambda entry: run_bench(*entry), BENCHES.values()))
+    # one bench at a time, each on two cores
+    results = dict(run_bench(*entry) for entry in BENCHES.values())
     out = ["# Corner crossings", "",
            "Each block's shortest bench was run once at each crossing by `make crossings` "
            "(scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). "
-           "The lines are what `signoff sim` printed, figures first and then its verdict on each row.", "",
+           "The lines are what `signoff sim` printed, figures first and then its verdict on each row. "
+           "The TIA's bandwidth and phase margin at these corners are also rows of signoff/crossings.toml, "
+           "which CI runs. The ambient loop section was run on the ambient loop of this branch, "
+           "which is being redesigned in parallel, so its lines describe that earlier design.", "",
            "| Crossing | Corner |", "|---|---|"]
     out += [f"| {name} | {text} |" for name, text in DESCRIPTION.items()]
     for block, (bench, extra) in BENCHES.items():

@@ -28,3 +28,5 @@ The chosen point is a single clamp of 45 um with its body at tap 4 of 8, 40 fF a
 The map's own targets are missed at the chosen point: the worst margin is 47.1 degrees against 50 (ss_cold, trough of 50 uA), the lowest dark bandwidth is 82 MHz against 100 (ss at 85 C and 1.62 V; 86 MHz at ss_cold), and the loop gain at the 100 uA peak at ss_cold is 1.44 against 2, with 133 degrees of margin there. These figures carry the 15% layout allowance. Without it, and with the real ambient loop block, tia_loop gives 58.2 degrees at tt, 50.4 at ss_cold and 82.8 at ff_hot, and tia_ac gives 93.4, 83.3 and 99.1 MHz (schematic). A wider clamp (60 um at tap 4) reaches a loop gain of 2.3 at the ss_cold peak, but its lowest dark bandwidth is 78 MHz with 40 fF, and its worst margin is 44 degrees with 25 fF.
 
 The map's earlier rounds gave the transistors no nrd and nrs. The kit's symbols give 0.29/W, and without it the map read the ss_cold peak's loop gain twice too high (3.1 where tia_loop gives 1.4), while margins and bandwidths moved by about 1 degree and 1 MHz. The map now carries them.
+
+The figures above belong to the first core. The TIA was changed again for the corner crossings, with a larger lvt share of the diode load and a trough load in each stage, and its figures are in doc/failures/crossings_tia_passives.md.
