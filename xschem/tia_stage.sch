@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 380 -400 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l4 sig_type=std_logic lab=out}
-T {x2 = 4.5: lifts a at ff_hot for the crossing's bandwidth, and v* for the peak's top at ss_cold} 470 -420 0 0 0.2 0.2 {}
+T {x2 = 4.5: more a at ff_hot for the crossing's bandwidth, and more pull-up for the 100 ua peak at ss_cold} 470 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=M1 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l5 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l6 sig_type=std_logic lab=out}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 680 -100 0 0 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l16 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {lvt half stays on 0.2 v below v*, which bounds the gain at the 50 ua trough} 770 -120 0 0 0.2 0.2 {}
+T {lvt share stays on 0.2 v below v*, which bounds the gain at the 50 ua trough} 770 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=M6 L=0.35 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l20 sig_type=std_logic lab=vdd}
@@ -53,4 +53,4 @@ C {devices/lab_pin.sym} 1680 -250 0 0 {name=l31 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 -250 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -220 0 1 {name=l34 sig_type=std_logic lab=out}
-T {trough load: off in the dark, sources up to 0.1 ma into out at the 100 ua trough, where m3 and m4 are off} 1770 -270 0 0 0.2 0.2 {}
+T {trough load: off in the dark, on at the 100 ua trough, where m3 and m4 are off} 1770 -270 0 0 0.2 0.2 {}
