@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po.sym} 930 -900 0 0 {name=R8 W=1.41 L=3.9 model=res_hi
 C {devices/lab_pin.sym} 930 -930 0 1 {name=l34 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 930 -870 0 1 {name=l35 sig_type=std_logic lab=rf7}
 C {devices/lab_pin.sym} 910 -900 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {rf 8 x 1.16 kohm, 9.2 kohm at tt, in segments for the body tap; 8% lower for the crossing's bandwidth, and the trim step at ff_hot stays under 0.1 ua at the input} 300 -990 0 0 0.2 0.2 {}
+T {rf 8 x 1.16 kohm, 9.2 kohm at tt, in segments for the body tap; low enough for the crossing's bandwidth, high enough for a trim step under 0.1 ua at the input at ff_hot} 300 -990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=MC1 L=0.35 W=45 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l37 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 1220 -630 0 1 {name=l38 sig_type=std_logic lab=tia_out}
