@@ -88,7 +88,7 @@ crossings: all
 nomograph: venv
 	$(PYTHON) scripts/nomograph.py
 
-# clamp, body tap and feedback capacitor over five corners, a few minutes on two cores
+# stage, clamp, body tap and feedback capacitor over seven corners, about ten minutes on two cores
 compression: netlist venv
 	$(PYTHON) scripts/compression_map.py
 

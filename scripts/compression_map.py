@@ -24,24 +24,28 @@ CORNERS = {
     "ff_hot": ("ff", "low", "low", "res_low__cap_low", 1.98, 85),
     "ss_hot_1v62": ("ss", "high", "high", "res_high__cap_high", 1.62, 85),
     "ff_cold_1v62": ("ff", "low", "low", "res_low__cap_low", 1.62, -40),
+    "ss_cold_passives_low": ("ss", "low", "low", "res_low__cap_low", 1.62, -40),
+    "ff_hot_passives_high": ("ff", "high", "high", "res_high__cap_high", 1.98, 85),
 }
 
-# sweep; the stage's diode load is nfet_01v8 or nfet_01v8_lvt
-STAGES = {"n8": (("nfet_01v8", 8.0),),
-          "n7l1": (("nfet_01v8", 7.0), ("nfet_01v8_lvt", 1.0)),
-          "n6l2": (("nfet_01v8", 6.0), ("nfet_01v8_lvt", 2.0)),
-          "n5l3": (("nfet_01v8", 5.0), ("nfet_01v8_lvt", 3.0))}
+# sweep; each stage is M2's width, the diode load of nfet_01v8 and
+# nfet_01v8_lvt, and whether it carries the trough load
+STAGES = {"n6l2": (20.0, (("nfet_01v8", 6.0), ("nfet_01v8_lvt", 2.0)), False),
+          "n35l45t": (36.0, (("nfet_01v8", 3.5), ("nfet_01v8_lvt", 4.5)), True)}
 KINDS = ["single", "pair"]
 WIDTHS = [30.0, 45.0, 60.0]
 TAPS = [4, 5]
-CAPS = [25e-15, 40e-15, 55e-15]
+CAPS = [18e-15, 26e-15, 40e-15]
+
+# the drawn core
+BUILT = ("n35l45t", "single", 45.0, 4, 18e-15)
 LEVELS = [0.0, 25e-6, 50e-6, 75e-6, 100e-6]
 SOLVE_STEPS = 40
 
-# feedback resistor as eight equal segments, 1.25 kOhm each at tt
+# feedback resistor as eight equal segments, 1.16 kOhm each at tt
 SEGMENTS = 8
 SEGMENT_W = 1.41
-SEGMENT_L = 4.22
+SEGMENT_L = 3.9
 FINGER_W = 5.0
 MIM_CA = 2e-15
 
@@ -100,13 +104,22 @@ def well(width, kind):
 
 
 def stage(load):
+    width2, loads, trough = STAGES[load]
     diodes = [mos(f"xm{3 + k}", "out", "out", "vss", "vss", model, width, fingers(width))
-              for k, (model, width) in enumerate(STAGES[load])]
+              for k, (model, width) in enumerate(loads)]
+
+    # trough load: a follower from vdd gated by an eighth of the stage driven by out
+    extra = []
+    if trough:
+        extra = [mos("xm5", "sense", "out", "vss", "vss", "nfet_01v8", 2.5, 1),
+                 mos("xm6", "sense", "out", "vdd", "vdd", "pfet_01v8_lvt", width2 / 8, 1),
+                 mos("xm7", "sense", "sense", "vss", "vss", "nfet_01v8", 1.0, 1),
+                 mos("xm8", "vdd", "sense", "out", "vss", "nfet_01v8_lvt", 2.0, 1)]
     return "\n".join([
         ".subckt map_stage in out vdd vss",
-        mos("xm2", "out", "in", "vdd", "vdd", "pfet_01v8_lvt", 20.0, 4),
+        mos("xm2", "out", "in", "vdd", "vdd", "pfet_01v8_lvt", width2, 4),
         mos("xm1", "out", "in", "vss", "vss", "nfet_01v8", 20.0, 4),
-        *diodes, "cout out vss 10f", ".ends map_stage"])
+        *diodes, *extra, "cout out vss 10f", ".ends map_stage"])
 
 
 def well_capacitance(corner, width, kind):
@@ -200,10 +213,13 @@ def stage_nodes(load):
     def dev(stage, name, model):
         return f"m.xtia.x{stage}.{name}.msky130_fd_pr__{model}"
     nodes = {}
+    _, loads, trough = STAGES[load]
     for stage, node in ((1, "n1"), (2, "n2"), (3, "tia_out")):
-        diodes = [dev(stage, f"xm{3 + k}", model) for k, (model, _) in enumerate(STAGES[load])]
+        diodes = [dev(stage, f"xm{3 + k}", model) for k, (model, _) in enumerate(loads)]
         drains = [dev(stage, "xm1", "nfet_01v8"), dev(stage, "xm2", "pfet_01v8_lvt"), *diodes]
         gates = list(diodes)
+        if trough:
+            gates += [dev(stage, "xm5", "nfet_01v8"), dev(stage, "xm6", "pfet_01v8_lvt")]
         if stage < 3:
             gates += [dev(stage + 1, "xm1", "nfet_01v8"), dev(stage + 1, "xm2", "pfet_01v8_lvt")]
         else:
@@ -506,12 +522,11 @@ def draw(summary, chosen):
                     e = summary[key]
                     text = (f"{e['pm']:.0f} deg\nT {e['gain']:.1f}\n{e['bw'] / 1e6:.0f} MHz\n"
                             f"{e['forward']:.2f} V")
-                    weight = "bold" if key == chosen else "normal"
+                    weight = "bold" if key == BUILT else "normal"
                     ax.text(b, a, text, ha="center", va="center", fontsize=6.5, weight=weight)
-                    if key == chosen:
+                    if key == BUILT:
                         ax.add_patch(plt.Rectangle((b - 0.5, a - 0.5), 1, 1, fill=False, lw=2.5))
-            w3 = " + ".join(f"{m} {w:g} um" for m, w in STAGES[load])
-            ax.set_title(f"{kind} clamp, body at tap {tap}/{SEGMENTS}\nload {w3}",
+            ax.set_title(f"{kind} clamp, body at tap {tap}/{SEGMENTS}\n{describe(load)}",
                          fontsize=7)
             ax.set_xticks(range(len(CAPS)), [f"{c * 1e15:g}" for c in CAPS])
             ax.set_yticks(range(len(WIDTHS)), [f"{w:g}" for w in WIDTHS])
@@ -521,36 +536,50 @@ def draw(summary, chosen):
                 ax.set_ylabel("clamp W (um), L 0.35 um", fontsize=8)
     figure.colorbar(image, ax=axes, shrink=0.6, label="worst phase margin (deg)")
 
-    rows = {r["corner"]: r for r in summary[chosen]["rows"]}
+    rows = {r["corner"]: r for r in summary[BUILT]["rows"]}
     ss = rows["ss_cold"]
     ratio = ss["pole"] / ss["fc_dark"]
     figure.suptitle(
         "Compression map (schematic, held ambient loop as a DC current into pd and 0.1 pF), "
-        "worst over tt, ss_cold, ff_hot, ss 85 C 1.62 V, ff -40 C 1.62 V\n"
+        "worst over tt, ss_cold, ff_hot and the four crossings\n"
         "and over 0 to 100 uA at peak and trough: phase margin, loop gain T, dark bandwidth, "
-        "largest clamp junction forward bias. Boxed: chosen.\n"
-        f"ss_cold, chosen point: A = A1^3 = {ss['a1'] ** 3:.1f}, stage pole "
+        "largest clamp junction forward bias. Boxed: the drawn core.\n"
+        f"ss_cold, drawn core: A = A1^3 = {ss['a1'] ** 3:.1f}, stage pole "
         f"{ss['pole'] / 1e9:.2f} GHz over dark crossover {ss['fc_dark'] / 1e6:.0f} MHz = "
         f"{ratio:.1f} (node capacitance +15%)", fontsize=8)
     IMAGE.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(IMAGE, dpi=80)
 
 
+def describe(load):
+    width2, loads, trough = STAGES[load]
+    text = f"M2 {width2:g} um, load " + " + ".join(f"{m} {w:g} um" for m, w in loads)
+    return text + (", trough load" if trough else "")
+
+
+def point(key):
+    load, kind, width, tap, cf = key
+    return (f"{kind} clamp, W {width:g} um, body at tap {tap} of {SEGMENTS} segments of Rf "
+            f"from `fb`, feedback capacitor {cf * 1e15:g} fF across Rf, stage {load} "
+            f"({describe(load)})")
+
+
 def write_table(summary, chosen):
-    entry = summary[chosen]
-    load, kind, width, tap, cf = chosen
-    w3 = " + ".join(f"{m} W {w:g} um" for m, w in STAGES[load])
+    entry = summary[BUILT]
     lines = ["# Compression map", "",
              "Generated by scripts/compression_map.py (`make compression`) from schematic "
              "simulations. The ambient loop is held as a DC current into `pd` beside 0.1 pF, "
-             "and n1, n2 and `tia_out` carry 15% more capacitance than the schematic's estimate.",
+             "and n1, n2 and `tia_out` carry 15% more capacitance than the schematic's estimate. "
+             "The corners are the three of CI and the four crossings of signoff/crossings.toml "
+             "(here ss_hot_1v62 and ff_cold_1v62 for the first two).",
              "",
-             f"Chosen point: {kind} clamp, W {width:g} um, body at tap {tap} of {SEGMENTS} "
-             f"segments of Rf from `fb`, feedback capacitor {cf * 1e15:g} fF across Rf, "
-             f"stage load {w3}.", ""]
+             f"Drawn core: {point(BUILT)}.", ""]
     found = misses(entry)
-    lines.append("Misses: " + (", ".join(found) if found else "none") + ".")
-    lines += ["", "| Corner | Held current at 25, 50, 75, 100 uA (uA) | Worst margin (deg) | "
+    lines.append("Its misses against the map's targets: " + (", ".join(found) if found else "none") + ".")
+    found = misses(summary[chosen])
+    lines += ["", f"Best point of the sweep by the map's own rule: {point(chosen)}. "
+              "Its misses: " + (", ".join(found) if found else "none") + "."]
+    lines += ["", "The drawn core at each corner:", "", "| Corner | Held current at 25, 50, 75, 100 uA (uA) | Worst margin (deg) | "
               "Lowest loop gain | Dark margin (deg) | Zt (dBOhm) | Bandwidth (MHz) | "
               "Forward bias (V) | Lowest headroom (mV) | Largest `pd` sag (mV) | A | "
               "Stage pole / crossover |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -570,7 +599,7 @@ def write_table(summary, chosen):
         cells += [f"{row['pm'][k]:.1f} / {row['pm'][k + 1]:.1f}" for k in range(1, len(row["pm"]), 2)]
         lines.append(f"| {row['corner']} | " + " | ".join(cells) + " |")
     lines += ["", "Every point of the sweep, worst over corners and light levels:", "",
-              "| Stage load | Clamp | W (um) | Tap | Cf (fF) | Margin (deg) | Loop gain | "
+              "| Stage | Clamp | W (um) | Tap | Cf (fF) | Margin (deg) | Loop gain | "
               "Bandwidth (MHz) | Zt (dBOhm) | Forward bias (V) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for key in sorted(summary):
@@ -583,10 +612,11 @@ def write_table(summary, chosen):
 
 
 def main():
-    # --redraw reads the last run's outputs again
+    # --redraw reads the last run's outputs again, --one-core runs one ngspice at a time
     simulate = "--redraw" not in sys.argv[1:]
+    cores = 1 if "--one-core" in sys.argv[1:] else 2
     jobs = [(c, s, k, w) for c in CORNERS for s in STAGES for k in KINDS for w in WIDTHS]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=cores) as pool:
         results = list(pool.map(lambda job: simulate_corner(*job, simulate=simulate), jobs))
     rows = []
     for job, result in zip(jobs, results):
@@ -595,10 +625,11 @@ def main():
     chosen = choose(summary)
     draw(summary, chosen)
     write_table(summary, chosen)
-    entry = summary[chosen]
-    print(f"chosen {chosen}: margin {entry['pm']:.1f} deg, loop gain {entry['gain']:.2f}, "
-          f"bandwidth {entry['bw'] / 1e6:.0f} MHz, Zt {entry['zt']:.1f} dBOhm, "
-          f"forward bias {entry['forward']:.3f} V; misses: {misses(entry) or 'none'}")
+    for name, key in (("drawn", BUILT), ("best", chosen)):
+        entry = summary[key]
+        print(f"{name} {key}: margin {entry['pm']:.1f} deg, loop gain {entry['gain']:.2f}, "
+              f"bandwidth {entry['bw'] / 1e6:.0f} MHz, Zt {entry['zt']:.1f} dBOhm, "
+              f"forward bias {entry['forward']:.3f} V; misses: {misses(entry) or 'none'}")
     print(f"wrote {IMAGE} and {TABLE}")
 
 
