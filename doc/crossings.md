@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench was run once at each crossing by `make crossings` (scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). The lines are what `signoff sim` printed, figures first and then its verdict on each row.
+Each block's shortest bench was run once at each crossing by `make crossings` (scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). The lines are what `signoff sim` printed, figures first and then its verdict on each row. The TIA's bandwidth and phase margin at these corners are also rows of signoff/crossings.toml, which CI runs. The ambient loop section was run on the ambient loop of this branch, which is being redesigned in parallel, so its lines describe that earlier design.
 
 | Crossing | Corner |
 |---|---|
@@ -11,58 +11,56 @@ Each block's shortest bench was run once at each crossing by `make crossings` (s
 
 ## tia_core (tia_ac)
 
-- tia_ac ss_hot: zt_1mhz_dbohm=81.005, bw_hz=8.3243e+07, peak_dbohm=81.009, bw_mhz=83.243, peaking_db=0.00401
-- tia_ac ff_cold_low: zt_1mhz_dbohm=78.182, bw_hz=1.0346e+08, peak_dbohm=78.186, bw_mhz=103.46, peaking_db=0.00431
-- tia_ac ss_cold_passives_low: zt_1mhz_dbohm=78.081, bw_hz=1.2782e+08, peak_dbohm=78.087, bw_mhz=127.82, peaking_db=0.00572
-- tia_ac ff_hot_passives_high: zt_1mhz_dbohm=81.108, bw_hz=7.0681e+07, peak_dbohm=81.111, bw_mhz=70.681, peaking_db=0.00301
-- row transimpedance, met on the schematic: 78.08099 dBOhm (at least 74) at ss_cold_passives_low; 4 values from 78.081 to 81.108
-- row bandwidth, missed on the schematic: 70.681 MHz (at least 80) at ff_hot_passives_high; 4 values from 70.681 to 127.82, 1 outside
-- signoff sim exited with 1: 
+- tia_ac ss_hot: zt_1mhz_dbohm=80.493, bw_hz=1.0142e+08, peak_dbohm=80.496, bw_mhz=101.42, peaking_db=0.00297
+- tia_ac ff_cold_low: zt_1mhz_dbohm=77.654, bw_hz=1.1371e+08, peak_dbohm=77.658, bw_mhz=113.71, peaking_db=0.00354
+- tia_ac ss_cold_passives_low: zt_1mhz_dbohm=77.533, bw_hz=1.3117e+08, peak_dbohm=77.538, bw_mhz=131.17, peaking_db=0.00461
+- tia_ac ff_hot_passives_high: zt_1mhz_dbohm=80.612, bw_hz=8.8153e+07, peak_dbohm=80.614, bw_mhz=88.153, peaking_db=0.00222
+- row transimpedance, met on the schematic: 77.53304 dBOhm (at least 74) at ss_cold_passives_low; 4 values from 77.533 to 80.612
+- row bandwidth, met on the schematic: 88.1527 MHz (at least 80) at ff_hot_passives_high; 4 values from 88.153 to 131.17
 
 ## tia_core loop (tia_loop)
 
-- tia_loop ss_hot idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=4.4726e-05, headroom_peak_mv=389.63, forward_peak_mv=0.00033281, loop_gain_peak=34.705, pm_peak_deg=98.805, fc_peak_mhz=113.08, pd_sag_trough_mv=4.4726e-05, headroom_trough_mv=389.63, forward_trough_mv=0.00033281, held_ua=-5.7464e-05, loop_gain_trough=34.705, pm_trough_deg=98.805, fc_trough_mhz=113.08, pd_sag_dark_cal_mv=4.4726e-05, headroom_dark_cal_mv=389.63, forward_dark_cal_mv=0.00033281, loop_gain_dark_cal=34.811, pm_dark_cal_deg=99.118, fc_dark_cal_mhz=93.093, pm_deg=98.805
-- tia_loop ss_hot idc=2.5e-05: ambient_reached=1, hold_v=0.75136, pd_sag_peak_mv=5.1819, headroom_peak_mv=207.36, forward_peak_mv=72.37, loop_gain_peak=24.915, pm_peak_deg=101.27, fc_peak_mhz=81.842, pd_sag_trough_mv=-3.2804, headroom_trough_mv=554.39, forward_trough_mv=72.296, held_ua=12.482, loop_gain_trough=75.04, pm_trough_deg=80.727, fc_trough_mhz=240.99, pd_sag_dark_cal_mv=4.4726e-05, headroom_dark_cal_mv=389.63, forward_dark_cal_mv=0.00033281, loop_gain_dark_cal=34.811, pm_dark_cal_deg=99.118, fc_dark_cal_mhz=93.093, pm_deg=80.727
-- tia_loop ss_hot idc=5e-05: ambient_reached=1, hold_v=0.70362, pd_sag_peak_mv=11.021, headroom_peak_mv=-1.8145, forward_peak_mv=143.35, loop_gain_peak=24.646, pm_peak_deg=95.501, fc_peak_mhz=92.644, pd_sag_trough_mv=-4.8115, headroom_trough_mv=705.12, forward_trough_mv=143.2, held_ua=24.724, loop_gain_trough=164.94, pm_trough_deg=56.969, fc_trough_mhz=322.07, pd_sag_dark_cal_mv=4.4726e-05, headroom_dark_cal_mv=389.63, forward_dark_cal_mv=0.00033281, loop_gain_dark_cal=34.811, pm_dark_cal_deg=99.118, fc_dark_cal_mhz=93.093, pm_deg=56.969
-- tia_loop ss_hot idc=0.0001: ambient_reached=1, hold_v=0.66951, pd_sag_peak_mv=18.171, headroom_peak_mv=-354.09, forward_peak_mv=225.65, loop_gain_peak=12.405, pm_peak_deg=58.34, fc_peak_mhz=177.64, pd_sag_trough_mv=-6.1446, headroom_trough_mv=877.53, forward_trough_mv=225.6, held_ua=38.953, loop_gain_trough=143.84, pm_trough_deg=59.232, fc_trough_mhz=318.99, pd_sag_dark_cal_mv=4.4726e-05, headroom_dark_cal_mv=389.63, forward_dark_cal_mv=0.00033281, loop_gain_dark_cal=34.811, pm_dark_cal_deg=99.118, fc_dark_cal_mhz=93.093, pm_deg=58.34
-- tia_loop ff_cold_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=-5.8452e-05, headroom_peak_mv=441.98, forward_peak_mv=1.1176e-07, loop_gain_peak=28.081, pm_peak_deg=96.909, fc_peak_mhz=120.4, pd_sag_trough_mv=-5.8452e-05, headroom_trough_mv=441.98, forward_trough_mv=1.1176e-07, held_ua=-2.6359e-08, loop_gain_trough=28.081, pm_trough_deg=96.909, fc_trough_mhz=120.4, pd_sag_dark_cal_mv=-5.8452e-05, headroom_dark_cal_mv=441.98, forward_dark_cal_mv=1.1176e-07, loop_gain_dark_cal=28.115, pm_dark_cal_deg=96.665, fc_dark_cal_mhz=100.68, pm_deg=96.665
-- tia_loop ff_cold_low idc=2.5e-05: ambient_reached=1, hold_v=0.54121, pd_sag_peak_mv=4.5244, headroom_peak_mv=312.35, forward_peak_mv=52.684, loop_gain_peak=20.609, pm_peak_deg=97.659, fc_peak_mhz=89.488, pd_sag_trough_mv=-3.0854, headroom_trough_mv=561.73, forward_trough_mv=52.588, held_ua=12.482, loop_gain_trough=50.536, pm_trough_deg=90.329, fc_trough_mhz=219.63, pd_sag_dark_cal_mv=-5.8452e-05, headroom_dark_cal_mv=441.98, forward_dark_cal_mv=1.1176e-07, loop_gain_dark_cal=28.115, pm_dark_cal_deg=96.665, fc_dark_cal_mhz=100.68, pm_deg=90.329
-- tia_loop ff_cold_low idc=5e-05: ambient_reached=1, hold_v=0.50696, pd_sag_peak_mv=9.8158, headroom_peak_mv=167.98, forward_peak_mv=105.32, loop_gain_peak=19.146, pm_peak_deg=96.499, fc_peak_mhz=84.732, pd_sag_trough_mv=-4.7433, headroom_trough_mv=674.29, forward_trough_mv=105.13, held_ua=24.952, loop_gain_trough=110.07, pm_trough_deg=67.509, fc_trough_mhz=360.22, pd_sag_dark_cal_mv=-5.8452e-05, headroom_dark_cal_mv=441.98, forward_dark_cal_mv=1.1176e-07, loop_gain_dark_cal=28.115, pm_dark_cal_deg=96.665, fc_dark_cal_mhz=100.68, pm_deg=67.509
-- tia_loop ff_cold_low idc=0.0001: ambient_reached=1, hold_v=0.47005, pd_sag_peak_mv=17.727, headroom_peak_mv=-178.04, forward_peak_mv=204.95, loop_gain_peak=20.872, pm_peak_deg=77.243, fc_peak_mhz=145.03, pd_sag_trough_mv=-6.5033, headroom_trough_mv=881.72, forward_trough_mv=204.93, held_ua=48.641, loop_gain_trough=160.11, pm_trough_deg=57.597, fc_trough_mhz=414.96, pd_sag_dark_cal_mv=-5.8452e-05, headroom_dark_cal_mv=441.98, forward_dark_cal_mv=1.1176e-07, loop_gain_dark_cal=28.115, pm_dark_cal_deg=96.665, fc_dark_cal_mhz=100.68, pm_deg=57.597
-- tia_loop ss_cold_passives_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=0.00025819, headroom_peak_mv=603.31, forward_peak_mv=1.0049e-07, loop_gain_peak=33.016, pm_peak_deg=87.724, fc_peak_mhz=134.59, pd_sag_trough_mv=0.00025819, headroom_trough_mv=603.31, forward_trough_mv=1.0049e-07, held_ua=2.4386e-08, loop_gain_trough=33.016, pm_trough_deg=87.724, fc_trough_mhz=134.59, pd_sag_dark_cal_mv=0.00025819, headroom_dark_cal_mv=603.31, forward_dark_cal_mv=1.0049e-07, loop_gain_dark_cal=33.069, pm_dark_cal_deg=89.376, fc_dark_cal_mhz=117.75, pm_deg=87.724
-- tia_loop ss_cold_passives_low idc=2.5e-05: ambient_reached=1, hold_v=0.50942, pd_sag_peak_mv=4.2666, headroom_peak_mv=466.8, forward_peak_mv=51.869, loop_gain_peak=21.912, pm_peak_deg=90.238, fc_peak_mhz=92.736, pd_sag_trough_mv=-2.4667, headroom_trough_mv=721.49, forward_trough_mv=51.814, held_ua=12.488, loop_gain_trough=81.874, pm_trough_deg=62.904, fc_trough_mhz=253.94, pd_sag_dark_cal_mv=0.00025819, headroom_dark_cal_mv=603.31, forward_dark_cal_mv=1.0049e-07, loop_gain_dark_cal=33.069, pm_dark_cal_deg=89.376, fc_dark_cal_mhz=117.75, pm_deg=62.904
-- tia_loop ss_cold_passives_low idc=5e-05: ambient_reached=1, hold_v=0.47495, pd_sag_peak_mv=8.4626, headroom_peak_mv=299.32, forward_peak_mv=103.66, loop_gain_peak=34.186, pm_peak_deg=71.668, fc_peak_mhz=133.38, pd_sag_trough_mv=-3.6482, headroom_trough_mv=831.53, forward_trough_mv=103.65, held_ua=24.981, loop_gain_trough=198.48, pm_trough_deg=43.406, fc_trough_mhz=309.96, pd_sag_dark_cal_mv=0.00025819, headroom_dark_cal_mv=603.31, forward_dark_cal_mv=1.0049e-07, loop_gain_dark_cal=33.069, pm_dark_cal_deg=89.376, fc_dark_cal_mhz=117.75, pm_deg=43.406
-- tia_loop ss_cold_passives_low idc=0.0001: ambient_reached=1, hold_v=0.4365, pd_sag_peak_mv=13.082, headroom_peak_mv=-83.052, forward_peak_mv=206.38, loop_gain_peak=31.002, pm_peak_deg=65.985, fc_peak_mhz=128.01, pd_sag_trough_mv=-5.2848, headroom_trough_mv=1044.5, forward_trough_mv=205.96, held_ua=49.64, loop_gain_trough=218.72, pm_trough_deg=41.568, fc_trough_mhz=334.69, pd_sag_dark_cal_mv=0.00025819, headroom_dark_cal_mv=603.31, forward_dark_cal_mv=1.0049e-07, loop_gain_dark_cal=33.069, pm_dark_cal_deg=89.376, fc_dark_cal_mhz=117.75, pm_deg=41.568
-- tia_loop ff_hot_passives_high idc=0.0: ambient_reached=1, hold_v=1.98, pd_sag_peak_mv=5.5394e-05, headroom_peak_mv=336.83, forward_peak_mv=0.00033698, loop_gain_peak=30.066, pm_peak_deg=107.02, fc_peak_mhz=100.09, pd_sag_trough_mv=5.5394e-05, headroom_trough_mv=336.83, forward_trough_mv=0.00033698, held_ua=-5.7313e-05, loop_gain_trough=30.066, pm_trough_deg=107.02, fc_trough_mhz=100.09, pd_sag_dark_cal_mv=5.5394e-05, headroom_dark_cal_mv=336.83, forward_dark_cal_mv=0.00033698, loop_gain_dark_cal=30.126, pm_dark_cal_deg=103.65, fc_dark_cal_mhz=75.767, pm_deg=103.65
-- tia_loop ff_hot_passives_high idc=2.5e-05: ambient_reached=1, hold_v=1.148, pd_sag_peak_mv=5.3522, headroom_peak_mv=167.23, forward_peak_mv=73.391, loop_gain_peak=24.807, pm_peak_deg=108.73, fc_peak_mhz=84.537, pd_sag_trough_mv=-4.4195, headroom_trough_mv=501.69, forward_trough_mv=73.298, held_ua=12.463, loop_gain_trough=38.437, pm_trough_deg=108.32, fc_trough_mhz=135.97, pd_sag_dark_cal_mv=5.5394e-05, headroom_dark_cal_mv=336.83, forward_dark_cal_mv=0.00033698, loop_gain_dark_cal=30.126, pm_dark_cal_deg=103.65, fc_dark_cal_mhz=75.767, pm_deg=103.65
-- tia_loop ff_hot_passives_high idc=5e-05: ambient_reached=1, hold_v=1.102, pd_sag_peak_mv=11.281, headroom_peak_mv=2.0584, forward_peak_mv=142.49, loop_gain_peak=20.735, pm_peak_deg=106.14, fc_peak_mhz=98.027, pd_sag_trough_mv=-7.4224, headroom_trough_mv=651.91, forward_trough_mv=142.29, held_ua=24.195, loop_gain_trough=61.071, pm_trough_deg=104.13, fc_trough_mhz=257.78, pd_sag_dark_cal_mv=5.5394e-05, headroom_dark_cal_mv=336.83, forward_dark_cal_mv=0.00033698, loop_gain_dark_cal=30.126, pm_dark_cal_deg=103.65, fc_dark_cal_mhz=75.767, pm_deg=103.65
-- tia_loop ff_hot_passives_high idc=0.0001: ambient_reached=1, hold_v=1.0742, pd_sag_peak_mv=18.361, headroom_peak_mv=-165.9, forward_peak_mv=207.67, loop_gain_peak=17.125, pm_peak_deg=74.331, fc_peak_mhz=353.75, pd_sag_trough_mv=-9.2436, headroom_trough_mv=789.94, forward_trough_mv=207.6, held_ua=35.301, loop_gain_trough=89.058, pm_trough_deg=89.572, fc_trough_mhz=373.99, pd_sag_dark_cal_mv=5.5394e-05, headroom_dark_cal_mv=336.83, forward_dark_cal_mv=0.00033698, loop_gain_dark_cal=30.126, pm_dark_cal_deg=103.65, fc_dark_cal_mhz=75.767, pm_deg=74.331
-- row phase_margin, missed on the schematic: 41.5683 deg (at least 45) at ss_cold_passives_low idc=0.0001; 16 values from 41.568 to 103.65, 2 outside
-- signoff sim exited with 1: 
+- tia_loop ss_hot idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=3.0451e-05, headroom_peak_mv=376.86, forward_peak_mv=0.00031351, loop_gain_peak=36.717, pm_peak_deg=94.073, fc_peak_mhz=124.76, pd_sag_trough_mv=3.0451e-05, headroom_trough_mv=376.86, forward_trough_mv=0.00031351, held_ua=-5.7551e-05, loop_gain_trough=36.717, pm_trough_deg=94.073, fc_trough_mhz=124.76, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=94.073
+- tia_loop ss_hot idc=2.5e-05: ambient_reached=1, hold_v=0.75104, pd_sag_peak_mv=4.2743, headroom_peak_mv=209.86, forward_peak_mv=68.073, loop_gain_peak=29.124, pm_peak_deg=97.774, fc_peak_mhz=101.05, pd_sag_trough_mv=-3.2554, headroom_trough_mv=534.65, forward_trough_mv=68.016, held_ua=12.485, loop_gain_trough=55.256, pm_trough_deg=86.646, fc_trough_mhz=191.42, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=86.646
+- tia_loop ss_hot idc=5e-05: ambient_reached=1, hold_v=0.70306, pd_sag_peak_mv=9.2685, headroom_peak_mv=33.219, forward_peak_mv=135.29, loop_gain_peak=24.125, pm_peak_deg=97.779, fc_peak_mhz=91.306, pd_sag_trough_mv=-5.3906, headroom_trough_mv=682.62, forward_trough_mv=135.13, held_ua=24.805, loop_gain_trough=73.473, pm_trough_deg=77.389, fc_trough_mhz=242.09, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=77.389
+- tia_loop ss_hot idc=0.0001: ambient_reached=1, hold_v=0.66578, pd_sag_peak_mv=18.589, headroom_peak_mv=-251.83, forward_peak_mv=221.63, loop_gain_peak=11.006, pm_peak_deg=72.847, fc_peak_mhz=162.93, pd_sag_trough_mv=-8.3324, headroom_trough_mv=873.84, forward_trough_mv=221.56, held_ua=40.672, loop_gain_trough=51.71, pm_trough_deg=88.576, fc_trough_mhz=182.81, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=72.847
+- tia_loop ff_cold_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=-0.00012687, headroom_peak_mv=430.29, forward_peak_mv=3.6491e-07, loop_gain_peak=27.159, pm_peak_deg=94.02, fc_peak_mhz=122.67, pd_sag_trough_mv=-0.00012687, headroom_trough_mv=430.29, forward_trough_mv=3.6491e-07, held_ua=-9.1906e-08, loop_gain_trough=27.159, pm_trough_deg=94.02, fc_trough_mhz=122.67, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=94.02
+- tia_loop ff_cold_low idc=2.5e-05: ambient_reached=1, hold_v=0.54098, pd_sag_peak_mv=4.0833, headroom_peak_mv=310.17, forward_peak_mv=49.602, loop_gain_peak=22.194, pm_peak_deg=95.162, fc_peak_mhz=101.72, pd_sag_trough_mv=-3.264, headroom_trough_mv=545.14, forward_trough_mv=49.525, held_ua=12.484, loop_gain_trough=36.954, pm_trough_deg=91.468, fc_trough_mhz=168.95, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=91.468
+- tia_loop ff_cold_low idc=5e-05: ambient_reached=1, hold_v=0.50673, pd_sag_peak_mv=8.7499, headroom_peak_mv=184.39, forward_peak_mv=99.169, loop_gain_peak=19.465, pm_peak_deg=95.837, fc_peak_mhz=90.544, pd_sag_trough_mv=-5.5177, headroom_trough_mv=654.69, forward_trough_mv=98.996, held_ua=24.954, loop_gain_trough=60.425, pm_trough_deg=81.171, fc_trough_mhz=267.1, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=81.171
+- tia_loop ff_cold_low idc=0.0001: ambient_reached=1, hold_v=0.4691, pd_sag_peak_mv=18.775, headroom_peak_mv=-95.193, forward_peak_mv=195.53, loop_gain_peak=16.038, pm_peak_deg=91.594, fc_peak_mhz=102.14, pd_sag_trough_mv=-8.8846, headroom_trough_mv=862.64, forward_trough_mv=195.21, held_ua=49.206, loop_gain_trough=47.632, pm_trough_deg=87.759, fc_trough_mhz=219.47, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=87.759
+- tia_loop ss_cold_passives_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=0.00020214, headroom_peak_mv=597.08, forward_peak_mv=7.3317e-08, loop_gain_peak=29.246, pm_peak_deg=87.076, fc_peak_mhz=127.62, pd_sag_trough_mv=0.00020214, headroom_trough_mv=597.08, forward_trough_mv=7.3317e-08, held_ua=-1.8825e-08, loop_gain_trough=29.246, pm_trough_deg=87.076, fc_trough_mhz=127.62, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=87.076
+- tia_loop ss_cold_passives_low idc=2.5e-05: ambient_reached=1, hold_v=0.5093, pd_sag_peak_mv=4.066, headroom_peak_mv=473.36, forward_peak_mv=48.845, loop_gain_peak=21.913, pm_peak_deg=89.74, fc_peak_mhz=98.396, pd_sag_trough_mv=-2.8416, headroom_trough_mv=710.36, forward_trough_mv=48.784, held_ua=12.487, loop_gain_trough=51.107, pm_trough_deg=74.919, fc_trough_mhz=207.43, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=74.919
+- tia_loop ss_cold_passives_low idc=5e-05: ambient_reached=1, hold_v=0.47482, pd_sag_peak_mv=8.5717, headroom_peak_mv=336.87, forward_peak_mv=97.608, loop_gain_peak=22.605, pm_peak_deg=86.921, fc_peak_mhz=103.02, pd_sag_trough_mv=-4.4119, headroom_trough_mv=816.07, forward_trough_mv=97.584, held_ua=24.977, loop_gain_trough=118.08, pm_trough_deg=49.291, fc_trough_mhz=302.96, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=49.291
+- tia_loop ss_cold_passives_low idc=0.0001: ambient_reached=1, hold_v=0.43615, pd_sag_peak_mv=14.389, headroom_peak_mv=31.841, forward_peak_mv=194.81, loop_gain_peak=26.557, pm_peak_deg=80.046, fc_peak_mhz=127.34, pd_sag_trough_mv=-7.3111, headroom_trough_mv=1024.1, forward_trough_mv=194.55, held_ua=49.797, loop_gain_trough=43.78, pm_trough_deg=80.771, fc_trough_mhz=187.87, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=80.046
+- tia_loop ff_hot_passives_high idc=0.0: ambient_reached=1, hold_v=1.98, pd_sag_peak_mv=-0.0029813, headroom_peak_mv=299.08, forward_peak_mv=0.0003179, loop_gain_peak=33.953, pm_peak_deg=103.06, fc_peak_mhz=118.77, pd_sag_trough_mv=-0.0029813, headroom_trough_mv=299.08, forward_trough_mv=0.0003179, held_ua=-5.7483e-05, loop_gain_trough=33.953, pm_trough_deg=103.06, fc_trough_mhz=118.77, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
+- tia_loop ff_hot_passives_high idc=2.5e-05: ambient_reached=1, hold_v=1.1474, pd_sag_peak_mv=4.3464, headroom_peak_mv=139.28, forward_peak_mv=69.061, loop_gain_peak=29.161, pm_peak_deg=105.91, fc_peak_mhz=105.01, pd_sag_trough_mv=-3.8462, headroom_trough_mv=455.98, forward_trough_mv=68.97, held_ua=12.469, loop_gain_trough=37.992, pm_trough_deg=103.02, fc_trough_mhz=136.23, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
+- tia_loop ff_hot_passives_high idc=5e-05: ambient_reached=1, hold_v=1.1007, pd_sag_peak_mv=9.1946, headroom_peak_mv=-17.604, forward_peak_mv=135.24, loop_gain_peak=23.995, pm_peak_deg=104.48, fc_peak_mhz=109.02, pd_sag_trough_mv=-7.4462, headroom_trough_mv=605.93, forward_trough_mv=135.15, held_ua=24.433, loop_gain_trough=34.343, pm_trough_deg=102.9, fc_trough_mhz=123.22, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
+- tia_loop ff_hot_passives_high idc=0.0001: ambient_reached=1, hold_v=1.07, pd_sag_peak_mv=15.988, headroom_peak_mv=-191.13, forward_peak_mv=204.73, loop_gain_peak=16.829, pm_peak_deg=76.925, fc_peak_mhz=335.17, pd_sag_trough_mv=-11.249, headroom_trough_mv=763.48, forward_trough_mv=204.73, held_ua=37.014, loop_gain_trough=38.274, pm_trough_deg=102.62, fc_trough_mhz=141.92, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=76.925
+- row phase_margin, met on the schematic: 49.2912 deg (at least 45) at ss_cold_passives_low idc=5e-05; 16 values from 49.291 to 101.41
 
 ## ambient_loop (ambient_loop, ipp=1e-4 vos=0)
 
-- ambient_loop ss_hot ipp=0.0001 vos=0.0: balance_mv=51.416, isrc_max_ua=95.46, ugf_hz=2.6467e+05, ugf_deg=-97.907, pm_deg=82.093, ugf_khz=264.67, isrc_dark=9.6444e-07, iloop_dark=-1.2472e-05, dark_ua=0.96444, supply_ua=12.472, pd_end=0.80007, out_top=1.2496, out_bottom=0.37945, t_settle=6.9514e-06, settle_us=3.8014, error_end_pct=1.081, isrc_peak_ua=80.721
-- ambient_loop ff_cold_low ipp=0.0001 vos=0.0: balance_mv=39.999, isrc_max_ua=95.103, ugf_hz=5.8866e+05, ugf_deg=-99.414, pm_deg=80.586, ugf_khz=588.66, isrc_dark=8.2469e-08, iloop_dark=-1.4159e-05, dark_ua=0.082469, supply_ua=14.159, pd_end=0.81766, out_top=1.2342, out_bottom=0.45674, t_settle=4.6915e-06, settle_us=1.5414, error_end_pct=1.0692, isrc_peak_ua=115.31
-- ambient_loop ss_cold_passives_low ipp=0.0001 vos=0.0: balance_mv=39.494, isrc_max_ua=95.1, ugf_hz=3.841e+05, ugf_deg=-97.528, pm_deg=82.472, ugf_khz=384.1, isrc_dark=9.824e-08, iloop_dark=-9.3842e-06, dark_ua=0.09824, supply_ua=9.3842, pd_end=0.79353, out_top=1.2374, out_bottom=0.37741, t_settle=5.1516e-06, settle_us=2.0016, error_end_pct=0.89518, isrc_peak_ua=106.65
-- ambient_loop ff_hot_passives_high ipp=0.0001 vos=0.0: balance_mv=49.86, isrc_max_ua=95.7, ugf_hz=4.5032e+05, ugf_deg=-109.91, pm_deg=70.09, ugf_khz=450.31, isrc_dark=1.5914e-07, iloop_dark=-1.7644e-05, dark_ua=0.15914, supply_ua=17.644, pd_end=0.93547, out_top=1.3362, out_bottom=0.52935, t_settle=6.2907e-06, settle_us=3.1407, error_end_pct=0.92209, isrc_peak_ua=105.63
-- row ambient_margin, met on the schematic: 70.0903 deg (at least 60) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 70.09 to 82.472
-- row ambient_settling_ss_cold, met on the schematic: 3.80138 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5414 to 3.8014
-- row ambient_settling_tt, met on the schematic: 3.80138 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5414 to 3.8014
-- row ambient_settling_ff_hot, met on the schematic: 3.80138 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5414 to 3.8014
-- row ambient_dark_current_ss_cold, met on the schematic: 0.964438 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082469 to 0.96444
-- row ambient_dark_current_tt, met on the schematic: 0.964438 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082469 to 0.96444
-- row ambient_dark_current_ff_hot, met on the schematic: 0.964438 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082469 to 0.96444
-- row ambient_range, met on the schematic: 95.0998 uA (at least 60) at ss_cold_passives_low ipp=0.0001 vos=0.0; 4 values from 95.1 to 95.7
-- row ambient_supply, met on the schematic: 17.644 uA (at most 20) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 9.3842 to 17.644
+- ambient_loop ss_hot ipp=0.0001 vos=0.0: balance_mv=51.24, isrc_max_ua=95.183, ugf_hz=2.5301e+05, ugf_deg=-97.962, pm_deg=82.038, ugf_khz=253.01, isrc_dark=9.5765e-07, iloop_dark=-1.279e-05, dark_ua=0.95766, supply_ua=12.79, pd_end=0.84338, out_top=1.2775, out_bottom=0.43642, t_settle=6.9715e-06, settle_us=3.8215, error_end_pct=1.1387, isrc_peak_ua=83.513
+- ambient_loop ff_cold_low ipp=0.0001 vos=0.0: balance_mv=39.935, isrc_max_ua=94.748, ugf_hz=5.554e+05, ugf_deg=-98.831, pm_deg=81.169, ugf_khz=555.4, isrc_dark=8.2239e-08, iloop_dark=-1.4186e-05, dark_ua=0.082239, supply_ua=14.186, pd_end=0.85084, out_top=1.249, out_bottom=0.51145, t_settle=4.6708e-06, settle_us=1.5208, error_end_pct=1.1115, isrc_peak_ua=113.56
+- ambient_loop ss_cold_passives_low ipp=0.0001 vos=0.0: balance_mv=39.492, isrc_max_ua=94.779, ugf_hz=3.6197e+05, ugf_deg=-96.902, pm_deg=83.098, ugf_khz=361.97, isrc_dark=9.7683e-08, iloop_dark=-9.7185e-06, dark_ua=0.097683, supply_ua=9.7185, pd_end=0.81511, out_top=1.2265, out_bottom=0.46344, t_settle=4.9716e-06, settle_us=1.8216, error_end_pct=1.0041, isrc_peak_ua=104.27
+- ambient_loop ff_hot_passives_high ipp=0.0001 vos=0.0: balance_mv=47.974, isrc_max_ua=95.609, ugf_hz=4.7302e+05, ugf_deg=-116.28, pm_deg=63.718, ugf_khz=473.02, isrc_dark=1.5669e-07, iloop_dark=-1.7943e-05, dark_ua=0.1567, supply_ua=17.943, pd_end=1.0195, out_top=1.417, out_bottom=0.63666, t_settle=5.9711e-06, settle_us=2.8211, error_end_pct=0.88562, isrc_peak_ua=106.45
+- row ambient_margin, met on the schematic: 63.7176 deg (at least 60) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 63.718 to 83.098
+- row ambient_settling_ss_cold, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
+- row ambient_settling_tt, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
+- row ambient_settling_ff_hot, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
+- row ambient_dark_current_ss_cold, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
+- row ambient_dark_current_tt, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
+- row ambient_dark_current_ff_hot, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
+- row ambient_range, met on the schematic: 94.7476 uA (at least 60) at ff_cold_low ipp=0.0001 vos=0.0; 4 values from 94.748 to 95.609
+- row ambient_supply, met on the schematic: 17.9433 uA (at most 20) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 9.7185 to 17.943
 
 ## bias and mean_detector (startup)
 
-- startup ss_hot: tia_out_final_v=0.80602, t_supply=1.9e-07, t_last=2.0807e-07, settle_ns=18.07, end_error_mv=0.001873
-- startup ff_cold_low: tia_out_final_v=0.82317, t_supply=1.9e-07, t_last=2.0569e-07, settle_ns=15.687, end_error_mv=0.00070698
-- startup ss_cold_passives_low: tia_out_final_v=0.7978, t_supply=1.9e-07, t_last=2.0495e-07, settle_ns=14.954, end_error_mv=0.00079447
-- startup ff_hot_passives_high: tia_out_final_v=0.94021, t_supply=1.9e-07, t_last=2.0944e-07, settle_ns=19.436, end_error_mv=0.0017667
-- row startup, met on the schematic: 19.4363 ns (at most 300) at ff_hot_passives_high; 4 values from 14.954 to 19.436
+- startup ss_hot: tia_out_final_v=0.84867, t_supply=1.9e-07, t_last=2.067e-07, settle_ns=16.695, end_error_mv=0.0018321
+- startup ff_cold_low: tia_out_final_v=0.85594, t_supply=1.9e-07, t_last=2.0521e-07, settle_ns=15.21, end_error_mv=0.00060261
+- startup ss_cold_passives_low: tia_out_final_v=0.81941, t_supply=1.9e-07, t_last=2.0479e-07, settle_ns=14.79, end_error_mv=0.00070775
+- startup ff_hot_passives_high: tia_out_final_v=1.0227, t_supply=1.9e-07, t_last=2.0768e-07, settle_ns=17.682, end_error_mv=0.0022945
+- row startup, met on the schematic: 17.682 ns (at most 300) at ff_hot_passives_high; 4 values from 14.79 to 17.682
 
 ## post_amp (post_amp_cm)
 
@@ -100,7 +98,7 @@ Each block's shortest bench was run once at each crossing by `make crossings` (s
 
 ## cal_sar with the channel (offset)
 
-- offset ss_hot: offset_cal_ua=0.09, trim_code=28, cal_time_us=2.4622
-- offset ff_cold_low: offset_cal_ua=0.02, trim_code=30, cal_time_us=2.4622
-- offset ss_cold_passives_low: offset_cal_ua=0.02, trim_code=27, cal_time_us=2.4622
-- offset ff_hot_passives_high: offset_cal_ua=0.05, trim_code=34, cal_time_us=2.4622
+- offset ss_hot: offset_cal_ua=0.11, trim_code=28, cal_time_us=2.4622
+- offset ff_cold_low: offset_cal_ua=0.03, trim_code=30, cal_time_us=2.4622
+- offset ss_cold_passives_low: offset_cal_ua=0.04, trim_code=27, cal_time_us=2.4622
+- offset ff_hot_passives_high: offset_cal_ua=0.02, trim_code=34, cal_time_us=2.4622

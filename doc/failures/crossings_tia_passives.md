@@ -53,9 +53,9 @@ Rf is eight segments of 3.9 um (9.2 kOhm at tt, 8% lower), which lowers both the
 | ss, 1.62 V, -40 C, passives low | 127.8 | 131.2 | 41.6 | 49.3 | 77.53 |
 | ff, 1.98 V, 85 C, passives high | 70.7 | 88.2 | 74.3 | 76.9 | 80.61 |
 
-The transimpedance at 1 MHz fell by about 0.5 dB at every corner (79.73, 80.54 and 78.65 dBOhm before at tt, ss_cold and ff_hot). The input noise over 100 kHz to 100 MHz is 39.9, 37.9 and 41.7 nA at tt, ss_cold and ff_hot (44.7, 44.3 and 46.6 before), and start-up takes 15.5, 17.5 and 15.1 ns. The largest clamp junction forward bias is 0.24 V.
+The transimpedance at 1 MHz fell by about 0.5 dB at every corner (79.73, 80.54 and 78.65 dBOhm before at tt, ss_cold and ff_hot). The input noise over 100 kHz to 100 MHz is 39.9, 37.9 and 41.7 nA at tt, ss_cold and ff_hot (44.7, 44.3 and 46.6 before), and start-up takes 15.5, 17.5 and 15.1 ns. The largest clamp junction forward bias is 0.24 V. At the four crossings (ss at 85 C, ff at -40 C, ss at -40 C and ff at 85 C, the last two with the passives opposite) the input noise is 47.3, 37.1, 42.8 and 37.1 nA, against 52.7, 42.6, 50.3 and 40.6 nA for the first core, which was placed into the same tia_noise decks for the comparison.
 
-Rf moved, so the runs that depend on it were repeated on the extracted core. The trim step from trim_sweep at ff_hot is 0.7435 mV, 0.092 uA at the input (0.087 uA before). The ambient_loop bench with the transconductor offset at +3 sigma settles at 30 uA in 4.16, 4.56 and 3.70 us and at 100 uA in 1.64, 2.14 and 1.50 us at tt, ss_cold and ff_hot, while 2 uA still ends 12.0, 7.8 and 6.9% off, the open row of signoff/pending. The 30 offset samples at ff_hot give at most 0.10 uA after calibration (0.09 uA in the CI run at 6d0c8a3), with trim codes from 28 to 42. The model bench at tt gives a model bandwidth 0.38% off the transistors' and 116.5 MHz of its own.
+Rf moved, so the runs that depend on it were repeated on the extracted core. The trim step from trim_sweep at ff_hot is 0.7435 mV, 0.092 uA at the input (0.087 uA before). The ambient_loop bench with the transconductor offset at +3 sigma settles at 30 uA in 4.16, 4.56 and 3.70 us and at 100 uA in 1.64, 2.14 and 1.50 us at tt, ss_cold and ff_hot, while 2 uA still ends 12.0, 7.8 and 6.9% off, the open row of signoff/pending. The 30 offset samples at ff_hot give at most 0.10 uA after calibration (0.09 uA in the CI run at 6d0c8a3), with trim codes from 28 to 42. The ambient loop's own margin (ambient_margin, 60 uA of steady light, at least 60 degrees) falls with the new core: 63.7 degrees at ff_hot with the offset at +3 sigma, against 70.7 degrees for the first core in the same deck, and 63.7 against 70.1 degrees at ff, 85 C, passives high (`make crossings`). The rest of the ambient loop rows hold. The model bench at tt gives a model bandwidth 0.38% off the transistors' and 116.5 MHz of its own.
 
 The compression map (`make compression`, schematic with 15% more capacitance on n1, n2 and `tia_out`, ambient loop held as a DC current) now covers the four crossings too. For the drawn core it gives 47.6 degrees worst (the 50 uA trough at ss, -40 C, passives low), 80 MHz lowest dark bandwidth (ss_cold) and 77.5 dBOhm lowest transimpedance, against its own targets of 50 degrees, 100 MHz and 78 dBOhm. The first core's stage reaches at most 33 degrees over the same seven corners with the new Rf.
 
