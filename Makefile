@@ -30,6 +30,9 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	cd xschem && xschem $(XSCHEM_FLAGS) -o ../build/xschem $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# the core's netlist carries its stages
+build/xschem/tia_core.spice: xschem/tia_stage.sch
+
 # drawn blocks, each script writes its cell and the generated devices beside it
 LAYOUTS := post_amp mean_detector tia_core
 PDK_ROOT ?= /opt/pdk
@@ -85,7 +88,7 @@ crossings: all
 nomograph: venv
 	$(PYTHON) scripts/nomograph.py
 
-# clamp, body tap and feedback capacitor over five corners, a few minutes on two cores
+# stage, clamp, body tap and feedback capacitor over seven corners, about ten minutes on two cores
 compression: netlist venv
 	$(PYTHON) scripts/compression_map.py
 
