@@ -182,6 +182,56 @@ Third round: the ambient loop
      - tia_loop's trough at every corner; compression map
      - covered: a split stage load and 26 fF across Rf leave 48 degrees at the ss_cold trough on the extracted core
 
-Three choices made while building the front end depart from the plan and go to the next review. Each stage's diode load is split into an nfet_01v8 of 6 um and an nfet_01v8_lvt of 2 um, because the all-nfet_01v8 load reached at most 42 degrees at the ss_cold trough. The feedback capacitor is 26 fF, not the map's 40 fF, because the drawn clamp adds 8 fF across Rf and extraction keeps a third of the well junction. The ambient loop crosses over near 400 kHz at 60 uA in the CI run and near 100 kHz at 15 uA in its design runs (ambient_loop bench, schematic), because its integrator carries a zero that cancels most of the Rm Cm lag. Two choices of the model bench go there too. The model carries a bandwidth row of its own at the specification's bandwidth limit, since the long records run on it. The sensitivity row is judged on the model's eye at ``tia_out`` against ``thr``, where the stages' own noise from 100 MHz to 1 GHz counts, and it reads 1.94 to 2.18 uA against the 1 uA stretch limit. Behind the post-amplifier's pole, which the decision passes through, it reads 0.78 to 0.85 uA (model bench, extracted core). Which of the two the row names is left to that review.
+Three choices made while building the front end departed from the plan and went to the next review: each stage's diode load split into an nfet_01v8 and an nfet_01v8_lvt, a feedback capacitor of 26 fF, and an ambient crossover up to 400 kHz at strong light. They were read there and accepted. The split load is still a diode-connected NMOS load with X1 and X2 taken on its total W/L, and 400 kHz still leaves 71 degrees and moves no chip. The model's own bandwidth row at the specification's bandwidth limit was kept as a project row, since the long records run on the model. The same review judged the sensitivity at the decision, behind the post-amplifier's pole, where the chips are decided, and with the calibrated offset in the decision (fourth round below).
 
 Found sound in these rounds: a feedback capacitor of 50 fF costs no bandwidth, the clamp's dark leakage, the noise budget terms, the extra flicker of an lvt diode load, ``cal`` high in the dark, the 23 calibration cycles, power, start-up to a single operating point, the post-amplifier's common-mode range at ss_cold, the ambient loop's sign, range and small-signal margin, baseline wander, the transimpedance at 1 MHz, the mode changes at calibration and under the offset pulses, and the Layout section's matching and wiring margin.
+
+Fourth round: acquisition, the crossings and the decision-point sensitivity
+---------------------------------------------------------------------------
+
+The channel's waveforms at the third round's landing showed a 70 uA overshoot of the ambient source at 100 uA and a weak-light drift that never settled, and the corner crossings left two TIA misses. The plan's new rules for acquisition, the crossings and the decision-point sensitivity, with a CPU budget, were given to one reviewer with the specification and the measured figures. The reviewer worked the cases by hand and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 14 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 23
+     - 30 uA at ff_hot with +3 sigma. The settled mean sits 70 to 80 mV above ``pd``, so a fast path that acts above about 50 mV pins the mean 30 mV below it and never ends, and at 100 uA a short sense time leaves enough ripple to cross any level near 50 mV on every two-chip run.
+     - breaks both acquisition rows, and each firing in the payload moves the source by tens of uA
+     - The fast path is a one-shot, armed by ``cal`` and again only after a few microseconds of dark, latched off at its first end. Its levels sit above the highest settled mean and its sense time constant is 150 to 200 ns.
+     - acquisition_undershoot and payload_fast_off (ambient_loop) at every corner with the offset at plus and minus 3 sigma; acquisition_time (channel)
+     - STATUS23
+   * - 24
+     - 100 uA at ss_cold. Fast current into the gate side of the 26 kOhm zero resistor lifts the gate by the current times 26 kOhm, which falls away when the current stops, so the source drops by most of its value at the hand-over. The ``cal`` gate as the mean detector's fast mode gives 22 to 59 ns and leaves ``thr`` at a random value when it opens.
+     - breaks the acquisition rows and chip_errors at 100 uA at ss_cold
+     - The fast current goes onto the 20 pF plate. ``thr`` is pulled toward ``tia_out`` through a gate of its own and 21 kOhm while the fast path acts.
+     - handover_step (ambient_loop) at every corner
+     - STATUS24
+   * - 25
+     - Dark after calibration. ``thr`` equals ``pd`` while the transconductor balances 10 to 80 mV above it, so the loop integrates toward off and walks the gate to ``vdd``. A first light after a dark wait finds the gate far beyond the preset.
+     - the first chips of a burst after a dark wait are lost
+     - The preset is an off-side limit at all times, by a clamp referred to a replica of the source, inert otherwise.
+     - ambient_loop rows with the first light 50 us after ``done``; ambient_dark_current
+     - STATUS25
+   * - 26
+     - CI. Scaled from the slower machine of CI's kind, 9 channel runs and 90 offset runs alone take 110 to 116 CPU minutes, beyond the 100-minute budget that lets CI land on 2 cores.
+     - breaks CI on a 2-core machine
+     - Channel preamble of 2 us, the offset bench's first pulse at ``done``, and reltol 1e-3 in the offset bench once five samples at each corner give the same offsets at both tolerances. The 30 samples of the locked row stay.
+     - analysis time of every channel and offset run, recorded from the CI run of each landing
+     - STATUS26
+   * - 27
+     - Crossings. Raising the bandwidth at ff, 1.98 V, 85 C with high passives needs a lower Rf, which raises the loop transmission at ss, 1.62 V, -40 C with low passives (already 41.6 degrees) and the input-referred trim step at ff_hot.
+     - breaks the crossing budget and puts offset_cal at ff_hot at risk
+     - A trough load in each stage, a follower from ``vdd`` gated by an eighth-size copy of the stage, lowers the loop gain at the trough alone. Rf is 8% lower and Cf 18 fF. The trim step, the CI corners at +3 sigma and the ff_hot offset samples were run again.
+     - signoff/crossings.toml in CI; trim_sweep and offset at every corner
+     - STATUS27
+
+Two minor points were taken too. The sensitivity behind the post-amplifier's pole only just meets the stretch limit once the calibrated offset is in the decision, so the budget is the stretch limit itself. The decision-point definition was judged a fair reading of the chip error rate.
+
+Three choices made while building this round depart from the plan and go to the next review. The 150 to 200 ns gate that pulls ``thr`` toward ``tia_out`` while the fast path acts sits in ambient_loop beside the one-shot that drives it (port ``thr_fg``), not in mean_detector, so the drawn mean detector is unchanged. The offset bench's first test pulse comes 250 ns after ``done``, not at ``done``, because the chain settles from the release of ``cal`` within about 100 ns and a pulse in that time was read as moving an output whose rest state was still changing (offset bench, tt, one sample of five). The Verilog-A model leaves the fast path out, since a one-shot with a latch and a dark timer can't be written for OpenVAF, so the model acquires with its slow loop alone and acquisition is judged on transistors only.
