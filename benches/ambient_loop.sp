@@ -1,13 +1,14 @@
 cactus-eye ambient_loop: slow loop margin, acquisition at first light, dark current
 
 * tdark is the dark time from done (cal falling) to the first light. The rows sweep it
-* over 0 and 50 us; its default of -1 runs only the operating points and the margin
+* over 0 and 50 us; its default of -1 runs only the operating points and the margin.
+* 5.5 us of light is enough to judge the 5 us settling
 .param ipp=100e-6
 .param vos=0
 .param tdark=-1
 .param tcal=2.65u
 .param tlight={tcal + max(tdark, 0)}
-.param tstop={tcal + max(tdark, 0) + 6u}
+.param tstop={tcal + max(tdark, 0) + 5.5u}
 .param calhigh=1
 .csparam tdark={tdark}
 .csparam tcal={tcal}
@@ -57,43 +58,49 @@ let balance_mv = 1000 * balance
 echo "balance_mv = $&balance_mv"
 set balance = "$&balance"
 
-* range, the source with 100 uA of steady light
-alter @iph[dc] = 100u
-op
-let isrc_max_ua = 1e6 * @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-echo "isrc_max_ua = $&isrc_max_ua"
+if $&tdark < 0
+  * range, the source with 100 uA of steady light
+  alter @iph[dc] = 100u
+  op
+  let isrc_max_ua = 1e6 * @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
+  echo "isrc_max_ua = $&isrc_max_ua"
 
-* supply in the dark with cal low, the source held off by the clamp
-alter @iph[dc] = 0
-op
-let supply_ua = -1e6 * i(vloop)
-echo "supply_ua = $&supply_ua"
+  * supply in the dark with cal low, the source held off by the clamp
+  alter @iph[dc] = 0
+  op
+  let supply_ua = -1e6 * i(vloop)
+  echo "supply_ua = $&supply_ua"
 
-* slow loop at the top of its range, broken at the transconductor input
-* no margin is printed where the loop gain stays under 1, because the loop is then open
-alter @iph[dc] = 60u
-op
-ac dec 20 10 1e8
-let loop = -v(thr) / v(thr_loop)
-let loop_mag = mag(loop)
-let loop_deg = 180 / pi * cph(loop)
-if loop_mag[0] > 1
-  meas ac ugf_hz when loop_mag=1 fall=1
-  meas ac ugf_deg find loop_deg at=ugf_hz
-  let pm_deg = 180 + ugf_deg
-  let ugf_khz = ugf_hz / 1e3
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_khz = $&ugf_khz"
+  * slow loop at the top of its range, broken at the transconductor input
+  * no margin is printed where the loop gain stays under 1, because the loop is then open
+  alter @iph[dc] = 60u
+  op
+  ac dec 20 10 1e8
+  let loop = -v(thr) / v(thr_loop)
+  let loop_mag = mag(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  if loop_mag[0] > 1
+    meas ac ugf_hz when loop_mag=1 fall=1
+    meas ac ugf_deg find loop_deg at=ugf_hz
+    let pm_deg = 180 + ugf_deg
+    let ugf_khz = ugf_hz / 1e3
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_khz = $&ugf_khz"
+  end
+  alter @iph[dc] = 0
 end
-alter @iph[dc] = 0
 
 if $&tdark >= 0
   * power-up from 0 V with cal high, as in the channel, then dark until the first light
-  * tstep 5 ns also caps the step where nothing moves; the light's edges set it inside
+  * the light's edges are breakpoints and set the step inside it; 50 ns caps it in the dark
+  * bypass skips devices whose terminals have not moved, which halves the time of the run
+  * and moves no figure by more than its last digit; it is kept off the operating points,
+  * where it can stop Newton at a false point
   alterparam calhigh = 1
   reset
+  option bypass=1
   save v(thr) v(tia_out) v(pd) v(fast) @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-  tran 5n $&tstop 0 5n uic
+  tran 50n $&tstop 0 50n uic
   let isrc = @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
 
   * dark current 0.5 us after calibration, where the light comes later
