@@ -14,4 +14,4 @@ The clamp's replica MX is a pfet_01v8_lvt (8 um, L 1 um). At the same gate it ca
 
 The dark timer read `clx`, which the lvt replica now leaves high at tt and ff_hot, and which stayed low in light at ss_cold, because the cascode MXC had its gate at `tail_bias` and stayed off at -40 C. There the one-shot stayed armed after its end and re-fired (ss_cold, 100 uA, light 50 us after `done`). The timer now reads a plain replica of the source (MXD, 8 um) against a long sink, which rises once the source carries about 0.2 uA, and MXC's gate is at `vss`.
 
-The pd filter's switch MPDS moved from `pd` to `fm`, and its resistor is now two sections of 120 um, which took tia_noise at ss_cold from 44.47 to 44.1 nA on the netlist copy.
+The pd filter's switch MPDS moved from `pd` to `fm`, so `pd` carries no switch, and its resistor is two sections of 120 um. With the schematic as committed (`signoff sim signoff/cactus_eye.toml tia_ac tia_noise --corner C`, extracted core) tia_ac reads 94.69, 85.75 and 100.05 MHz at tt, ss_cold and ff_hot, within 1% of 95.2, 85.5 and 100.7 MHz, and tia_noise 44.75, 44.39 and 46.68 nA against 44.7, 44.3 and 46.6 nA, still 0.05 to 0.09 nA over. A netlist copy with the first fast-mean section at 28 kOhm read 44.60, 44.11 and 46.55 nA but cost 1.3% of bandwidth, so the 97 kOhm section and its noise stand.
