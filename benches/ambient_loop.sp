@@ -2,13 +2,13 @@ cactus-eye ambient_loop: slow loop margin, acquisition at first light, dark curr
 
 * tdark is the dark time from done (cal falling) to the first light. The rows sweep it
 * over 0 and 50 us; its default of -1 runs only the operating points and the margin.
-* 5.5 us of light is enough to judge the 5 us settling
+* 5.3 us of light is enough to judge the 5 us settling
 .param ipp=100e-6
 .param vos=0
 .param tdark=-1
 .param tcal=2.65u
 .param tlight={tcal + max(tdark, 0)}
-.param tstop={tcal + max(tdark, 0) + 5.5u}
+.param tstop={tcal + max(tdark, 0) + 5.3u}
 .param calhigh=1
 .csparam tdark={tdark}
 .csparam tcal={tcal}
@@ -92,7 +92,7 @@ end
 
 if $&tdark >= 0
   * power-up from 0 V with cal high, as in the channel, then dark until the first light
-  * the light's edges are breakpoints and set the step inside it; 50 ns caps it in the dark
+  * the light's edges are breakpoints and set the step inside it; 200 ns caps it in the dark
   * bypass skips devices whose terminals have not moved, which halves the time of the run
   * and moves no figure by more than its last digit; it is kept off the operating points,
   * where it can stop Newton at a false point
@@ -100,7 +100,7 @@ if $&tdark >= 0
   reset
   option bypass=1
   save v(thr) v(tia_out) v(pd) v(fast) @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
-  tran 50n $&tstop 0 50n uic
+  tran 200n $&tstop 0 200n uic
   let isrc = @m.xloop.xm14.msky130_fd_pr__pfet_01v8[id]
 
   * dark current 0.5 us after calibration, where the light comes later
@@ -134,8 +134,9 @@ if $&tdark >= 0
   * mean of tia_out over each 40 ns period of the light, the first 4 us; the first
   * step is its highest value above the dark level, the undershoot its lowest below
   * the settled value after that peak, as a share of that step
-  let tdk1 = $&tlight - 0.1u
-  meas tran out_dark avg v(tia_out) from=$&tdk1 to=$&tlight
+  * the dark level is read at one time, since the dark holds few timepoints
+  let tdk1 = $&tlight - 50n
+  meas tran out_dark find v(tia_out) at=$&tdk1
   let nper = 100
   let means = vector(nper)
   let k = 0

@@ -21,7 +21,19 @@ All on the schematic, ambient_loop bench, first light at done.
 
 ## Status
 
-The whole bench at the three corners (`signoff sim signoff/cactus_eye.toml ambient_loop`, 39 runs) leaves four cases open, all where the settled mean sits close under the end level: undershoot 23.7% at ss_cold, 100 uA, -3 sigma, light at `done` (20.3% with the light 50 us later); 22.7% at tt and 34.8% at ff_hot, 30 uA, -3 sigma, light 50 us after `done`; the hand-over step at ff_hot, 30 uA, +3 sigma, light 50 us after `done` (15.5%); and one re-firing of the fast path at ss_cold, 30 uA, +3 sigma, light 50 us after `done`. With the light 50 us after `done` the integrator starts at the preset, not above it, so the fast path reaches the source sooner and ends with more of its ramp in hand.
+The whole bench at the three corners (`signoff sim signoff/cactus_eye.toml ambient_loop`, 39 runs) first left four cases open, all where the settled mean sits close under the end level: undershoot 23.7% at ss_cold, 100 uA, -3 sigma, light at `done` (20.3% with the light 50 us later); 22.7% at tt and 34.8% at ff_hot, 30 uA, -3 sigma, light 50 us after `done`; the hand-over step at ff_hot, 30 uA, +3 sigma, light 50 us after `done` (15.5%); and one re-firing of the fast path at ss_cold, 30 uA, +3 sigma, light 50 us after `done`.
 
+The levels were then left as they are and the overshoot itself was cut. The runs below were made with ngspice on netlist copies of the loop with the bench's stimulus and loads (extracted core, mean detector and post-amplifier), on the cases above.
 
-Attempt 2 is kept. The case left is ss_cold, 100 uA, offset at -3 sigma: the end level (about 65 mV) sits just above the settled mean (59 mV), so the fast path runs to within the fast mean's lag of it and the source overshoots by about 6 uA, an undershoot of 23.7% of the first step against 20%. The lever is a tail current that does not follow the corner: a unit from a cascoded or longer mirror, or a level taken as a resistor ratio from a current that tracks 1/R.
+| # | Change | Result |
+|---|---|---|
+| 5 | lvt clamp replica (doc/failures/ambient_loop_dark_bias.md) | the tdark 50 us cases behave as those at `done`: tt 30 uA 8.3%, ff_hot 30 uA 20.8% (handover 9.7% at +3 sigma), ss_cold 100 uA 21.1% |
+| 6 | as 5, drive of 13 units tapered to zero by 3 units of source current, least drive 1 unit | no undershoot, but the fast path runs 5 us at ss_cold, 100 uA, and ff_hot 30 uA does not settle |
+| 7 | as 5, least drive set by a degenerated pair on the fast mean (proportional) | ss_cold 100 uA 36%, ff_hot 30 uA ends at once and re-fires: the pair's linear range (about 30 mV) makes it a switch again |
+| 8 | as 5, fast mean and pd filter as two sections of about 35 ns (28 kOhm at `tia_out`) | ss_cold 100 uA 16.1%, every other case under 10%, hand-over 11.7 to 12.4% at ff_hot 30 uA, tia_ac down 1.3% from the 28 kOhm load on `tia_out` |
+| 9 | as 8, taper to zero by 3.5 units (MREP 18 um), dark timer on a plain replica (doc/failures/ambient_loop_dark_bias.md), first section 97 kOhm and 0.34 pF, second 200 kOhm and 0.07 pF plus the gate of MCA | ss_cold 100 uA 21.3%, tia_ac within 1% |
+| 10 | as 9, least drive 1.5 units, slow transconductor tail doubled (M5 0.84 um) | every case of the three corners met on the netlist copies: undershoot at most 14.6%, hand-over at most 4.7%, settling at most 3.3 us, margin 88 degrees |
+
+Attempt 10 is kept. The fast mean's lag is about 85 ns in place of 180 ns with the same chip-rate ripple, and the late ramp of the source is slow enough that the lag leaves at most 14.6% of the first step (ss_cold, 100 uA, -3 sigma, light at `done`).
+
+The schematic run of the whole bench (`signoff sim signoff/cactus_eye.toml ambient_loop -j 3`, 39 runs) meets every row but one: at ss_cold, 100 uA, -3 sigma, light at `done`, the fast path rises twice (payload_fast_off 1 against 0). There the fast mean ends with the chip-rate ripple straddling the end level, the comparator toggles within a few nanoseconds, and `fast`, which reads the comparator directly, rises again before `ended` latches. The netlist copy of the same circuit, whose devices are only listed in another order, fired once, so the case sits on the edge. The lever left is a `fast` that reads the comparator only through the end latch, or a filter on the comparator's path into `fast` longer than the latch's set path.
