@@ -191,8 +191,17 @@ def gated_ekv(voltage, current, threshold, slope, level, width):
     return ekv(voltage, current, threshold, slope) * 0.5 * (1 + np.tanh((voltage - level) / width))
 
 
-def clamp_excess(hold, current):
-    """Sorted hold, and what hold sinks beyond the straight line through the lowest quarter of its span."""
+SHARE_DEGREE = 3
+# starting levels of the clamp's knee, spread over the upper half of the fitted span
+KNEE_STARTS = 12
+
+
+def _clamp_sweep(hold, current, largest):
+    """Sorted hold and current, and the index of the first point at which the clamp surely carries largest.
+
+    That point is where hold sinks more than largest beyond the straight line through the lowest
+    quarter of the span, which must lie clear of the clamp.
+    """
     hold = np.asarray(hold, dtype=float)
     current = np.asarray(current, dtype=float)
     if hold.shape != current.shape or len(hold) < 16:
@@ -208,12 +217,56 @@ def clamp_excess(hold, current):
     noise = float(np.max(np.abs(excess[low])))
     if excess[-1] < max(100 * noise, 1e-9):
         raise FitError("the clamp sinks nothing over the sweep")
-    return hold, excess
+    above = np.flatnonzero(excess > largest)
+    return hold, current, int(above[0]) if len(above) else len(hold)
+
+
+def _clamp_fit(hold, current, largest):
+    """Joint fit of the transconductor's share and the clamp up to where the clamp carries largest.
+
+    The transconductor's share is a cubic in hold: near the rail, as at ff_hot, its mirror's output
+    device leaves saturation and the share bends well before the clamp trips, so a straight line
+    through the lowest quarter leaves a false excess of tenths of a microampere below the knee. The
+    clamp is gated_ekv(). The fit starts from several levels of the knee and keeps the closest.
+    Returns the sorted sweep, the number of points fitted, the share's coefficients (of hold about
+    the middle of the fitted span, over its half-width), that middle and half-width, the clamp's
+    five values and the largest residual in amperes.
+    """
+    hold, current, top = _clamp_sweep(hold, current, largest)
+    fitted, sunk = hold[:top], current[:top]
+    if top < 16:
+        raise FitError("fewer than sixteen points of the clamp sweep lie below its largest current")
+    middle = 0.5 * (fitted[0] + fitted[-1])
+    half = 0.5 * (fitted[-1] - fitted[0])
+    x = (fitted - middle) / half
+    low = fitted < fitted[0] + 0.25 * (fitted[-1] - fitted[0])
+    line = np.polyfit(x[low], sunk[low], 1)
+    share = np.concatenate([np.zeros(SHARE_DEGREE - 1), line])
+    lower = [1e-6 * largest, fitted[0] - 0.3, 1e-4, fitted[0], 1e-5] + [-np.inf] * (SHARE_DEGREE + 1)
+    upper = [1e3 * largest, fitted[-1] + 0.3, 0.2, fitted[-1], 0.02] + [np.inf] * (SHARE_DEGREE + 1)
+    scales = [largest, 0.05, 0.01, 0.01, 1e-3] + [largest] * (SHARE_DEGREE + 1)
+
+    def residual(values):
+        return (np.polyval(values[5:], x) + gated_ekv(fitted, *values[:5]) - sunk) / largest
+
+    best = None
+    for level in np.linspace(middle, fitted[-1], KNEE_STARTS):
+        start = np.clip([0.1 * largest, level, 0.02, level, 2e-3, *share], lower, upper)
+        fit = least_squares(residual, start, bounds=(lower, upper), x_scale=scales)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    return hold, current, top, best.x[5:], middle, half, best.x[:5], float(np.max(np.abs(best.fun))) * largest
+
+
+def clamp_excess(hold, current, largest):
+    """Sorted hold, and what hold sinks beyond the transconductor's share fitted by _clamp_fit()."""
+    hold, current, _, share, middle, half, _, _ = _clamp_fit(hold, current, largest)
+    return hold, current - np.polyval(share, (hold - middle) / half)
 
 
 def clamp_window(hold, current, largest, points=8):
     """Range of hold over which the clamp sets in and reaches largest, or None where points of the sweep lie on it."""
-    hold, excess = clamp_excess(hold, current)
+    hold, excess = clamp_excess(hold, current, largest)
     if np.count_nonzero((excess > 0.02 * largest) & (excess <= largest)) >= points:
         return None
     above = np.flatnonzero(excess > largest)
@@ -226,29 +279,19 @@ def clamp_window(hold, current, largest, points=8):
 def off_clamp(hold, current, largest):
     """Current, threshold, slope, level and width of gated_ekv() on a sweep of hold across the off-side clamp.
 
-    current is what hold sinks, the transconductor's own share included. That share is the straight
-    line through the lowest quarter of the sweep's span, which must lie clear of the clamp, and the
-    clamp is what hold sinks beyond it. The clamp device's square law is switched in where its
+    current is what hold sinks, the transconductor's own share included, and the clamp is what it
+    sinks beyond that share (_clamp_fit()). The clamp device's square law is switched in where its
     replica trips, and only the points up to where the clamp carries largest are fitted, the range
     that the transconductor can drive against it.
     """
-    hold, excess = clamp_excess(hold, current)
-    above = np.flatnonzero(excess > largest)
-    last = above[0] if len(above) else len(hold)
-    hold, excess = hold[:last], excess[:last]
-    scale = float(excess[-1])
-    if scale <= 0 or np.count_nonzero(excess > 0.02 * scale) < 4:
+    hold, _, top, _, _, _, clamp, miss = _clamp_fit(hold, current, largest)
+    on = gated_ekv(hold[:top], *clamp)
+    scale = float(on[-1])
+    if scale <= 0 or np.count_nonzero(on > 0.02 * scale) < 4:
         raise FitError("fewer than four points of the clamp sweep lie on its knee")
-    level = crossing(hold, excess, 0.02 * scale)
-    start = [scale, level, 0.02, level, 2e-3]
-    lower = [1e-3 * scale, hold[0] - 0.3, 1e-3, level - 0.02, 1e-5]
-    upper = [1e3 * scale, hold[-1] + 0.3, 0.2, level + 0.01, 0.02]
-    fit = least_squares(lambda values: (gated_ekv(hold, *values) - excess) / scale, np.clip(start, lower, upper),
-                        bounds=(lower, upper), x_scale=[scale, 0.05, 0.01, 0.01, 1e-3])
-    miss = float(np.max(np.abs(fit.fun)))
-    if miss > 0.05:
-        raise FitError(f"the off-side clamp misses by {miss * scale:.3g} A")
-    return tuple(float(value) for value in fit.x)
+    if miss > 0.05 * scale:
+        raise FitError(f"the off-side clamp misses by {miss:.3g} A")
+    return tuple(float(value) for value in clamp)
 
 
 def crossing(x, y, level):

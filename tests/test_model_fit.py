@@ -347,3 +347,18 @@ def test_bench_without_its_environment_exits_non_zero():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_off_clamp_beside_a_share_that_bends_near_the_rail():
+    # as at ff_hot: the transconductor's mirror leaves saturation as hold nears the rail, so its
+    # share falls by 0.7 uA over the top 0.2 V of the sweep before the clamp trips at 1.905 V
+    hold = np.arange(1.557, 2.057, 2e-3)
+    fine = np.arange(1.897, 1.915, 2e-4)
+    both = np.concatenate([hold, fine])
+    drain = np.clip((2.0 - both) / 0.3, 0, 1)
+    clamp = (1.8e-5, 1.912, 2.4e-3, 1.80, 3e-3)
+    current = -0.86e-6 * (2 * drain - drain ** 2) + model_fit.gated_ekv(both, *clamp)
+    assert model_fit.clamp_window(hold, current[:len(hold)], 4.6e-6) is not None
+    fitted = model_fit.off_clamp(both, current, 4.6e-6)
+    probe = np.linspace(1.906, 1.911, 11)
+    assert model_fit.gated_ekv(probe, *fitted) == pytest.approx(model_fit.gated_ekv(probe, *clamp), rel=0.05, abs=5e-8)
