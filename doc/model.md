@@ -47,7 +47,7 @@ Every run includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the drawn blocks are
 | tau_mean | s | AC of the mean detector with its loads, from its -3 dB frequency |
 | preset | V | ambient loop with `cal` high, operating point of `hold`, where the model's transients start it |
 | ota_sink, ota_source, ota_voltage, ota_offset | A, A, V, V | ambient loop with `cal` low, DC sweep of `thr` from 0.25 V below `pd` to 0.25 V above it with `hold` held at hold_reference, 0.1 V below the preset and clear of the clamp |
-| off_clamp_current, off_clamp_voltage, off_clamp_slope, off_clamp_level, off_clamp_width | A, V, V, V, V | ambient loop with `cal` low and `thr` at `pd`, DC sweep of `hold` from 0.35 V below the preset to 0.15 V above it, repeated in 100 steps across the clamp's knee until at least 8 points lie on it. The clamp's current is what `hold` sinks beyond the straight line through the lowest quarter of the sweep, fitted up to twice the transconductor's sourcing limit |
+| off_clamp_current, off_clamp_voltage, off_clamp_slope, off_clamp_level, off_clamp_width | A, V, V, V, V | ambient loop with `cal` low and `thr` at `pd`, DC sweep of `hold` from 0.35 V below the preset to 0.15 V above it, repeated in 100 steps across the clamp's knee until at least 8 points lie on it. The clamp's current is what `hold` sinks beyond the transconductor's share, a cubic in `hold` fitted jointly with the clamp up to where the clamp carries twice the transconductor's sourcing limit; the share bends near the rail at ff_hot, where the mirror's output device leaves saturation |
 | hold_leak, hold_cap, integ_cap, integ_res | S, F, F, Ohm | ambient loop, admittance of `hold` at hold_reference, swept from 1 kHz to 100 MHz and fitted up to 10 MHz, because the clamp's coupling capacitor adds a lossy branch above it |
 | source_current, source_voltage, source_slope | A, V, V | ambient loop, DC sweep of `hold` with `pd` held at V* |
 | offset, decision_width | V | post-amplifier, trim DAC and buffer, DC sweep of the input difference at the reset code and one step either side; the offset is what an ideal trim leaves |
@@ -59,7 +59,7 @@ The bench writes the parameters to model_parameters.json, the front end's input 
 
 ## Model bench
 
-The bench runs the blocks above, fits the model, and then runs the model's AC response and one transient eye. It prints each figure as `name = number`, and exits non-zero when a simulation fails, a file is short or garbled, a fit misses, or a figure is not finite. One run took 77 CPU seconds at tt, 95 at ss_cold and 85 at ff_hot (user and system time of the whole `signoff sim` command, one ngspice thread), of which the closed-loop DC sweep of the TIA's clamp takes about 28 s and the ambient loop's runs about 15 s.
+The bench runs the blocks above, fits the model, and then runs the model's AC response and one transient eye. It prints each figure as `name = number`, and exits non-zero when a simulation fails, a file is short or garbled, a fit misses, or a figure is not finite. One run took 66 CPU seconds at ff_hot at b035eab (user and system time of the whole `signoff sim` command, one ngspice thread; 77 at tt and 95 at ss_cold before the loop's redesign), of which the closed-loop DC sweep of the TIA's clamp takes about 28 s and the ambient loop's runs about 15 s.
 
 | Figure | Meaning |
 |---|---|
@@ -80,51 +80,51 @@ The sensitivity comes from a transient of a clean and a noisy copy of the model 
 
 ## Results
 
-From `signoff sim signoff/cactus_eye.toml model --corner CORNER --out build/signoff/model_CORNER` at commit 85b99ed, on the extracted tia_core, mean_detector and post_amp and the schematics of the other blocks. Every figure is the model's, except tia_bw_mhz, tia_zt_dbohm, in_rms_na, amp_noise_mv and the offsets, which come from the transistors' block runs.
+From `signoff sim signoff/cactus_eye.toml model --corner CORNER --out build/signoff/model_CORNER` at commit b035eab (`make model-fits`), on the extracted tia_core, mean_detector and post_amp and the schematics of the other blocks. Every figure is the model's, except tia_bw_mhz, tia_zt_dbohm, in_rms_na, amp_noise_mv and the offsets, which come from the transistors' block runs.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| bw_error_pct (%) | 0.25 | 0.85 | 0.22 | at most 10 |
-| model_bw_mhz (MHz) | 90.7 | 85.2 | 92.5 | at least 80 (model_own_bandwidth) |
-| tia_bw_mhz (MHz) | 91.0 | 86.0 | 92.7 | |
-| model_zt_dbohm (dBOhm) | 79.70 | 80.51 | 78.62 | |
-| tia_zt_dbohm (dBOhm) | 79.71 | 80.52 | 78.63 | |
-| in_rms_na (nA) | 44.3 | 44.5 | 45.8 | |
-| amp_noise_mv (mV) | 0.063 | 0.055 | 0.073 | |
-| model_decision_noise_mv (mV) | 0.432 | 0.503 | 0.391 | |
-| sensitivity_ua (uA) | 0.80 | 0.85 | 0.83 | at most 1 (stretch) |
-| sensitivity_tia_out_ua (uA) | 2.03 | 1.93 | 2.10 | |
-| sensitivity_band_ua (uA) | 0.57 | 0.61 | 0.58 | |
-| sensitivity_post_amp_ua (uA) | 0.80 | 0.85 | 0.80 | |
-| offset_raw_ua (uA) | 0.056 | 0.238 | -0.167 | |
-| offset_cal_ua (uA) | -0.009 | 0.023 | -0.005 | |
+| bw_error_pct (%) | 0.02 | 0.53 | 0.23 | at most 10 |
+| model_bw_mhz (MHz) | 116.3 | 88.3 | 126.1 | at least 80 (model_own_bandwidth) |
+| tia_bw_mhz (MHz) | 116.3 | 88.7 | 125.8 |  |
+| model_zt_dbohm (dBOhm) | 79.21 | 79.97 | 78.14 |  |
+| tia_zt_dbohm (dBOhm) | 79.22 | 79.98 | 78.15 |  |
+| in_rms_na (nA) | 40.0 | 37.9 | 41.9 |  |
+| amp_noise_mv (mV) | 0.064 | 0.055 | 0.073 |  |
+| model_decision_noise_mv (mV) | 0.394 | 0.409 | 0.367 |  |
+| sensitivity_ua (uA) | 0.70 | 0.73 | 0.73 | at most 1 (stretch) |
+| sensitivity_tia_out_ua (uA) | 1.96 | 1.65 | 2.12 |  |
+| sensitivity_band_ua (uA) | 0.49 | 0.52 | 0.51 |  |
+| sensitivity_post_amp_ua (uA) | 0.68 | 0.73 | 0.71 |  |
+| offset_raw_ua (uA) | 0.064 | 0.257 | -0.172 |  |
+| offset_cal_ua (uA) | -0.005 | -0.026 | -0.003 |  |
 
 The ambient loop's parameters from the same runs:
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| preset (V) | 1.207 | 1.130 | 1.506 |
-| ota_sink (uA) | 0.487 | 0.389 | 0.634 |
-| ota_source (uA) | 1.397 | 1.017 | 1.824 |
-| ota_voltage (mV) | 85.6 | 72.5 | 99.0 |
-| ota_offset (mV) | -5.4 | -8.9 | -5.8 |
-| balance point, `thr` above `pd` (mV) | 39.6 | 26.0 | 46.5 |
-| off_clamp_current (uA) | 0.0056 | 2.99 | 21.4 |
-| off_clamp_voltage (V) | 1.157 | 1.197 | 1.506 |
-| off_clamp_slope (mV) | 1.66 | 65.5 | 1.00 |
-| off_clamp_level (V) | 1.178 | 1.037 | 1.506 |
-| off_clamp_width (mV) | 2.27 | 12.3 | 0.065 |
-| hold_cap (pF) | 0.30 | 0.19 | 0.35 |
-| integ_cap (pF) | 20.4 | 22.7 | 18.0 |
-| integ_res (kOhm) | 26.9 | 30.0 | 24.7 |
-| hold_leak (nS) | 160 | 688 | 172 |
-| source_current (uA) | 15.4 | 39.2 | 13.0 |
-| source_voltage (V) | 0.878 | 0.490 | 1.203 |
-| source_slope (mV) | 84.9 | 81.2 | 89.8 |
+| preset (V) | 1.527 | 1.146 | 1.907 |
+| ota_sink (uA) | 0.883 | 0.643 | 1.124 |
+| ota_source (uA) | 2.505 | 1.818 | 2.342 |
+| ota_voltage (mV) | 90.7 | 77.2 | 104.9 |
+| ota_offset (mV) | -10.4 | -10.0 | 1.6 |
+| balance point, `thr` above `pd` (mV) | 36.9 | 30.1 | 40.0 |
+| off_clamp_current (uA) | 2.33 | 0.291 | 17.6 |
+| off_clamp_voltage (V) | 1.527 | 1.134 | 1.912 |
+| off_clamp_slope (mV) | 0.1 | 32.2 | 2.4 |
+| off_clamp_level (V) | 1.527 | 1.117 | 1.848 |
+| off_clamp_width (mV) | 0.155 | 16.7 | 3 |
+| hold_cap (pF) | 0.18 | 0.08 | 0.22 |
+| integ_cap (pF) | 20.4 | 23.1 | 18.0 |
+| integ_res (kOhm) | 27.2 | 28.8 | 24.7 |
+| hold_leak (nS) | 268 | 228 | 3164 |
+| source_current (uA) | 15.3 | 43.7 | 12.9 |
+| source_voltage (V) | 0.878 | 0.483 | 1.203 |
+| source_slope (mV) | 84.9 | 81.8 | 89.8 |
 
-The clamp takes a different shape at each corner. At tt its replica switches it in 29 mV below the preset, at ff_hot at the preset itself and within a tenth of a millivolt. At ss_cold the clamp device's own square law sets in first, so off_clamp_level sits at the lower bound of its fit and changes the clamp's current only below about 40 nA. At ff_hot off_clamp_slope sits at its lower bound of 1 mV, and the step alone makes the clamp. The balance point is where the transconductor's current crosses zero, printed as ota_balance_mv. A 2 uA input raises the mean of `tia_out` by about 10 mV, below the balance point at every corner, so the model bench's eye runs with the source off.
+The clamp takes a different shape at each corner. At tt and ff_hot its lvt replica trips at the preset itself and the clamp device's square law rises by microamperes within a few tenths of a millivolt (tt) or a few millivolts (ff_hot); off_clamp_slope sits at its lower bound of 0.1 mV at tt, where the step and the square law together make the clamp. At ss_cold the clamp device's own square law sets in about 30 mV below the preset, over tens of millivolts. At ff_hot the transconductor's share of what `hold` sinks bends near the rail, so it is fitted as a cubic beside the clamp (doc/failures/model_ambient_loop_fit.md). The balance point is where the transconductor's current crosses zero, printed as ota_balance_mv. A 2 uA input raises the mean of `tia_out` by about 10 mV, below the balance point at every corner, so the model bench's eye runs with the source off.
 
-The sensitivity at the decision meets the 1 uA stretch limit at every corner, with the least margin at ss_cold. The post-amplifier's own noise adds 1.2 to 3.6% to the power of the front end's noise behind its pole, so the decision's noise is almost all the stages' own. The sensitivity figures come from one PRBS7 period of noise with seed 1. On the fits made before the ambient loop's redesign, seeds 1 to 6 (the model bench's eye alone, from a script outside the project) gave 0.77 to 0.83 uA at tt, 0.82 to 0.87 uA at ss_cold and 0.79 to 0.85 uA at ff_hot, and 0.80, 0.85 and 0.82 uA with seed 1. `make model-sensitivity` gives the error rate against the input over two periods with seed 11. The eye at `tia_out` needs about 2 uA, because the stages' noise from 100 MHz to 1 GHz reaches it unfiltered (doc/failures/model_sensitivity_full_band_noise.md). The bandwidth fit's history is in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`).
+The sensitivity at the decision meets the 1 uA stretch limit at every corner, with the least margin at ss_cold and ff_hot (0.727 and 0.728 uA). The post-amplifier's own noise adds 1.8 to 4.1% to the power of the front end's noise behind its pole, so the decision's noise is almost all the stages' own. The sensitivity figures come from one PRBS7 period of noise with seed 1. On the fits made before the ambient loop's redesign, seeds 1 to 6 (the model bench's eye alone, from a script outside the project) gave 0.77 to 0.83 uA at tt, 0.82 to 0.87 uA at ss_cold and 0.79 to 0.85 uA at ff_hot, and 0.80, 0.85 and 0.82 uA with seed 1. `make model-sensitivity` gives the error rate against the input over two periods with seed 11. The eye at `tia_out` needs about 2 uA, because the stages' noise from 100 MHz to 1 GHz reaches it unfiltered (doc/failures/model_sensitivity_full_band_noise.md). The bandwidth fit's history is in doc/failures/model_bandwidth_loop_break.md. The long records on the model are doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records`).
 
 In doc/model_compression.md the model's DC transimpedance now reads 0.3 to 0.6% below the transistors' at currents up to 30 uA, where it read 0.0 to 0.3% below before the ambient loop's redesign. The loop's filter of `pd` for its fast path (about 97 kOhm into a MIM capacitor, a corner near 1 MHz) now loads `pd`, and the input fit from 1 to 100 MHz turns it into gin of 9 to 10 uS. The model applies gin at DC as well, where it takes gin Rf over the loop gain, about 0.3%, of the current away from Rf. The bandwidth row is unaffected.
 

@@ -37,3 +37,17 @@ The levels were then left as they are and the overshoot itself was cut. The runs
 Attempt 10 is kept. The fast mean's lag is about 85 ns in place of 180 ns with the same chip-rate ripple, and the late ramp of the source is slow enough that the lag leaves at most 14.6% of the first step (ss_cold, 100 uA, -3 sigma, light at `done`).
 
 The schematic run of the whole bench (`signoff sim signoff/cactus_eye.toml ambient_loop -j 3`, 39 runs) meets every row but one: at ss_cold, 100 uA, -3 sigma, light at `done`, the fast path rises twice (payload_fast_off 1 against 0). There the fast mean ends with the chip-rate ripple straddling the end level, the comparator toggles within a few nanoseconds, and `fast`, which reads the comparator directly, rises again before `ended` latches. The netlist copy of the same circuit, whose devices are only listed in another order, fired once, so the case sits on the edge. The lever left is a `fast` that reads the comparator only through the end latch, or a filter on the comparator's path into `fast` longer than the latch's set path.
+
+## The start chatter
+
+With the TIA of the corner-crossings fix and the loop of attempt 10, the whole bench at each corner (`signoff sim signoff/cactus_eye.toml ambient_loop --corner C -j 3`, before b035eab) met every row but payload_fast_off at tt and at ff_hot: at 30 uA with the light 50 us after `done`, at both offset signs, `fast` rose twice, the first time for 2.5 ns (tt) and 11 ns (ff_hot), 122 and 235 ns after the light; at ss_cold every case fired once. The waveforms of that case at tt and ff_hot (ngspice on a copy of the run's deck that also saves the one-shot's nets) show two causes at the start, not at the end:
+
+- The fast mean crosses the start level on a ramp that carries the chips' ripple (about 6 mV at ff_hot), so the comparator's output `cmp` dips for 3 to 20 ns after it first rises. `fired` follows `cmp` while the loop is armed (its reset `rst` is the armed state and `cmp` low), and `fast` reads `cmp` too, so the dip ends the fast path and the next ripple peak starts it again.
+- As `fired` rises, the hysteresis switch pulled the source of the L 4 um sink from 0.48 V to 0 V, and the sink's gate capacitance kicked `tail_bias` down by 2.3 mV; the comparator's tail, also on `tail_bias`, lost about 5% of its current, and `cmo` rose by 75 mV against the hysteresis.
+
+| # | Change | Result |
+|---|---|---|
+| 11 | hysteresis sink at vss below its switch (the switch now between `cmo` and the sink) | tt fires once; ff_hot 30 uA, 50 us dark still fires twice (netlist copies, all 36 row cases) |
+| 12 | as 11, and `cmp` reaches `fast` and the re-arm gate through a start filter: a minimum inverter with a slow pull-up (pfet L 4 um) onto 0.2 pF, then a minimum inverter, so that `cmp` must stay low 48 ns (ff_hot) to 118 ns (ss_cold) before either sees it; the end still comes at once, through `se` and `ended`, which read `cmp` directly | every case fires once; undershoot at most 10.8%, hand-over at most 6.8%, settling at most 3.66 us (netlist copies, 36 row cases) |
+
+Attempt 12 is kept (b035eab). The schematic runs of the whole bench (`signoff sim signoff/cactus_eye.toml ambient_loop --corner C -j 2`, 39 runs at each corner) meet every row at its own corner: undershoot 0.61% (tt), 10.77% (ss_cold), 0.54% (ff_hot); hand-over 3.90%, 3.97%, 6.82%; settling 3.54, 3.42, 3.66 us; dark current at most 3.7e-6 uA; margin 87.9, 88.6, 87.7 degrees; one firing in every case. The ss_cold run also simulates the other corners' offsets, and there, at 100 uA with the light 50 us late and the ff_hot offset of -30 mV (4.5 sigma of ss_cold's transconductor), `fast` rose three times, the later two after its end at 3.2 us; this lies outside the rows and is left as a margin to take up at the next review. The planted fault ambient_fast_mean_cap_decade still fails acquisition_undershoot_ss_cold on this loop (27.3%, on a patched copy with `signoff sim ... ambient_loop --corner ss_cold`).

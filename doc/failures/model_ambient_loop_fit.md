@@ -26,3 +26,9 @@ At ff_hot the admittance of `hold` above 10 MHz carries a lossy branch through t
 ## Fix
 
 The transconductor is fitted as 0.5 (ota_sink - ota_source) + 0.5 (ota_sink + ota_source) tanh((delta - ota_offset) / ota_voltage), and the slew parameters are gone from the model. The clamp is a square law in `hold` switched in by a tanh step, fitted to what `hold` sinks beyond the straight line through the lowest quarter of a sweep from 0.35 V below the preset to 0.15 V above it, up to twice the transconductor's sourcing limit. Attempts 1 to 6 swept to 0.05 V above the preset, which at ss_cold reached only 0.98 uA of clamp current, so the final runs sweep further. Where fewer than 8 points lie on the knee, the bench sweeps the knee again in 100 steps, at most three times. The integrator is fitted from 1 kHz to 10 MHz, well above the slow loop's own bandwidth. The fits of the final runs are in doc/model.md.
+
+## After the lvt clamp replica
+
+With the loop of attempt 10 of doc/failures/ambient_loop_level_spread.md, whose clamp replica is an lvt device, `signoff sim signoff/cactus_eye.toml model --corner ff_hot --out /tmp/so_ff` stopped with "the off-side clamp misses by 7.84e-07 A"; tt and ss_cold passed. At ff_hot the preset sits at 1.907 V with the supply at 1.98 V, and over the top 0.2 V of the sweep the transconductor's 1:3 mirror output (M4) leaves saturation: its share of what `hold` sinks bends from -0.86 uA to -0.12 uA before the clamp trips at 1.905 V and then rises by 130 uA within 10 mV. The straight line through the lowest quarter left a false excess of up to 0.7 uA below the knee, so the knee window saw eight points "on the knee" where there were none, no finer sweep was run, and the square law was fitted to the bend.
+
+Fix, attempt 7: the transconductor's share is a cubic in `hold`, fitted jointly with the gated square law up to where the clamp carries twice the sourcing limit, from twelve starting levels of the knee, the closest kept; the knee window and the miss check use the excess over that cubic. On the three corners' sweeps the largest residual is 0.3% (ff_hot), 0.3% (ss_cold) and 1.1% (tt) of twice the sourcing limit, and the model bench passes at all three (model_bandwidth 0.02 / 0.53 / 0.23%, sensitivity 0.698 / 0.727 / 0.728 uA at tt / ss_cold / ff_hot, runs b035eab). tests/test_model_fit.py holds a sweep whose share bends near the rail; the straight-line fit misses it by 0.45 uA.
