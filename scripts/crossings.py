@@ -39,6 +39,16 @@ def run_bench(bench, extra):
     return bench, lines
 
 
+def commit():
+    """Short hash of HEAD, and a word where the working tree differs from it outside the documents."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc", ":!README.md"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return f"{head}, with uncommitted changes" if changed else head
+
+
 def main():
     # one bench at a time, each on two cores
     results = dict(run_bench(*entry) for entry in BENCHES.values())
@@ -47,8 +57,7 @@ def main():
            "(scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). "
            "The lines are what `signoff sim` printed, figures first and then its verdict on each row. "
            "The TIA's bandwidth and phase margin at these corners are also rows of signoff/crossings.toml, "
-           "which CI runs. The ambient loop section was run on the ambient loop of this branch, "
-           "which is being redesigned in parallel, so its lines describe that earlier design.", "",
+           f"which CI runs. This file was made at commit {commit()}.", "",
            "| Crossing | Corner |", "|---|---|"]
     out += [f"| {name} | {text} |" for name, text in DESCRIPTION.items()]
     for block, (bench, extra) in BENCHES.items():

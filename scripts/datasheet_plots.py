@@ -26,7 +26,7 @@ LEVELS_UA = (2, 5, 10, 20, 30, 50, 70, 100)
 
 
 def simulate(bench, out, *at, corner="tt", samples=None):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(WORK / out), "-j", "2"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(WORK / out), "-j", "4"]
     if at:
         command += ["--at", ",".join(at)]
     if samples is not None:
@@ -79,6 +79,42 @@ def duty_cycle_distortion():
     figure.savefig(IMAGES / "dcd.png", dpi=90)
 
 
+def running_mean(time, values, width):
+    """Mean of values over the last width seconds at each time point (trapezoids on the raw time axis)."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+    start = np.interp(time - width, time, area, left=0.0)
+    return (area - start) / np.minimum(width, time - time[0] + 1e-18)
+
+
+def acquisition():
+    """tia_out's 40 ns mean, thr and chips from just before the first light, from the runs of the dcd sweep."""
+    figure, rows = plt.subplots(2, 3, figsize=(10, 4.5), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    for column, level in enumerate((2, 30, 100)):
+        for corner, colour in (("tt", "tab:blue"), ("ss_cold", "tab:orange")):
+            runs = [run for run in (WORK / f"channel_dcd_{corner}" / "spec" / "channel").glob(f"{corner}_ipp_*")
+                    if abs(float(run.name.split("_ipp_")[1]) - level * 1e-6) < 1e-9]
+            if len(runs) != 1:
+                raise SystemExit(f"no single channel run at {level} uA, {corner}")
+            run, = runs
+            waves = read_raw(run / "channel.raw")
+            time = waves["time"]
+            window = (time > stimulus.LIGHT_START - 0.2e-6) & (time < stimulus.LIGHT_START + 2.0e-6)
+            shown = (time[window] - stimulus.LIGHT_START) * 1e6
+            mean = running_mean(time, waves["tia_out"], 4 * stimulus.CHIP)[window]
+            rows[0][column].plot(shown, mean, color=colour, label=f"tia_out, 40 ns mean, {corner}")
+            rows[0][column].plot(shown, waves["thr"][window], color=colour, linestyle="--", label=f"thr, {corner}")
+            if corner == "tt":
+                rows[1][column].plot(shown, waves["chips"][window], color="black", linewidth=0.5)
+        rows[0][column].set_title(f"{level} uA peak-to-peak (channel)", fontsize=9)
+        rows[1][column].set_xlabel("time from the first light (us)")
+    rows[0][0].set_ylabel("V")
+    rows[1][0].set_ylabel("chips, tt (V)")
+    rows[0][0].legend(fontsize=7)
+    figure.suptitle("acquisition at the first light, cal_sar acting, extracted core, other blocks schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "acquisition.png", dpi=90)
+
+
 def offset():
     simulate("offset", "offset_tt", samples=30)
     offset_plot(WORK / "offset_tt")
@@ -107,6 +143,6 @@ def offset_plot(folder):
 if __name__ == "__main__":
     WORK.mkdir(parents=True, exist_ok=True)
     transimpedance()
-    channel()
     duty_cycle_distortion()
+    acquisition()
     offset()
