@@ -174,7 +174,7 @@ Third round: the ambient loop
      - eats the noise margin unseen
      - That device is sized for capacitance, with a dark-current line of 1 uA, since a dark current moves ``tia_out`` and ``thr`` together. tia_ac and tia_noise carry the ambient loop.
      - tia_noise and tia_ac at every corner
-     - covered: the loop adds 33 to 37 fF to pd
+     - covered: the loop adds 33 to 37 fF to pd; 73 to 78 fF with the fast path's filter of ``pd`` (ambient_pd_load, at most 100 fF, CI run at 8500dd7)
    * - 22
      - ss_cold, trough of a 100 uA signal. With an ideal source holding the ambient current, the last stage's diode load is off at the trough, the loop gain reaches 222 and the margin is 35 to 46 degrees with the clamps tried. This case came from a check of the plan's premise on the first-cut TIA, not from the reviewer.
      - breaks phase_margin at ss_cold once the ambient loop exists
@@ -183,6 +183,23 @@ Third round: the ambient loop
      - covered: a split stage load and 26 fF across Rf leave 48 degrees at the ss_cold trough on the extracted core
 
 Three choices made while building the front end departed from the plan and went to the next review: each stage's diode load split into an nfet_01v8 and an nfet_01v8_lvt, a feedback capacitor of 26 fF, and an ambient crossover up to 400 kHz at strong light. They were read there and accepted. The split load is still a diode-connected NMOS load with X1 and X2 taken on its total W/L, and 400 kHz still leaves 71 degrees and moves no chip. The model's own bandwidth row at the specification's bandwidth limit was kept as a project row, since the long records run on the model. The same review judged the sensitivity at the decision, behind the post-amplifier's pole, where the chips are decided, and with the calibrated offset in the decision (fourth round below).
+
+.. list-table:: Departures of the third round
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Departure
+     - Reason at review
+     - Status
+   * - Each stage's diode load split into an nfet_01v8 and an nfet_01v8_lvt (6 and 2 um then, 3.5 and 4.5 um after the crossings fix)
+     - still a diode-connected NMOS load, with X1 and X2 taken on its total W/L
+     - closed: accepted
+   * - Feedback capacitor of 26 fF (18 fF of MIM and the clamp's own 8 fF after the crossings fix)
+     - sets the trough margin, which the plan's phase-margin row judges
+     - closed: accepted
+   * - Ambient crossover up to 400 kHz at strong light
+     - 400 kHz still leaves 71 degrees and moves no chip
+     - closed: accepted
 
 Found sound in these rounds: a feedback capacitor of 50 fF costs no bandwidth, the clamp's dark leakage, the noise budget terms, the extra flicker of an lvt diode load, ``cal`` high in the dark, the 23 calibration cycles, power, start-up to a single operating point, the post-amplifier's common-mode range at ss_cold, the ambient loop's sign, range and small-signal margin, baseline wander, the transimpedance at 1 MHz, the mode changes at calibration and under the offset pulses, and the Layout section's matching and wiring margin.
 
@@ -206,32 +223,32 @@ The channel's waveforms at the third round's landing showed a 70 uA overshoot of
      - breaks both acquisition rows, and each firing in the payload moves the source by tens of uA
      - The fast path is a one-shot, armed by ``cal`` and again only after a few microseconds of dark, latched off at its first end. Its levels sit above the highest settled mean and its sense time constant is 150 to 200 ns.
      - acquisition_undershoot and payload_fast_off (ambient_loop) at every corner with the offset at plus and minus 3 sigma; acquisition_time (channel)
-     - STATUS23
+     - covered: one firing at 30 and 100 uA and none at 2 uA in every case, undershoot at most 10.8% (ss_cold, 100 uA), acquisition_time 0.05 to 0.23 us (CI run at 8500dd7); a start filter on the comparator's path into the drive was needed against chatter at the start level (doc/failures/ambient_loop_level_spread.md)
    * - 24
      - 100 uA at ss_cold. Fast current into the gate side of the 26 kOhm zero resistor lifts the gate by the current times 26 kOhm, which falls away when the current stops, so the source drops by most of its value at the hand-over. The ``cal`` gate as the mean detector's fast mode gives 22 to 59 ns and leaves ``thr`` at a random value when it opens.
      - breaks the acquisition rows and chip_errors at 100 uA at ss_cold
      - The fast current goes onto the 20 pF plate. ``thr`` is pulled toward ``tia_out`` through a gate of its own and 21 kOhm while the fast path acts.
      - handover_step (ambient_loop) at every corner
-     - STATUS24
+     - covered: hand-over step at most 6.8% (ff_hot, 30 uA, +3 sigma), no chip error at 100 uA at any corner (CI run at 8500dd7)
    * - 25
      - Dark after calibration. ``thr`` equals ``pd`` while the transconductor balances 10 to 80 mV above it, so the loop integrates toward off and walks the gate to ``vdd``. A first light after a dark wait finds the gate far beyond the preset.
      - the first chips of a burst after a dark wait are lost
      - The preset is an off-side limit at all times, by a clamp referred to a replica of the source, inert otherwise.
      - ambient_loop rows with the first light 50 us after ``done``; ambient_dark_current
-     - STATUS25
+     - covered: with the light 50 us after ``done`` every acquisition row holds as at ``done``; dark current at most 3.7 pA (CI run at 8500dd7)
    * - 26
      - CI. Scaled from the slower machine of CI's kind, 9 channel runs and 90 offset runs alone take 110 to 116 CPU minutes, beyond the 100-minute budget that lets CI land on 2 cores.
      - breaks CI on a 2-core machine
      - Channel preamble of 2 us, the offset bench's first pulse at ``done``, and reltol 1e-3 in the offset bench once five samples at each corner give the same offsets at both tolerances. The 30 samples of the locked row stay.
      - analysis time of every channel and offset run, recorded from the CI run of each landing
-     - STATUS26
+     - covered on this machine: channel runs 80.5 to 99.1 s, offset runs 40.4 to 47.8 s at tt and 15.7 to 19.6 s at ss_cold and ff_hot, channel, offset and ambient_loop 59.2 CPU minutes, the spec at most about 93 (CI run at 8500dd7, 8 cores); not yet timed on a 2-core machine of CI's kind
    * - 27
      - Crossings. Raising the bandwidth at ff, 1.98 V, 85 C with high passives needs a lower Rf, which raises the loop transmission at ss, 1.62 V, -40 C with low passives (already 41.6 degrees) and the input-referred trim step at ff_hot.
      - breaks the crossing budget and puts offset_cal at ff_hot at risk
      - A trough load in each stage, a follower from ``vdd`` gated by an eighth-size copy of the stage, lowers the loop gain at the trough alone. Rf is 8% lower and Cf 18 fF. The trim step, the CI corners at +3 sigma and the ff_hot offset samples were run again.
      - signoff/crossings.toml in CI; trim_sweep and offset at every corner
-     - STATUS27
+     - covered: worst crossing 87.8 MHz and 49.8 degrees in CI; 88.7 MHz and 56.5 degrees at ss_cold; trim step 0.74 mV (0.09 uA at the input at ff_hot); ff_hot offset samples at most 0.11 uA (CI run at 8500dd7)
 
 Two minor points were taken too. The sensitivity behind the post-amplifier's pole only just meets the stretch limit once the calibrated offset is in the decision, so the budget is the stretch limit itself. The decision-point definition was judged a fair reading of the chip error rate.
 
-Three choices made while building this round depart from the plan and go to the next review. The 150 to 200 ns gate that pulls ``thr`` toward ``tia_out`` while the fast path acts sits in ambient_loop beside the one-shot that drives it (port ``thr_fg``), not in mean_detector, so the drawn mean detector is unchanged. The offset bench's first test pulse comes 250 ns after ``done``, not at ``done``, because the chain settles from the release of ``cal`` within about 100 ns and a pulse in that time was read as moving an output whose rest state was still changing (offset bench, tt, one sample of five). The Verilog-A model leaves the fast path out, since a one-shot with a latch and a dark timer can't be written for OpenVAF, so the model acquires with its slow loop alone and acquisition is judged on transistors only.
+Three choices made while building this round depart from the plan and go to the next review. The 150 to 200 ns gate that pulls ``thr`` toward ``tia_out`` while the fast path acts sits in ambient_loop beside the one-shot that drives it (port ``thr_fg``), not in mean_detector, so the drawn mean detector is unchanged. The offset bench's first test pulse comes 250 ns after ``done``, not at ``done``, because the chain settles from the release of ``cal`` within about 100 ns and a pulse in that time was read as moving an output whose rest state was still changing (offset bench, tt, one sample of five). At the ff_cold_low crossing the output still changed state 240 ns after ``done``, where the calibration had left it within a few nanoamperes of its decision (doc/failures/offset_rest_at_the_decision.md). The Verilog-A model leaves the fast path out, since a one-shot with a latch and a dark timer can't be written for OpenVAF, so the model acquires with its slow loop alone and acquisition is judged on transistors only.

@@ -1,6 +1,6 @@
 # Corner crossings
 
-Each block's shortest bench was run once at each crossing by `make crossings` (scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). The lines are what `signoff sim` printed, figures first and then its verdict on each row. The TIA's bandwidth and phase margin at these corners are also rows of signoff/crossings.toml, which CI runs. The ambient loop section was run on the ambient loop of this branch, which is being redesigned in parallel, so its lines describe that earlier design.
+Each block's shortest bench was run once at each crossing by `make crossings` (scripts/crossings.py, on the schematics and extracted layouts that signoff/cactus_eye.toml names). The lines are what `signoff sim` printed, figures first and then its verdict on each row. The TIA's bandwidth and phase margin at these corners are also rows of signoff/crossings.toml, which CI runs. This file was made at commit cb203f7.
 
 | Crossing | Corner |
 |---|---|
@@ -11,56 +11,73 @@ Each block's shortest bench was run once at each crossing by `make crossings` (s
 
 ## tia_core (tia_ac)
 
-- tia_ac ss_hot: zt_1mhz_dbohm=80.493, bw_hz=1.0142e+08, peak_dbohm=80.496, bw_mhz=101.42, peaking_db=0.00297
-- tia_ac ff_cold_low: zt_1mhz_dbohm=77.654, bw_hz=1.1371e+08, peak_dbohm=77.658, bw_mhz=113.71, peaking_db=0.00354
-- tia_ac ss_cold_passives_low: zt_1mhz_dbohm=77.533, bw_hz=1.3117e+08, peak_dbohm=77.538, bw_mhz=131.17, peaking_db=0.00461
-- tia_ac ff_hot_passives_high: zt_1mhz_dbohm=80.612, bw_hz=8.8153e+07, peak_dbohm=80.614, bw_mhz=88.153, peaking_db=0.00222
-- row transimpedance, met on the schematic: 77.53304 dBOhm (at least 74) at ss_cold_passives_low; 4 values from 77.533 to 80.612
-- row bandwidth, met on the schematic: 88.1527 MHz (at least 80) at ff_hot_passives_high; 4 values from 88.153 to 131.17
+- tia_ac ss_hot: zt_1mhz_dbohm=80.488, bw_hz=1.0093e+08, peak_dbohm=80.496, bw_mhz=100.93, peaking_db=0.00766
+- tia_ac ff_cold_low: zt_1mhz_dbohm=77.652, bw_hz=1.1296e+08, peak_dbohm=77.658, bw_mhz=112.96, peaking_db=0.00597
+- tia_ac ss_cold_passives_low: zt_1mhz_dbohm=77.53, bw_hz=1.3026e+08, peak_dbohm=77.538, bw_mhz=130.26, peaking_db=0.00739
+- tia_ac ff_hot_passives_high: zt_1mhz_dbohm=80.607, bw_hz=8.7818e+07, peak_dbohm=80.614, bw_mhz=87.818, peaking_db=0.00706
+- row transimpedance, met on the schematic: 77.53028 dBOhm (at least 74) at ss_cold_passives_low; 4 values from 77.53 to 80.607
+- row bandwidth, met on the schematic: 87.8179 MHz (at least 80) at ff_hot_passives_high; 4 values from 87.818 to 130.26
 
 ## tia_core loop (tia_loop)
 
-- tia_loop ss_hot idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=3.0451e-05, headroom_peak_mv=376.86, forward_peak_mv=0.00031351, loop_gain_peak=36.717, pm_peak_deg=94.073, fc_peak_mhz=124.76, pd_sag_trough_mv=3.0451e-05, headroom_trough_mv=376.86, forward_trough_mv=0.00031351, held_ua=-5.7551e-05, loop_gain_trough=36.717, pm_trough_deg=94.073, fc_trough_mhz=124.76, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=94.073
-- tia_loop ss_hot idc=2.5e-05: ambient_reached=1, hold_v=0.75104, pd_sag_peak_mv=4.2743, headroom_peak_mv=209.86, forward_peak_mv=68.073, loop_gain_peak=29.124, pm_peak_deg=97.774, fc_peak_mhz=101.05, pd_sag_trough_mv=-3.2554, headroom_trough_mv=534.65, forward_trough_mv=68.016, held_ua=12.485, loop_gain_trough=55.256, pm_trough_deg=86.646, fc_trough_mhz=191.42, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=86.646
-- tia_loop ss_hot idc=5e-05: ambient_reached=1, hold_v=0.70306, pd_sag_peak_mv=9.2685, headroom_peak_mv=33.219, forward_peak_mv=135.29, loop_gain_peak=24.125, pm_peak_deg=97.779, fc_peak_mhz=91.306, pd_sag_trough_mv=-5.3906, headroom_trough_mv=682.62, forward_trough_mv=135.13, held_ua=24.805, loop_gain_trough=73.473, pm_trough_deg=77.389, fc_trough_mhz=242.09, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=77.389
-- tia_loop ss_hot idc=0.0001: ambient_reached=1, hold_v=0.66578, pd_sag_peak_mv=18.589, headroom_peak_mv=-251.83, forward_peak_mv=221.63, loop_gain_peak=11.006, pm_peak_deg=72.847, fc_peak_mhz=162.93, pd_sag_trough_mv=-8.3324, headroom_trough_mv=873.84, forward_trough_mv=221.56, held_ua=40.672, loop_gain_trough=51.71, pm_trough_deg=88.576, fc_trough_mhz=182.81, pd_sag_dark_cal_mv=3.0451e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00031351, loop_gain_dark_cal=36.806, pm_dark_cal_deg=94.795, fc_dark_cal_mhz=109.53, pm_deg=72.847
-- tia_loop ff_cold_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=-0.00012687, headroom_peak_mv=430.29, forward_peak_mv=3.6491e-07, loop_gain_peak=27.159, pm_peak_deg=94.02, fc_peak_mhz=122.67, pd_sag_trough_mv=-0.00012687, headroom_trough_mv=430.29, forward_trough_mv=3.6491e-07, held_ua=-9.1906e-08, loop_gain_trough=27.159, pm_trough_deg=94.02, fc_trough_mhz=122.67, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=94.02
-- tia_loop ff_cold_low idc=2.5e-05: ambient_reached=1, hold_v=0.54098, pd_sag_peak_mv=4.0833, headroom_peak_mv=310.17, forward_peak_mv=49.602, loop_gain_peak=22.194, pm_peak_deg=95.162, fc_peak_mhz=101.72, pd_sag_trough_mv=-3.264, headroom_trough_mv=545.14, forward_trough_mv=49.525, held_ua=12.484, loop_gain_trough=36.954, pm_trough_deg=91.468, fc_trough_mhz=168.95, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=91.468
-- tia_loop ff_cold_low idc=5e-05: ambient_reached=1, hold_v=0.50673, pd_sag_peak_mv=8.7499, headroom_peak_mv=184.39, forward_peak_mv=99.169, loop_gain_peak=19.465, pm_peak_deg=95.837, fc_peak_mhz=90.544, pd_sag_trough_mv=-5.5177, headroom_trough_mv=654.69, forward_trough_mv=98.996, held_ua=24.954, loop_gain_trough=60.425, pm_trough_deg=81.171, fc_trough_mhz=267.1, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=81.171
-- tia_loop ff_cold_low idc=0.0001: ambient_reached=1, hold_v=0.4691, pd_sag_peak_mv=18.775, headroom_peak_mv=-95.193, forward_peak_mv=195.53, loop_gain_peak=16.038, pm_peak_deg=91.594, fc_peak_mhz=102.14, pd_sag_trough_mv=-8.8846, headroom_trough_mv=862.64, forward_trough_mv=195.21, held_ua=49.206, loop_gain_trough=47.632, pm_trough_deg=87.759, fc_trough_mhz=219.47, pd_sag_dark_cal_mv=-0.00012687, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.6491e-07, loop_gain_dark_cal=27.184, pm_dark_cal_deg=94.134, fc_dark_cal_mhz=109.05, pm_deg=87.759
-- tia_loop ss_cold_passives_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=0.00020214, headroom_peak_mv=597.08, forward_peak_mv=7.3317e-08, loop_gain_peak=29.246, pm_peak_deg=87.076, fc_peak_mhz=127.62, pd_sag_trough_mv=0.00020214, headroom_trough_mv=597.08, forward_trough_mv=7.3317e-08, held_ua=-1.8825e-08, loop_gain_trough=29.246, pm_trough_deg=87.076, fc_trough_mhz=127.62, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=87.076
-- tia_loop ss_cold_passives_low idc=2.5e-05: ambient_reached=1, hold_v=0.5093, pd_sag_peak_mv=4.066, headroom_peak_mv=473.36, forward_peak_mv=48.845, loop_gain_peak=21.913, pm_peak_deg=89.74, fc_peak_mhz=98.396, pd_sag_trough_mv=-2.8416, headroom_trough_mv=710.36, forward_trough_mv=48.784, held_ua=12.487, loop_gain_trough=51.107, pm_trough_deg=74.919, fc_trough_mhz=207.43, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=74.919
-- tia_loop ss_cold_passives_low idc=5e-05: ambient_reached=1, hold_v=0.47482, pd_sag_peak_mv=8.5717, headroom_peak_mv=336.87, forward_peak_mv=97.608, loop_gain_peak=22.605, pm_peak_deg=86.921, fc_peak_mhz=103.02, pd_sag_trough_mv=-4.4119, headroom_trough_mv=816.07, forward_trough_mv=97.584, held_ua=24.977, loop_gain_trough=118.08, pm_trough_deg=49.291, fc_trough_mhz=302.96, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=49.291
-- tia_loop ss_cold_passives_low idc=0.0001: ambient_reached=1, hold_v=0.43615, pd_sag_peak_mv=14.389, headroom_peak_mv=31.841, forward_peak_mv=194.81, loop_gain_peak=26.557, pm_peak_deg=80.046, fc_peak_mhz=127.34, pd_sag_trough_mv=-7.3111, headroom_trough_mv=1024.1, forward_trough_mv=194.55, held_ua=49.797, loop_gain_trough=43.78, pm_trough_deg=80.771, fc_trough_mhz=187.87, pd_sag_dark_cal_mv=0.00020214, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=7.3317e-08, loop_gain_dark_cal=29.279, pm_dark_cal_deg=88.005, fc_dark_cal_mhz=117.64, pm_deg=80.046
-- tia_loop ff_hot_passives_high idc=0.0: ambient_reached=1, hold_v=1.98, pd_sag_peak_mv=-0.0029813, headroom_peak_mv=299.08, forward_peak_mv=0.0003179, loop_gain_peak=33.953, pm_peak_deg=103.06, fc_peak_mhz=118.77, pd_sag_trough_mv=-0.0029813, headroom_trough_mv=299.08, forward_trough_mv=0.0003179, held_ua=-5.7483e-05, loop_gain_trough=33.953, pm_trough_deg=103.06, fc_trough_mhz=118.77, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
-- tia_loop ff_hot_passives_high idc=2.5e-05: ambient_reached=1, hold_v=1.1474, pd_sag_peak_mv=4.3464, headroom_peak_mv=139.28, forward_peak_mv=69.061, loop_gain_peak=29.161, pm_peak_deg=105.91, fc_peak_mhz=105.01, pd_sag_trough_mv=-3.8462, headroom_trough_mv=455.98, forward_trough_mv=68.97, held_ua=12.469, loop_gain_trough=37.992, pm_trough_deg=103.02, fc_trough_mhz=136.23, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
-- tia_loop ff_hot_passives_high idc=5e-05: ambient_reached=1, hold_v=1.1007, pd_sag_peak_mv=9.1946, headroom_peak_mv=-17.604, forward_peak_mv=135.24, loop_gain_peak=23.995, pm_peak_deg=104.48, fc_peak_mhz=109.02, pd_sag_trough_mv=-7.4462, headroom_trough_mv=605.93, forward_trough_mv=135.15, held_ua=24.433, loop_gain_trough=34.343, pm_trough_deg=102.9, fc_trough_mhz=123.22, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=101.41
-- tia_loop ff_hot_passives_high idc=0.0001: ambient_reached=1, hold_v=1.07, pd_sag_peak_mv=15.988, headroom_peak_mv=-191.13, forward_peak_mv=204.73, loop_gain_peak=16.829, pm_peak_deg=76.925, fc_peak_mhz=335.17, pd_sag_trough_mv=-11.249, headroom_trough_mv=763.48, forward_trough_mv=204.73, held_ua=37.014, loop_gain_trough=38.274, pm_trough_deg=102.62, fc_trough_mhz=141.92, pd_sag_dark_cal_mv=-0.0029813, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.0003179, loop_gain_dark_cal=34.011, pm_dark_cal_deg=101.41, fc_dark_cal_mhz=96.425, pm_deg=76.925
-- row phase_margin, met on the schematic: 49.2912 deg (at least 45) at ss_cold_passives_low idc=5e-05; 16 values from 49.291 to 101.41
+- tia_loop ss_hot idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=3.1154e-05, headroom_peak_mv=376.86, forward_peak_mv=0.00032334, loop_gain_peak=36.703, pm_peak_deg=94.05, fc_peak_mhz=123.85, pd_sag_trough_mv=3.1154e-05, headroom_trough_mv=376.86, forward_trough_mv=0.00032334, held_ua=-5.9356e-05, loop_gain_trough=36.703, pm_trough_deg=94.05, fc_trough_mhz=123.85, pd_sag_dark_cal_mv=3.0388e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00030885, loop_gain_dark_cal=17.227, pm_dark_cal_deg=94.661, fc_dark_cal_mhz=107.36, pm_deg=94.05
+- tia_loop ss_hot idc=2.5e-05: ambient_reached=1, hold_v=0.75104, pd_sag_peak_mv=4.2743, headroom_peak_mv=209.86, forward_peak_mv=68.073, loop_gain_peak=29.12, pm_peak_deg=97.788, fc_peak_mhz=100.43, pd_sag_trough_mv=-3.2554, headroom_trough_mv=534.65, forward_trough_mv=68.016, held_ua=12.485, loop_gain_trough=55.238, pm_trough_deg=86.501, fc_trough_mhz=189.16, pd_sag_dark_cal_mv=3.0388e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00030885, loop_gain_dark_cal=17.227, pm_dark_cal_deg=94.661, fc_dark_cal_mhz=107.36, pm_deg=86.501
+- tia_loop ss_hot idc=5e-05: ambient_reached=1, hold_v=0.70306, pd_sag_peak_mv=9.2685, headroom_peak_mv=33.219, forward_peak_mv=135.29, loop_gain_peak=24.121, pm_peak_deg=97.832, fc_peak_mhz=90.87, pd_sag_trough_mv=-5.3906, headroom_trough_mv=682.62, forward_trough_mv=135.13, held_ua=24.805, loop_gain_trough=73.453, pm_trough_deg=77.273, fc_trough_mhz=237.92, pd_sag_dark_cal_mv=3.0388e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00030885, loop_gain_dark_cal=17.227, pm_dark_cal_deg=94.661, fc_dark_cal_mhz=107.36, pm_deg=77.273
+- tia_loop ss_hot idc=0.0001: ambient_reached=1, hold_v=0.66578, pd_sag_peak_mv=18.589, headroom_peak_mv=-251.83, forward_peak_mv=221.63, loop_gain_peak=11.006, pm_peak_deg=72.861, fc_peak_mhz=162.66, pd_sag_trough_mv=-8.3324, headroom_trough_mv=873.84, forward_trough_mv=221.56, held_ua=40.672, loop_gain_trough=51.696, pm_trough_deg=88.357, fc_trough_mhz=180.33, pd_sag_dark_cal_mv=3.0388e-05, headroom_dark_cal_mv=376.86, forward_dark_cal_mv=0.00030885, loop_gain_dark_cal=17.227, pm_dark_cal_deg=94.661, fc_dark_cal_mhz=107.36, pm_deg=72.861
+- tia_loop ff_cold_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=-0.00012657, headroom_peak_mv=430.29, forward_peak_mv=3.7608e-06, loop_gain_peak=27.155, pm_peak_deg=94.115, fc_peak_mhz=121.91, pd_sag_trough_mv=-0.00012657, headroom_trough_mv=430.29, forward_trough_mv=3.7608e-06, held_ua=-9.4784e-07, loop_gain_trough=27.155, pm_trough_deg=94.115, fc_trough_mhz=121.91, pd_sag_dark_cal_mv=-0.0001266, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.3693e-06, loop_gain_dark_cal=17.598, pm_dark_cal_deg=94.193, fc_dark_cal_mhz=108.14, pm_deg=94.115
+- tia_loop ff_cold_low idc=2.5e-05: ambient_reached=1, hold_v=0.54098, pd_sag_peak_mv=4.0833, headroom_peak_mv=310.17, forward_peak_mv=49.602, loop_gain_peak=22.193, pm_peak_deg=95.293, fc_peak_mhz=101.21, pd_sag_trough_mv=-3.264, headroom_trough_mv=545.14, forward_trough_mv=49.525, held_ua=12.484, loop_gain_trough=36.949, pm_trough_deg=91.541, fc_trough_mhz=167.51, pd_sag_dark_cal_mv=-0.0001266, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.3693e-06, loop_gain_dark_cal=17.598, pm_dark_cal_deg=94.193, fc_dark_cal_mhz=108.14, pm_deg=91.541
+- tia_loop ff_cold_low idc=5e-05: ambient_reached=1, hold_v=0.50673, pd_sag_peak_mv=8.7499, headroom_peak_mv=184.39, forward_peak_mv=99.169, loop_gain_peak=19.464, pm_peak_deg=96.01, fc_peak_mhz=90.135, pd_sag_trough_mv=-5.5177, headroom_trough_mv=654.69, forward_trough_mv=98.996, held_ua=24.954, loop_gain_trough=60.42, pm_trough_deg=81.294, fc_trough_mhz=264.08, pd_sag_dark_cal_mv=-0.0001266, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.3693e-06, loop_gain_dark_cal=17.598, pm_dark_cal_deg=94.193, fc_dark_cal_mhz=108.14, pm_deg=81.294
+- tia_loop ff_cold_low idc=0.0001: ambient_reached=1, hold_v=0.4691, pd_sag_peak_mv=18.775, headroom_peak_mv=-95.193, forward_peak_mv=195.53, loop_gain_peak=16.037, pm_peak_deg=91.802, fc_peak_mhz=101.86, pd_sag_trough_mv=-8.8846, headroom_trough_mv=862.64, forward_trough_mv=195.21, held_ua=49.206, loop_gain_trough=47.627, pm_trough_deg=87.685, fc_trough_mhz=217.03, pd_sag_dark_cal_mv=-0.0001266, headroom_dark_cal_mv=430.29, forward_dark_cal_mv=3.3693e-06, loop_gain_dark_cal=17.598, pm_dark_cal_deg=94.193, fc_dark_cal_mhz=108.14, pm_deg=87.685
+- tia_loop ss_cold_passives_low idc=0.0: ambient_reached=1, hold_v=1.62, pd_sag_peak_mv=0.00020243, headroom_peak_mv=597.08, forward_peak_mv=3.2748e-06, loop_gain_peak=29.242, pm_peak_deg=87.135, fc_peak_mhz=126.59, pd_sag_trough_mv=0.00020243, headroom_trough_mv=597.08, forward_trough_mv=3.2748e-06, held_ua=-8.3821e-07, loop_gain_trough=29.242, pm_trough_deg=87.135, fc_trough_mhz=126.59, pd_sag_dark_cal_mv=0.00020241, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=2.9442e-06, loop_gain_dark_cal=18.218, pm_dark_cal_deg=88.075, fc_dark_cal_mhz=116.02, pm_deg=87.135
+- tia_loop ss_cold_passives_low idc=2.5e-05: ambient_reached=1, hold_v=0.5093, pd_sag_peak_mv=4.066, headroom_peak_mv=473.36, forward_peak_mv=48.845, loop_gain_peak=21.912, pm_peak_deg=89.882, fc_peak_mhz=97.822, pd_sag_trough_mv=-2.8416, headroom_trough_mv=710.36, forward_trough_mv=48.784, held_ua=12.487, loop_gain_trough=51.099, pm_trough_deg=74.923, fc_trough_mhz=204.36, pd_sag_dark_cal_mv=0.00020241, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=2.9442e-06, loop_gain_dark_cal=18.218, pm_dark_cal_deg=88.075, fc_dark_cal_mhz=116.02, pm_deg=74.923
+- tia_loop ss_cold_passives_low idc=5e-05: ambient_reached=1, hold_v=0.47482, pd_sag_peak_mv=8.5717, headroom_peak_mv=336.87, forward_peak_mv=97.608, loop_gain_peak=22.604, pm_peak_deg=87.076, fc_peak_mhz=102.56, pd_sag_trough_mv=-4.4119, headroom_trough_mv=816.07, forward_trough_mv=97.584, held_ua=24.977, loop_gain_trough=118.06, pm_trough_deg=49.834, fc_trough_mhz=296.46, pd_sag_dark_cal_mv=0.00020241, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=2.9442e-06, loop_gain_dark_cal=18.218, pm_dark_cal_deg=88.075, fc_dark_cal_mhz=116.02, pm_deg=49.834
+- tia_loop ss_cold_passives_low idc=0.0001: ambient_reached=1, hold_v=0.43615, pd_sag_peak_mv=14.389, headroom_peak_mv=31.841, forward_peak_mv=194.81, loop_gain_peak=26.556, pm_peak_deg=80.181, fc_peak_mhz=127.07, pd_sag_trough_mv=-7.3111, headroom_trough_mv=1024.1, forward_trough_mv=194.55, held_ua=49.797, loop_gain_trough=43.775, pm_trough_deg=80.711, fc_trough_mhz=185.32, pd_sag_dark_cal_mv=0.00020241, headroom_dark_cal_mv=597.08, forward_dark_cal_mv=2.9442e-06, loop_gain_dark_cal=18.218, pm_dark_cal_deg=88.075, fc_dark_cal_mhz=116.02, pm_deg=80.181
+- tia_loop ff_hot_passives_high idc=0.0: ambient_reached=1, hold_v=1.98, pd_sag_peak_mv=-0.0029805, headroom_peak_mv=299.08, forward_peak_mv=0.00032884, loop_gain_peak=33.943, pm_peak_deg=103.06, fc_peak_mhz=118.08, pd_sag_trough_mv=-0.0029805, headroom_trough_mv=299.08, forward_trough_mv=0.00032884, held_ua=-5.9462e-05, loop_gain_trough=33.943, pm_trough_deg=103.06, fc_trough_mhz=118.08, pd_sag_dark_cal_mv=-0.0029818, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.00030746, loop_gain_dark_cal=14.953, pm_dark_cal_deg=100.08, fc_dark_cal_mhz=93.054, pm_deg=100.08
+- tia_loop ff_hot_passives_high idc=2.5e-05: ambient_reached=1, hold_v=1.1474, pd_sag_peak_mv=4.3464, headroom_peak_mv=139.28, forward_peak_mv=69.061, loop_gain_peak=29.153, pm_peak_deg=105.9, fc_peak_mhz=104.49, pd_sag_trough_mv=-3.8462, headroom_trough_mv=455.98, forward_trough_mv=68.97, held_ua=12.469, loop_gain_trough=37.984, pm_trough_deg=102.98, fc_trough_mhz=135.3, pd_sag_dark_cal_mv=-0.0029818, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.00030746, loop_gain_dark_cal=14.953, pm_dark_cal_deg=100.08, fc_dark_cal_mhz=93.054, pm_deg=100.08
+- tia_loop ff_hot_passives_high idc=5e-05: ambient_reached=1, hold_v=1.1007, pd_sag_peak_mv=9.1946, headroom_peak_mv=-17.604, forward_peak_mv=135.24, loop_gain_peak=23.993, pm_peak_deg=104.49, fc_peak_mhz=108.61, pd_sag_trough_mv=-7.4462, headroom_trough_mv=605.93, forward_trough_mv=135.15, held_ua=24.433, loop_gain_trough=34.336, pm_trough_deg=102.9, fc_trough_mhz=122.32, pd_sag_dark_cal_mv=-0.0029818, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.00030746, loop_gain_dark_cal=14.953, pm_dark_cal_deg=100.08, fc_dark_cal_mhz=93.054, pm_deg=100.08
+- tia_loop ff_hot_passives_high idc=0.0001: ambient_reached=1, hold_v=1.07, pd_sag_peak_mv=15.988, headroom_peak_mv=-191.13, forward_peak_mv=204.73, loop_gain_peak=16.828, pm_peak_deg=76.865, fc_peak_mhz=334.51, pd_sag_trough_mv=-11.249, headroom_trough_mv=763.48, forward_trough_mv=204.73, held_ua=37.014, loop_gain_trough=38.264, pm_trough_deg=102.74, fc_trough_mhz=140.24, pd_sag_dark_cal_mv=-0.0029818, headroom_dark_cal_mv=299.08, forward_dark_cal_mv=0.00030746, loop_gain_dark_cal=14.953, pm_dark_cal_deg=100.08, fc_dark_cal_mhz=93.054, pm_deg=76.865
+- row phase_margin, met on the schematic: 49.8343 deg (at least 45) at ss_cold_passives_low idc=5e-05; 16 values from 49.834 to 100.08
 
 ## ambient_loop (ambient_loop, ipp=1e-4 vos=0)
 
-- ambient_loop ss_hot ipp=0.0001 vos=0.0: balance_mv=51.24, isrc_max_ua=95.183, ugf_hz=2.5301e+05, ugf_deg=-97.962, pm_deg=82.038, ugf_khz=253.01, isrc_dark=9.5765e-07, iloop_dark=-1.279e-05, dark_ua=0.95766, supply_ua=12.79, pd_end=0.84338, out_top=1.2775, out_bottom=0.43642, t_settle=6.9715e-06, settle_us=3.8215, error_end_pct=1.1387, isrc_peak_ua=83.513
-- ambient_loop ff_cold_low ipp=0.0001 vos=0.0: balance_mv=39.935, isrc_max_ua=94.748, ugf_hz=5.554e+05, ugf_deg=-98.831, pm_deg=81.169, ugf_khz=555.4, isrc_dark=8.2239e-08, iloop_dark=-1.4186e-05, dark_ua=0.082239, supply_ua=14.186, pd_end=0.85084, out_top=1.249, out_bottom=0.51145, t_settle=4.6708e-06, settle_us=1.5208, error_end_pct=1.1115, isrc_peak_ua=113.56
-- ambient_loop ss_cold_passives_low ipp=0.0001 vos=0.0: balance_mv=39.492, isrc_max_ua=94.779, ugf_hz=3.6197e+05, ugf_deg=-96.902, pm_deg=83.098, ugf_khz=361.97, isrc_dark=9.7683e-08, iloop_dark=-9.7185e-06, dark_ua=0.097683, supply_ua=9.7185, pd_end=0.81511, out_top=1.2265, out_bottom=0.46344, t_settle=4.9716e-06, settle_us=1.8216, error_end_pct=1.0041, isrc_peak_ua=104.27
-- ambient_loop ff_hot_passives_high ipp=0.0001 vos=0.0: balance_mv=47.974, isrc_max_ua=95.609, ugf_hz=4.7302e+05, ugf_deg=-116.28, pm_deg=63.718, ugf_khz=473.02, isrc_dark=1.5669e-07, iloop_dark=-1.7943e-05, dark_ua=0.1567, supply_ua=17.943, pd_end=1.0195, out_top=1.417, out_bottom=0.63666, t_settle=5.9711e-06, settle_us=2.8211, error_end_pct=0.88562, isrc_peak_ua=106.45
-- row ambient_margin, met on the schematic: 63.7176 deg (at least 60) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 63.718 to 83.098
-- row ambient_settling_ss_cold, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
-- row ambient_settling_tt, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
-- row ambient_settling_ff_hot, met on the schematic: 3.82148 us (at most 5) at ss_hot ipp=0.0001 vos=0.0; 4 values from 1.5208 to 3.8215
-- row ambient_dark_current_ss_cold, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
-- row ambient_dark_current_tt, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
-- row ambient_dark_current_ff_hot, met on the schematic: 0.957655 uA (at most 1) at ss_hot ipp=0.0001 vos=0.0; 4 values from 0.082239 to 0.95766
-- row ambient_range, met on the schematic: 94.7476 uA (at least 60) at ff_cold_low ipp=0.0001 vos=0.0; 4 values from 94.748 to 95.609
-- row ambient_supply, met on the schematic: 17.9433 uA (at most 20) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 9.7185 to 17.943
+- ambient_loop ss_hot ipp=0.0001 vos=0.0: balance_mv=52.922, isrc_max_ua=95.037, supply_ua=7.4939, ugf_hz=5.1032e+05, ugf_deg=-92.091, pm_deg=87.909, ugf_khz=510.32
+- ambient_loop ff_cold_low ipp=0.0001 vos=0.0: balance_mv=40.673, isrc_max_ua=94.677, supply_ua=8.5085, ugf_hz=8.248e+05, ugf_deg=-91.228, pm_deg=88.772, ugf_khz=824.8
+- ambient_loop ss_cold_passives_low ipp=0.0001 vos=0.0: balance_mv=40.692, isrc_max_ua=94.642, supply_ua=5.9754, ugf_hz=6.3307e+05, ugf_deg=-92.501, pm_deg=87.499, ugf_khz=633.07
+- ambient_loop ff_hot_passives_high ipp=0.0001 vos=0.0: balance_mv=53.553, isrc_max_ua=95.073, supply_ua=10.182, ugf_hz=6.9689e+05, ugf_deg=-91.294, pm_deg=88.706, ugf_khz=696.89
+- ambient_loop ss_hot ipp=0.0001 tdark=0 vos=0.0: balance_mv=52.922, pd_end=0.84263, out_top=1.2831, out_bottom=0.46989, t_settle=5.393e-06, settle_us=2.743, error_end_pct=0.8552, isrc_peak_ua=36.355, out_dark=0.84864, mk=0.89489..1.1049, first_step_mv=256.26, acquisition_undershoot_pct=0.26001, fast_rises=1, payload_refires=0, isrc_before=3.2951e-05, isrc_after=3.3778e-05, fast_us=2.3722, handover_pct=1.6541
+- ambient_loop ss_hot ipp=0.0001 tdark=5e-05 vos=0.0: balance_mv=52.922, isrc_dark=2.1398e-10, dark_ua=0.00021398, pd_end=0.84264, out_top=1.2837, out_bottom=0.46992, t_settle=5.5593e-05, settle_us=2.9428, error_end_pct=0.90772, isrc_peak_ua=36.353, out_dark=0.84866, mk=0.89526..1.1055, first_step_mv=256.87, acquisition_undershoot_pct=0.1152, fast_rises=1, payload_refires=0, isrc_before=3.3121e-05, isrc_after=3.3955e-05, fast_us=2.6108, handover_pct=1.668
+- ambient_loop ff_cold_low ipp=0.0001 tdark=0 vos=0.0: balance_mv=40.673, pd_end=0.8502, out_top=1.25, out_bottom=0.51963, t_settle=4.7127e-06, settle_us=2.0627, error_end_pct=1.3471, isrc_peak_ua=46.371, out_dark=0.85578, mk=0.88577..1.1065, first_step_mv=250.7, acquisition_undershoot_pct=2.036, fast_rises=1, payload_refires=0, isrc_before=4.1095e-05, isrc_after=4.3683e-05, fast_us=1.7709, handover_pct=5.1755
+- ambient_loop ff_cold_low ipp=0.0001 tdark=5e-05 vos=0.0: balance_mv=40.673, isrc_dark=4.4388e-16, dark_ua=4.4388e-10, pd_end=0.85021, out_top=1.25, out_bottom=0.51961, t_settle=5.4673e-05, settle_us=2.0229, error_end_pct=1.3436, isrc_peak_ua=46.549, out_dark=0.85595, mk=0.8846..1.1099, first_step_mv=253.9, acquisition_undershoot_pct=2.4762, fast_rises=1, payload_refires=0, isrc_before=4.1737e-05, isrc_after=4.4213e-05, fast_us=1.7703, handover_pct=4.9511
+- ambient_loop ss_cold_passives_low ipp=0.0001 tdark=0 vos=0.0: balance_mv=40.692, pd_end=0.81486, out_top=1.2252, out_bottom=0.45615, t_settle=4.9581e-06, settle_us=2.3081, error_end_pct=1.3061, isrc_peak_ua=51.944, out_dark=0.81928, mk=0.81095..1.0901, first_step_mv=270.84, acquisition_undershoot_pct=16.47, fast_rises=1, payload_refires=0, isrc_before=4.8452e-05, isrc_after=5.0478e-05, fast_us=2.3315, handover_pct=4.0508
+- ambient_loop ss_cold_passives_low ipp=0.0001 tdark=5e-05 vos=0.0: balance_mv=40.692, isrc_dark=4.0681e-13, dark_ua=4.0681e-07, pd_end=0.81486, out_top=1.2252, out_bottom=0.45612, t_settle=5.5116e-05, settle_us=2.4657, error_end_pct=1.3192, isrc_peak_ua=50.108, out_dark=0.8194, mk=0.82925..1.0926, first_step_mv=273.16, acquisition_undershoot_pct=9.6293, fast_rises=1, payload_refires=0, isrc_before=4.8616e-05, isrc_after=4.8642e-05, fast_us=2.4894, handover_pct=0.0519
+- ambient_loop ff_hot_passives_high ipp=0.0001 tdark=0 vos=0.0: balance_mv=53.553, pd_end=1.019, out_top=1.4228, out_bottom=0.68119, t_settle=5.7514e-06, settle_us=3.1014, error_end_pct=1.0631, isrc_peak_ua=32.941, out_dark=1.0228, mk=1.0721..1.2579, first_step_mv=235.09, acquisition_undershoot_pct=0.1901, fast_rises=1, payload_refires=0, isrc_before=1.828e-05, isrc_after=1.9437e-05, fast_us=1.4486, handover_pct=2.315
+- ambient_loop ff_hot_passives_high ipp=0.0001 tdark=5e-05 vos=0.0: balance_mv=53.553, isrc_dark=4.2476e-12, dark_ua=4.2476e-06, pd_end=1.019, out_top=1.4228, out_bottom=0.68127, t_settle=5.5832e-05, settle_us=3.1821, error_end_pct=1.0955, isrc_peak_ua=32.94, out_dark=1.0229, mk=1.0722..1.2597, first_step_mv=236.86, acquisition_undershoot_pct=0.14984, fast_rises=1, payload_refires=0, isrc_before=1.8609e-05, isrc_after=1.9753e-05, fast_us=1.5684, handover_pct=2.2895
+- row ambient_margin, met on the schematic: 87.499 deg (at least 60) at ss_cold_passives_low ipp=0.0001 vos=0.0; 4 values from 87.499 to 88.772
+- row ambient_settling_ss_cold, met on the schematic: 3.18212 us (at most 5) at ff_hot_passives_high ipp=0.0001 tdark=5e-05 vos=0.0; 8 values from 2.0229 to 3.1821
+- row ambient_settling_tt, met on the schematic: 3.18212 us (at most 5) at ff_hot_passives_high ipp=0.0001 tdark=5e-05 vos=0.0; 8 values from 2.0229 to 3.1821
+- row ambient_settling_ff_hot, met on the schematic: 3.18212 us (at most 5) at ff_hot_passives_high ipp=0.0001 tdark=5e-05 vos=0.0; 8 values from 2.0229 to 3.1821
+- row ambient_dark_current_ss_cold, met on the schematic: 0.000213984 uA (at most 1) at ss_hot ipp=0.0001 tdark=5e-05 vos=0.0; 4 values from 4.4388e-10 to 0.00021398
+- row ambient_dark_current_tt, met on the schematic: 0.000213984 uA (at most 1) at ss_hot ipp=0.0001 tdark=5e-05 vos=0.0; 4 values from 4.4388e-10 to 0.00021398
+- row ambient_dark_current_ff_hot, met on the schematic: 0.000213984 uA (at most 1) at ss_hot ipp=0.0001 tdark=5e-05 vos=0.0; 4 values from 4.4388e-10 to 0.00021398
+- row acquisition_undershoot_ss_cold, met on the schematic: 16.4704 % (at most 20) at ss_cold_passives_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.1152 to 16.47
+- row handover_step_ss_cold, met on the schematic: 5.1755 % (at most 10) at ff_cold_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.0519 to 5.1755
+- row payload_fast_off_ss_cold, met on the schematic: 0 firings (at most 0) at ss_hot ipp=0.0001 tdark=0 vos=0.0; 8 values from 0 to 0
+- row acquisition_undershoot_tt, met on the schematic: 16.4704 % (at most 20) at ss_cold_passives_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.1152 to 16.47
+- row handover_step_tt, met on the schematic: 5.1755 % (at most 10) at ff_cold_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.0519 to 5.1755
+- row payload_fast_off_tt, met on the schematic: 0 firings (at most 0) at ss_hot ipp=0.0001 tdark=0 vos=0.0; 8 values from 0 to 0
+- row acquisition_undershoot_ff_hot, met on the schematic: 16.4704 % (at most 20) at ss_cold_passives_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.1152 to 16.47
+- row handover_step_ff_hot, met on the schematic: 5.1755 % (at most 10) at ff_cold_low ipp=0.0001 tdark=0 vos=0.0; 8 values from 0.0519 to 5.1755
+- row payload_fast_off_ff_hot, met on the schematic: 0 firings (at most 0) at ss_hot ipp=0.0001 tdark=0 vos=0.0; 8 values from 0 to 0
+- row ambient_range, met on the schematic: 94.6416 uA (at least 60) at ss_cold_passives_low ipp=0.0001 vos=0.0; 4 values from 94.642 to 95.073
+- row ambient_supply, met on the schematic: 10.1822 uA (at most 20) at ff_hot_passives_high ipp=0.0001 vos=0.0; 4 values from 5.9754 to 10.182
 
 ## bias and mean_detector (startup)
 
-- startup ss_hot: tia_out_final_v=0.84867, t_supply=1.9e-07, t_last=2.067e-07, settle_ns=16.695, end_error_mv=0.0018321
-- startup ff_cold_low: tia_out_final_v=0.85594, t_supply=1.9e-07, t_last=2.0521e-07, settle_ns=15.21, end_error_mv=0.00060261
-- startup ss_cold_passives_low: tia_out_final_v=0.81941, t_supply=1.9e-07, t_last=2.0479e-07, settle_ns=14.79, end_error_mv=0.00070775
-- startup ff_hot_passives_high: tia_out_final_v=1.0227, t_supply=1.9e-07, t_last=2.0768e-07, settle_ns=17.682, end_error_mv=0.0022945
-- row startup, met on the schematic: 17.682 ns (at most 300) at ff_hot_passives_high; 4 values from 14.79 to 17.682
+- startup ss_hot: tia_out_final_v=0.84867, t_supply=1.9e-07, t_last=2.1556e-07, settle_ns=25.558, end_error_mv=0.0014925
+- startup ff_cold_low: tia_out_final_v=0.85594, t_supply=1.9e-07, t_last=2.089e-07, settle_ns=18.904, end_error_mv=0.00042218
+- startup ss_cold_passives_low: tia_out_final_v=0.81941, t_supply=1.9e-07, t_last=2.0949e-07, settle_ns=19.494, end_error_mv=0.00053859
+- startup ff_hot_passives_high: tia_out_final_v=1.0227, t_supply=1.9e-07, t_last=2.0914e-07, settle_ns=19.141, end_error_mv=0.0026028
+- row startup, met on the schematic: 25.5577 ns (at most 300) at ss_hot; 4 values from 18.904 to 25.558
 
 ## post_amp (post_amp_cm)
 
@@ -98,7 +115,8 @@ Each block's shortest bench was run once at each crossing by `make crossings` (s
 
 ## cal_sar with the channel (offset)
 
-- offset ss_hot: offset_cal_ua=0.11, trim_code=28, cal_time_us=2.4622
-- offset ff_cold_low: offset_cal_ua=0.03, trim_code=30, cal_time_us=2.4622
-- offset ss_cold_passives_low: offset_cal_ua=0.04, trim_code=27, cal_time_us=2.4622
+- offset ss_hot: offset_cal_ua=0.02, trim_code=28, cal_time_us=2.4622
+- offset ff_cold_low: the post of bench offset exited with 1: offset_post: the output is not at rest before the first pulse; see build/signoff/crossings.sim.offset/spec/offset/ff_cold_low/post.log
+- offset ss_cold_passives_low: offset_cal_ua=0.03, trim_code=27, cal_time_us=2.4622
 - offset ff_hot_passives_high: offset_cal_ua=0.02, trim_code=34, cal_time_us=2.4622
+- signoff sim exited with 1: 

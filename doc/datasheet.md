@@ -10,7 +10,7 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and MIM bottom plates |
-| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.80 V at ss_cold, 0.87 V at tt, 0.94 V at ff_hot, startup bench in the CI run, extracted core) |
+| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.82 V at ss_cold, 0.92 V at tt, 1.02 V at ff_hot, startup bench in the CI run, extracted core, other blocks schematic) |
 | ibias | input | reference current, 20 uA into the pin |
 | trim5 to trim0 | input | trim code, MSB first, from cal_sar |
 | cal | input | high while calibrating, from cal_sar |
@@ -28,15 +28,52 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 
 ## Normal operation
 
-The TIA is three identical class-AB inverter stages (nfet_01v8 and pfet_01v8_lvt, sized from the nomograph), each loaded by a diode-connected nfet_01v8 of 6 um in parallel with an nfet_01v8_lvt of 2 um. Rf is eight res_high_po segments of 1.25 kOhm from `tia_out` to `pd`, with 26 fF of MIM across it. A diode-connected nfet_01v8_lvt of 45 um across Rf compresses the transimpedance under strong light. Its isolated p-well sits over deep n-well with the body at the middle tap of Rf, which keeps every junction within 0.25 V of forward bias at the peak and the trough of a 100 uA signal (tia_loop in the CI run, extracted core).
+The TIA is three identical class-AB inverter stages (nfet_01v8 of 20 um and pfet_01v8_lvt of 36 um, sized from the nomograph with X2 raised to 4.5 for the corner crossings), each loaded by a diode-connected nfet_01v8 of 3.5 um in parallel with an nfet_01v8_lvt of 4.5 um. A trough load in each stage, a 2 um lvt follower from `vdd` gated by an eighth-size copy of the stage, is off in the dark and takes over at the trough of a strong signal, where the diode loads are off, so it lowers the loop gain there alone. Rf is eight res_high_po segments of 1.16 kOhm (9.2 kOhm at tt) from `tia_out` to `pd`, with 18 fF of MIM across it (26 fF with the clamp's own capacitance). A diode-connected nfet_01v8_lvt of 45 um across Rf compresses the transimpedance under strong light. Its isolated p-well sits over deep n-well with the body at the middle tap of Rf, which keeps every junction within 0.25 V of forward bias at the peak and the trough of a 100 uA signal (0.24 V at most, tia_loop in the CI run, extracted core, other blocks schematic).
 
-The ambient loop compares `thr` with `pd` in a five-transistor transconductor, integrates the error on 20 pF of MIM in series with 26 kOhm, and drives a pfet_01v8 source from `vdd` into `pd`. With the mean photocurrent sourced back, the TIA sees about plus and minus half the peak-to-peak current. The transconductor balances 40 to 50 mV above `pd` (39.5 mV at ss_cold to 49.8 mV at ff_hot, ambient_loop in the CI run, loop schematic), so the dark state and a 2 uA signal leave the source off.
+The ambient loop compares `thr` with `pd` in a five-transistor transconductor, integrates the error on 20 pF of MIM in series with 26 kOhm, and drives a pfet_01v8 source from `vdd` into `pd`. With the mean photocurrent sourced back, the TIA sees about plus and minus half the peak-to-peak current. The transconductor balances 40 to 54 mV above `pd` (40.7 mV at ss_cold, 47.1 mV at tt, 53.5 mV at ff_hot, ambient_loop in the CI run), so the dark state and a 2 uA signal leave the source off. An off-side clamp, referred to an lvt replica of the source, holds the integrator at the source's off edge at all times, so in the dark the source carries picoamperes (at most 3.7 pA 0.5 us after `done`, offset at plus and minus 3 sigma).
 
 The mean detector (50 kOhm and 10 pF) sets `thr` to the middle of the chip levels, since Manchester coding holds the duty cycle at 50%. The post-amplifier compares `tia_out` with `thr`, and a chain of four lvt inverters restores the decision to the rails. The trim DAC steers 63 unit currents between the branches of the post-amplifier's mirror, and the largest code step is 0.58 to 0.74 mV at the post-amplifier's input over the corners (trim_sweep in the CI run).
 
+### Acquisition
+
+A burst of light is taken in three steps, all inside ambient_loop:
+
+1. In the dark the source is off and the integrator rests on the off-side clamp.
+2. At the first light the mean of `tia_out` steps up by the photocurrent times Rf. A fast mean of `tia_out` (two low-pass sections of about 35 ns each) is compared with the same filter of `pd` by a degenerated comparator whose start level lies above the highest settled mean. Crossing it fires a one-shot: the fast path sinks current from the 20 pF plate of the integrator, a large drive while the source is weak and a least drive of one and a half units after, and a gate of its own across the mean detector's resistor, 21 kOhm to `tia_out`, brings the mean detector's time constant down to about 170 ns while the fast path acts, so `thr` follows the new mean. The comparator reaches the drive and the re-arm gate through a start filter, so the chips' ripple on the fast mean at the start level can't stop the drive in its first nanoseconds and start it again.
+3. When the fast mean falls below the end level (the start level less the comparator's hysteresis), the one-shot latches off, and the slow loop (crossover up to 400 kHz) finishes from where the fast path left the source. The one-shot arms again only after a few microseconds of dark, or at the next calibration.
+
+At 2 uA the first step stays below the start level, the fast path never fires, and the slow loop alone takes the mean away. Every chip of the channel run is correct from 0.05 to 0.23 us after the first light at every level and corner (channel in the CI run, cal_sar acting). The mean of `tia_out` settles within 5% of the swing in 1.3 to 3.7 us and falls below its settled value by at most 10.8% of its first step (ss_cold, 100 uA); the source moves by at most 6.8% of the mean photocurrent when the fast path stops; and the fast path fires once at 30 and 100 uA, never after its first end (ambient_loop in the CI run, transconductor offset at plus and minus 3 sigma, first light at `done` and 50 us after it). Each case is listed below.
+
+Each cell gives the transconductor offset at -3 sigma / +3 sigma of the corner's own samples (at least 19.9, 21.7 and 29.9 mV at ss_cold, tt and ff_hot; the CI run's samples gave a sigma of 6.6 mV at every corner).
+
+| Corner | Light (uA) | First light | Undershoot (% of the first step) | Hand-over step (% of the mean) | Fast path ends, after the light (us) | Settling (us) |
+|---|---|---|---|---|---|---|
+| tt | 2 | at `done` | 0.0 / 0.0 | - | never fires | 1.80 / 1.80 |
+| tt | 2 | 50 us later | 0.0 / 0.0 | - | never fires | 1.80 / 1.80 |
+| tt | 30 | at `done` | 0.0 / 0.0 | 1.8 / 2.8 | 1.25 / 1.21 | 2.14 / 3.42 |
+| tt | 30 | 50 us later | 0.0 / 0.0 | 1.7 / 2.8 | 1.33 / 1.29 | 2.22 / 3.54 |
+| tt | 100 | at `done` | 0.3 / 0.5 | 1.2 / 3.7 | 1.97 / 1.93 | 1.98 / 2.50 |
+| tt | 100 | 50 us later | 0.3 / 0.6 | 1.4 / 3.9 | 2.05 / 2.01 | 2.10 / 2.58 |
+| ss_cold | 2 | at `done` | 0.1 / 0.1 | - | never fires | 2.00 / 2.00 |
+| ss_cold | 2 | 50 us later | 0.0 / 0.0 | - | never fires | 2.04 / 2.04 |
+| ss_cold | 30 | at `done` | 8.8 / 0.0 | 0.9 / 3.1 | 2.25 / 2.06 | 2.18 / 3.26 |
+| ss_cold | 30 | 50 us later | 8.2 / 0.0 | 1.1 / 2.7 | 2.50 / 2.25 | 2.46 / 3.42 |
+| ss_cold | 100 | at `done` | 10.2 / 10.8 | 0.3 / 4.0 | 2.89 / 2.86 | 2.87 / 3.14 |
+| ss_cold | 100 | 50 us later | 8.0 / 8.7 | 0.8 / 3.4 | 3.17 / 3.05 | 3.14 / 3.22 |
+| ff_hot | 2 | at `done` | 0.1 / 0.0 | - | never fires | 1.48 / 1.52 |
+| ff_hot | 2 | 50 us later | 0.0 / 0.1 | - | never fires | 1.52 / 1.52 |
+| ff_hot | 30 | at `done` | 0.1 / 0.0 | 5.8 / 5.8 | 0.86 / 0.85 | 1.46 / 3.54 |
+| ff_hot | 30 | 50 us later | 0.5 / 0.0 | 4.8 / 6.8 | 0.93 / 0.85 | 1.34 / 3.66 |
+| ff_hot | 100 | at `done` | 0.1 / 0.1 | 2.2 / 4.0 | 1.37 / 1.33 | 1.70 / 2.26 |
+| ff_hot | 100 | 50 us later | 0.1 / 0.1 | 1.9 / 4.0 | 1.45 / 1.33 | 1.66 / 2.30 |
+
+The acquisition plot under Typical curves shows the first 2 us at tt and ss_cold. At 30 and 100 uA the fast path takes the mean of `tia_out` down over 1 to 3 us, at the ramp that its least drive sets, and `thr` rises to the mean within about a microsecond through the fast gate; it trails the mean by less than half the swing of `tia_out`, so the chips are right from the first light.
+
+The light may come at any time after `done`. The channel bench sends a 2 us preamble before the judged pattern, and the chips of the preamble are judged too.
+
 ## Power-up and calibration
 
-At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. While `cal` is high the ambient source is held off and its integrator is preset from a replica of the source. cal_sar waits 4 cycles after reset, then decides one bit every 3 cycles from bit 5 to bit 0. The third cycle is needed because the two-flop synchroniser delivers the comparison made with a trial code two edges after the analog path has settled on it. At the 23rd edge `cal` falls and `done` rises, 2.46 us after the supply settles (channel in the CI run, extracted core).
+At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. While `cal` is high the ambient source is held off and its integrator is charged by an lvt diode to where the off-side clamp, referred to a replica of the source, takes its current. cal_sar waits 4 cycles after reset, then decides one bit every 3 cycles from bit 5 to bit 0. The third cycle is needed because the two-flop synchroniser delivers the comparison made with a trial code two edges after the analog path has settled on it. At the 23rd edge `cal` falls and `done` rises, 2.46 us after the supply settles (channel in the CI run, extracted core, other blocks schematic).
 
 | Edge after reset release | Event |
 |---|---|
@@ -44,39 +81,53 @@ At power-up `cal` holds a transmission gate across the mean detector's resistor,
 | 7, 10, 13, 16, 19, 22 | bits 5 to 0 decided, each from the comparison with its own trial code |
 | 23 | `cal` low, `done` high, code frozen |
 
-The light must stay off until `done` rises. After `done` the ambient source drains its preset current in the dark over a few microseconds, and the first light then needs up to 4.44 us before the ambient loop has taken the mean away and `thr` is settled (ambient_loop in the CI run, except the case that is still open). The channel bench therefore sends a 6 us preamble before the judged pattern. With `cal_en` low the code stays at 100000, and `cal` and `done` follow the same 23-cycle sequence.
+The light must stay off until `done` rises. When `cal` falls the preset leaves the source off, at the clamp, and the first light is taken as in normal operation, at `done` or later (see Acquisition). With `cal_en` low the code stays at 100000, and `cal` and `done` follow the same 23-cycle sequence.
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit 6d0c8a3 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors with the drawn blocks extracted, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
+Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit 8500dd7 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors, with the drawn blocks extracted and the other blocks from their schematics, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. signoff's table calls every transistor row "met on the schematic", since a block of each of those benches is not drawn yet. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.73 | 80.54 | 78.65 | tia_ac | extracted |
-| -3 dB bandwidth, dark (MHz) | at least 80 | 95.2 | 85.5 | 100.7 | tia_ac | extracted |
-| phase margin, worst of 0, 25, 50 and 100 uA at peak and trough, and dark with `cal` high (deg) | at least 45 | 56.7 | 48.3 | 82.9 | tia_loop | extracted |
-| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 44.7 | 44.3 | 46.6 | tia_noise | extracted, estimate from .noise |
-| start-up, supply at 95% to 5 mV of the final point (ns) | at most 300 | 16.7 | 17.8 | 16.2 | startup | extracted |
-| chip errors at 2 / 30 / 100 uA, cal_sar acting | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | channel | extracted |
-| duty-cycle distortion at 2 / 30 / 100 uA (% of a chip) | at most 15 | 0.25 / 0.47 / 8.19 | 0.60 / 3.42 / 10.84 | 1.26 / 2.67 / 5.47 | channel | extracted |
-| power at 2 / 100 uA (mW) | at most 14 | 4.03 / 4.34 | | | channel | extracted |
-| calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | 2.46 | 2.46 | channel | extracted |
-| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.09 | 0.07 | 0.09 | offset | extracted |
-| calibrated code over 30 samples | 8 to 55 (target) | 25 to 39 | 20 to 36 | 28 to 41 | offset | extracted |
-| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.29 | | | offset | extracted |
-| model against transistors, -3 dB bandwidth error (%) | at most 10 | 0.13 | 1.09 | 0.03 | model | model and extracted |
-| model's own -3 dB bandwidth (MHz) | at least 80 (target) | 95.1 | 84.6 | 100.7 | model | model |
-| sensitivity for a 1e-9 chip error rate (uA peak-to-peak) | at most 1 (stretch) | 2.07 | 1.94 | 2.18 | model | model, noise estimated from .noise |
+| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.22 | 79.99 | 78.15 | tia_ac | extracted core, other blocks schematic |
+| -3 dB bandwidth, dark (MHz) | at least 80 | 116.4 | 88.7 | 125.8 | tia_ac | extracted core, other blocks schematic |
+| phase margin, worst of 0, 25, 50 and 100 uA at peak and trough, and dark with `cal` high (deg) | at least 45 | 83.6 | 56.5 | 86.4 | tia_loop | extracted core, other blocks schematic |
+| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 40.0 | 37.9 | 41.9 | tia_noise | extracted core, other blocks schematic, estimate from .noise |
+| start-up, supply at 95% to 5 mV of the final point (ns) | at most 300 | 17.4 | 31.4 | 15.3 | startup | extracted core, other blocks schematic |
+| chip errors at 2 / 30 / 100 uA, cal_sar acting | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | channel | extracted core, other blocks schematic |
+| duty-cycle distortion at 2 / 30 / 100 uA (% of a chip) | at most 15 | 0.02 / 2.77 / 5.44 | 0.10 / 0.86 / 7.25 | 1.06 / 3.53 / 3.38 | channel | extracted core, other blocks schematic |
+| acquisition time, first light to the first of the chips that are all correct, at 2 / 30 / 100 uA (us) | at most 1.5 (target) | 0.13 / 0.07 / 0.07 | 0.23 / 0.11 / 0.09 | 0.09 / 0.05 / 0.05 | channel | extracted core, other blocks schematic |
+| power at 2 / 100 uA (mW) | at most 14 | 6.34 / 6.64 | | | channel | extracted core, other blocks schematic |
+| calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | 2.46 | 2.46 | channel | extracted core, other blocks schematic |
+| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.08 | 0.06 | 0.11 | offset | extracted core, other blocks schematic |
+| calibrated code over 30 samples | 8 to 55 (target) | 22 to 35 | 17 to 32 | 26 to 37 | offset | extracted core, other blocks schematic |
+| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.20 | | | offset | extracted core, other blocks schematic |
+| model against transistors, -3 dB bandwidth error (%) | at most 10 | 0.02 | 0.53 | 0.23 | model | model and extracted core |
+| model's own -3 dB bandwidth (MHz) | at least 80 (target) | 116.3 | 88.3 | 126.1 | model | model |
+| sensitivity for a 1e-9 chip error rate at the decision (uA peak-to-peak) | at most 1 (stretch) | 0.70 | 0.73 | 0.73 | model | model, noise estimated from .noise |
 | failed checks of the SAR bench, of 7750 | 0 | 0 | | | logic | RTL |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | routing violations | 0 | 0 | | | flow | routed layout |
 | worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 94.81 | | | flow | routed layout |
 | worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.148 | | | flow | routed layout |
-| bandwidth of tia_core alone, next stages as kit devices (MHz) | at least 80 | 95.0 | 84.9 | 100.9 | tia_core_ac, signoff/tia_core.toml | extracted |
+| bandwidth of tia_core alone, next stages as kit devices (MHz) | at least 80 | 116.8 | 88.4 | 127.0 | tia_core_ac, signoff/tia_core.toml | extracted |
 | post-amplifier gain at its balance point | at least 20 (target) | 40.1 | 38.3 | 36.4 | post_amp_gain, signoff/post_amp.toml | extracted |
 | mean detector time constant (us) | 0.35 to 0.8 (target) | 0.563 | 0.672 | 0.457 | mean_detector_tau, signoff/mean_detector.toml | extracted |
 
 The logic and flow rows have no process corner of the channel. The logic bench is RTL in Icarus, and the flow script times the routed block at the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty (and at both 100 C files), so their figures stand in the tt column. The noise and sensitivity figures are estimates from .noise, because ngspice's devices are silent in transient.
+
+### Corner crossings
+
+The TIA's bandwidth and phase margin are also judged at the four corner crossings that the three corners of CI leave out, by `signoff run signoff/crossings.toml` in the same CI run: the same cells and layouts as the channel's, the tia_ac and tia_loop benches, and the kit's corners with the supply and temperature of each crossing. The plan's budget there is at least 85 MHz and 48 degrees.
+
+| Crossing | -3 dB bandwidth (MHz) | Phase margin, worst of 0, 25, 50 and 100 uA (deg) | Source |
+|---|---|---|---|
+| ss, 1.62 V, 85 C, passives high (ss_hot) | 100.9 | 72.9 | extracted core, other blocks schematic |
+| ff, 1.62 V, -40 C, passives low (ff_cold_low) | 113.0 | 81.3 | extracted core, other blocks schematic |
+| ss, 1.62 V, -40 C, passives low (ss_cold_passives_low) | 130.3 | 49.8 (50 uA trough) | extracted core, other blocks schematic |
+| ff, 1.98 V, 85 C, passives high (ff_hot_passives_high) | 87.8 | 76.9 | extracted core, other blocks schematic |
+
+The other blocks' shortest benches at the crossings, and the compression map there, are in doc/crossings.md (`make crossings`, outside CI).
 
 ### Ambient loop and decision path
 
@@ -84,15 +135,16 @@ These are the project's rows from the plan's budgets, from the same CI run.
 
 | Parameter | Target | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| ambient loop phase margin at 60 uA of steady light (deg) | at least 60 | 80.8 | 79.7 | 71.3 | ambient_loop | extracted core, loop schematic |
-| settling after the first light at 30 and 100 uA, offset at plus and minus 3 sigma (us) | at most 5 | 1.76 to 4.04 | 2.38 to 4.44 | 1.62 to 3.72 | ambient_loop | extracted core, loop schematic |
-| settling at 2 uA, offset at -3 sigma (us) | at most 5 | 3.62 | 3.00 | 1.76 | ambient_loop | extracted core, loop schematic |
-| settling at 2 uA, offset at +3 sigma | at most 5 us | not settled, 12.3% off at the end | not settled, 7.9% off | not settled, 6.9% off | ambient_loop | extracted core, loop schematic |
-| dark current after calibration, offset at plus and minus 3 sigma (uA) | at most 1 | 0.35 | 0.14 | 0.16 | ambient_loop | extracted core, loop schematic |
-| source current with 100 uA of steady light (uA) | at least 60 | 95.3 | 96.3 | 94.3 | ambient_loop | schematic |
-| ambient loop supply current (uA) | at most 20 | 13.7 | 9.3 | 17.6 | ambient_loop | schematic |
-| capacitance added to `pd` (fF) | at most 100 | 34.7 | 37.2 | 32.8 | ambient_offset | schematic |
-| transconductor offset, sigma of 20 samples (mV) | printed | 7.24 | 6.62 | 9.95 | ambient_offset | schematic |
+| ambient loop phase margin at 60 uA of steady light (deg) | at least 60 | 87.9 | 88.6 | 87.7 | ambient_loop | extracted core, loop schematic |
+| settling after the first light at 2, 30 and 100 uA, offset at plus and minus 3 sigma, light at `done` and 50 us later (us) | at most 5 | 1.80 to 3.54 | 2.00 to 3.42 | 1.34 to 3.66 | ambient_loop | extracted core, loop schematic |
+| acquisition undershoot, worst case (% of the first step) | at most 20 | 0.61 | 10.77 | 0.54 | ambient_loop | extracted core, loop schematic |
+| hand-over step, worst case (% of the mean photocurrent) | at most 10 | 3.90 | 3.97 | 6.82 | ambient_loop | extracted core, loop schematic |
+| firings of the fast path after its first end | 0 | 0 | 0 | 0 | ambient_loop | extracted core, loop schematic |
+| dark current 0.5 us after calibration, offset at plus and minus 3 sigma (uA) | at most 1 | 2.0e-6 | 1.6e-6 | 3.7e-6 | ambient_loop | extracted core, loop schematic |
+| source current with 100 uA of steady light (uA) | at least 60 | 94.9 | 96.0 | 93.5 | ambient_loop | loop schematic |
+| ambient loop supply current in the dark (uA) | at most 20 | 8.5 | 6.0 | 10.2 | ambient_loop | loop schematic |
+| capacitance added to `pd` (fF) | at most 100 | 73.9 | 72.9 | 78.1 | ambient_offset | loop schematic |
+| transconductor offset, sigma of 20 samples (mV) | printed | 6.60 | 6.62 | 6.61 | ambient_offset | loop schematic |
 | Rf thermal noise over the band, a copy of its segments (nA rms) | at least 5 | 12.9 | 10.8 | 14.9 | tia_noise | schematic copy |
 | lowest post-amplifier gain over the common-mode range | at least 20 | 33.2 | 27.9 | 33.7 | post_amp_cm | extracted |
 | common mode with tail and pair saturated (V) | 0.78 to 1.4 | 0.68 to above 1.5 | 0.72 to 1.45 | 0.64 to above 1.5 | post_amp_cm | extracted, replica devices |
@@ -102,11 +154,11 @@ These are the project's rows from the plan's budgets, from the same CI run.
 | trim steps of the wrong sign | 0 | 0 | 0 | 0 | trim_sweep | extracted post-amplifier, DAC schematic |
 | duty-cycle distortion of post-amplifier and buffer at 20 mV / 0.45 V swing (%) | at most 15 | 1.88 / 2.43 | 4.17 / 1.90 | 3.07 / 3.07 | decision_tran | extracted |
 
-The offsets of the settling and dark rows are 3 sigma of each corner's own 20 samples. At 2 uA with the offset at +3 sigma the source still carries 0.1 to 0.35 uA when `cal` falls, and it drains too slowly for the 1 mV band of a 2 uA signal. This row is open. The channel bench, which runs without the transconductor's offset, decodes 2 uA without a chip error at every corner.
+The offsets of the ambient rows are set in signoff/cactus_eye.toml at 19.9, 21.7 and 29.9 mV at ss_cold, tt and ff_hot, 3 sigma of the samples of an earlier transconductor; the CI run's samples give a sigma of 6.6 mV at every corner, so these offsets are 3.0 to 4.5 sigma. The capacitance that the loop adds to `pd` has grown from about 35 fF to 73 to 78 fF with the two-section filter of `pd` for the fast path's comparator.
 
 ## Typical curves
 
-The curves below are made by `make plots` from `signoff sim` runs of the named bench on the extracted core, made on 2026-12-22 on the same circuits as the CI run above. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
+The curves below are made by `make plots` (scripts/datasheet_plots.py) from `signoff sim` runs of the named bench, on the extracted core and the other blocks' schematics, at b035eab, the circuits of the CI run above. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
 
 ![Transimpedance at the three corners](img/transimpedance.png)
 
@@ -132,15 +184,15 @@ The curves below are made by `make plots` from `signoff sim` runs of the named b
 
 *Chip error rate against peak-to-peak input from the Q factor of the model's eye (doc/model_sensitivity.md).*
 
-![Channel waveforms at tt](img/channel_tt.png)
+![Acquisition at the first light](img/acquisition.png)
 
-*`tia_out`, `thr` and `chips` at 2 and 100 uA, channel at tt, extracted core.*
+*The 40 ns mean of `tia_out` (solid) and `thr` (dashed) at tt and ss_cold, and `chips` at tt, from 0.2 us before the first light to 2 us after it, at 2, 30 and 100 uA, channel with cal_sar acting.*
 
 ## Behavioural model
 
 The Verilog-A model (model/front_end.va, compiled by OpenVAF and loaded through OSDI) covers the three stages and the feedback network (gain and bandwidth), the clamp and the last stage's swing (compression), the mean detector, the ambient loop's slow high-pass, and the decision through the post-amplifier's pole with its offset before and after trim. Noise is injected in transient as a seeded current at `pd`, shaped to the input-referred density from .noise. The model bench (`model`) fits every parameter from block simulations of the same netlists at the bench's corner, so the model's closed-loop bandwidth is a prediction from them. doc/model.md lists the parameters and their block runs.
 
-The sensitivity row is judged on the eye at `tia_out` against `thr`, where the stages' own noise from 100 MHz to 1 GHz still counts. It reads 1.94 to 2.18 uA against the 1 uA stretch limit (model bench in the CI run, model). Behind the post-amplifier's pole (57 to 64 MHz), which the decision passes through, the same run reads 0.78 uA at tt, 0.85 uA at ss_cold and 0.80 uA at ff_hot (sensitivity_post_amp_ua), and with the noise limited to the noise row's band 0.57 to 0.61 uA. The long records on the model are in doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md. Over 16 PRBS7 periods (4064 chips) with seeded noise the model made no chip error at 2 or 30 uA at any corner (`make model-eye`, model).
+The sensitivity row is judged where the chips are decided: on the model's decision difference, `tia_out` against `thr` behind the post-amplifier's fitted pole, with the calibrated offset from the model's offset fit in the decision, and with the post-amplifier's own input noise from a .noise run of post_amp added in power to the front end's. It reads 0.70 uA at tt, 0.73 uA at ss_cold and 0.73 uA at ff_hot against the 1 uA stretch limit (model bench in the CI run, model). The eye at `tia_out` against `thr`, where the stages' own noise from 100 MHz to 1 GHz still counts, is printed as sensitivity_tia_out_ua: 1.96, 1.65 and 2.12 uA. The model leaves the ambient loop's fast path out, so it acquires by its slow loop alone, and acquisition is judged on transistors only. The long records on the model are in doc/model_sensitivity.md, doc/model_eye.md and doc/model_compression.md (`make model-records` at 8500dd7).
 
 ## Calibration logic
 
@@ -161,7 +213,7 @@ Areas are those that the block configurations printed in the CI run (extracted l
 
 | Block | Area (um2) | Matching |
 |---|---|---|
-| tia_core | 1124 | three stages in one row at one orientation, dummies at both ends, Rf in eight segments beside the row, the clamp in a 65 um2 p-well over deep n-well |
+| tia_core | 2061 | three stages in one row at one orientation, each with its trough load at the same place in the stage, dummies at both ends, Rf in eight segments beside the row, the clamp in a 65 um2 p-well over deep n-well |
 | post_amp | 1051 | input pair ABBA with dummies, mirror the same way above it, tail below, symmetric about one axis |
 | mean_detector | 8027 | Rm in three segments, Cm as 4 by 2 units of 25 um, the transmission gate at Rm's `tia_out` end |
 | cal_sar | 3208 (die) | stock flow on sky130hd |
@@ -174,25 +226,46 @@ Each drawn block passes the kit's DRC decks and LVS in its own configuration. Ma
 
 ## Open items
 
-Each is on the pending list that CI prints.
+Each is on the pending list that CI prints. No row of signoff/cactus_eye.toml or signoff/crossings.toml is open.
 
 | Item | Best figure | Record |
 |---|---|---|
-| ambient loop settling at 2 uA, offset at +3 sigma | not settled, 6.9 to 12.3% off at the end of the run | doc/failures/ambient_loop_preset_power_up.md |
-| sensitivity on the model (stretch) | 1.94 uA at ss_cold, at `tia_out` against `thr` | doc/failures/model_sensitivity_full_band_noise.md |
-| bandwidth at ff, 1.98 V, 85 C with res and cap high | 70.7 MHz | doc/crossings.md, doc/failures/crossings_tia_passives.md |
-| phase margin at ss, 1.62 V, -40 C with res and cap low, 100 uA trough | 41.6 deg | doc/crossings.md, doc/failures/crossings_tia_passives.md |
-| clamp well junction as the kit's diode in tia_core's schematic | not built | doc/failures/pw2dn_diode_dc_point.md |
+| clamp well junction as the kit's diode in tia_core's schematic | not built; the extracted netlist carries 9.8 fF of the 27 fF junction | doc/failures/pw2dn_diode_dc_point.md |
+| the fast gate across the mean detector's resistor sits in ambient_loop (port `thr_fg`), not in the drawn mean_detector | built in ambient_loop, to the next review | doc/design_review.rst, fourth round |
+| offset bench at the ff_cold_low crossing: no figure, because the calibrated output rests on its decision while the ambient integrator settles | the other three crossings 0.02 to 0.03 uA (`make crossings` at cb203f7) | doc/failures/offset_rest_at_the_decision.md |
 
-The corner crossings were run once per block outside CI (`make crossings`, extracted core). The ambient loop's dark current reached 0.96 uA at ss and 85 C with no offset, near its 1 uA target.
+One margin was seen outside the rows: in the ss_cold run of the whole ambient_loop bench, which also simulates the other corners' offsets, 100 uA with the light 50 us after `done` and the ff_hot row's offset of -29.9 mV (4.5 sigma) fired the fast path twice more after its end at 3.2 us (`signoff sim signoff/cactus_eye.toml ambient_loop --corner ss_cold`, b035eab, doc/failures/ambient_loop_level_spread.md).
 
 ## Simulation time
 
-| Run | CPU time | Limit |
-|---|---|---|
-| one channel run, ss_cold, 100 uA | 143 s | 150 s |
-| one offset run, ss_cold, the longest of 30 | 30 s | 60 s |
-| one model bench run, ss_cold (wall) | 26 s | |
-| the whole CI run, 8 cores (wall) | 1140 s | 1800 s |
+The times below are ngspice's analysis times ("Total analysis time" in each run's log) in the CI run at 8500dd7, on a machine of 8 cores that ran every bench at once, one ngspice thread a run. The caps are the plan's, for the slower machine of CI's kind.
 
-The channel and offset times are ngspice's analysis times in the run logs of the CI run, taken while CI ran every bench at once on 8 cores. The earlier CI run at commit d24978e gave 128 s and 21 s for the same runs, with fewer benches running beside them. The model bench's time is the wall time of its run folder, from its first file to its last.
+| Runs | Analysis time (s) | Cap (s) |
+|---|---|---|
+| channel, each of 9 runs | 80.5 to 99.1 (ss_cold 80.5 to 93.2) | 240 |
+| offset at tt, each of 30 runs | 40.4 to 47.8 | 50 |
+| offset at ss_cold, each of 30 runs | 16.3 to 19.6 | 25 |
+| offset at ff_hot, each of 30 runs | 15.7 to 18.4 | 25 |
+| ambient_loop, 39 runs in all | 380.5 in all | |
+
+The channel's 9 runs took 13.3 CPU minutes, the offset's 90 runs 39.6 and the ambient loop's 39 runs 6.3, 59.2 minutes together. The other benches print no analysis time. The spans of their run folders, first file to last, add to 31.2 minutes, and ngspice reads the kit's models in under a second a run, so the spec's runs took at most about 93 CPU minutes, under the plan's 100. The whole CI run, build, tests, flow, faults and the other configurations included, took 1010 s of wall time and 107.8 CPU minutes (user and system time of `bash .ci/run`).
+
+The offset bench runs at reltol 1e-3, as the channel does. The first five samples at each corner give the same calibrated offsets (to the bench's 10 nA step) and the same codes at 1e-4 and 1e-3. The 1e-3 runs are `signoff sim signoff/cactus_eye.toml offset --corner C --samples 5` at b035eab with the comment edits of this landing; the 1e-4 runs are the same on a copy whose offset bench reads reltol=1e-4, run a few minutes later on the same machine. Both ran beside other simulations, so their times compare only roughly. An earlier study of five samples a corner on the circuit before the crossings fix gave the same result.
+
+| Corner | Sample | Offset after calibration, 1e-4 / 1e-3 (uA) | Code, 1e-4 / 1e-3 | Analysis time, 1e-4 / 1e-3 (s) |
+|---|---|---|---|---|
+| tt | 1 | 0.01 / 0.01 | 29 / 29 | 65.1 / 44.7 |
+| tt | 2 | 0.04 / 0.04 | 27 / 27 | 56.6 / 45.5 |
+| tt | 3 | 0.04 / 0.04 | 28 / 28 | 67.8 / 42.0 |
+| tt | 4 | 0.03 / 0.03 | 32 / 32 | 67.7 / 43.0 |
+| tt | 5 | 0.02 / 0.02 | 27 / 27 | 70.6 / 48.4 |
+| ss_cold | 1 | 0.02 / 0.02 | 25 / 25 | 24.9 / 19.6 |
+| ss_cold | 2 | 0.01 / 0.01 | 23 / 23 | 25.7 / 19.3 |
+| ss_cold | 3 | 0.04 / 0.04 | 24 / 24 | 25.4 / 18.2 |
+| ss_cold | 4 | 0.02 / 0.02 | 28 / 28 | 28.0 / 19.0 |
+| ss_cold | 5 | 0.04 / 0.04 | 22 / 22 | 34.1 / 17.9 |
+| ff_hot | 1 | 0.02 / 0.02 | 33 / 33 | 25.1 / 19.7 |
+| ff_hot | 2 | 0.07 / 0.07 | 30 / 30 | 22.0 / 18.1 |
+| ff_hot | 3 | 0.02 / 0.02 | 32 / 32 | 26.8 / 17.6 |
+| ff_hot | 4 | 0.02 / 0.02 | 35 / 35 | 25.3 / 18.7 |
+| ff_hot | 5 | 0.02 / 0.02 | 30 / 30 | 32.3 / 18.2 |
