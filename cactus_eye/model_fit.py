@@ -1,6 +1,7 @@
 """Fits of the front-end model's parameters to block simulations, and the eye arithmetic."""
 
 import math
+from collections import namedtuple
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
@@ -196,6 +197,12 @@ SHARE_DEGREE = 3
 KNEE_STARTS = 12
 
 
+# the sorted sweep, the number of points fitted, the share's coefficients (of hold about the
+# middle of the fitted span, over its half-width), that middle and half-width, the clamp's five
+# values of gated_ekv() and the largest residual in amperes
+ClampFit = namedtuple("ClampFit", "hold current top share middle half clamp miss")
+
+
 def _clamp_sweep(hold, current, largest):
     """Sorted hold and current, and the index of the first point at which the clamp surely carries largest.
 
@@ -228,9 +235,6 @@ def _clamp_fit(hold, current, largest):
     device leaves saturation and the share bends well before the clamp trips, so a straight line
     through the lowest quarter leaves a false excess of tenths of a microampere below the knee. The
     clamp is gated_ekv(). The fit starts from several levels of the knee and keeps the closest.
-    Returns the sorted sweep, the number of points fitted, the share's coefficients (of hold about
-    the middle of the fitted span, over its half-width), that middle and half-width, the clamp's
-    five values and the largest residual in amperes.
     """
     hold, current, top = _clamp_sweep(hold, current, largest)
     fitted, sunk = hold[:top], current[:top]
@@ -255,13 +259,18 @@ def _clamp_fit(hold, current, largest):
         fit = least_squares(residual, start, bounds=(lower, upper), x_scale=scales)
         if best is None or fit.cost < best.cost:
             best = fit
-    return hold, current, top, best.x[5:], middle, half, best.x[:5], float(np.max(np.abs(best.fun))) * largest
+    return ClampFit(hold, current, top, best.x[5:], middle, half, best.x[:5], float(np.max(np.abs(best.fun))) * largest)
+
+
+def _share(fit, hold):
+    """The transconductor's share of a ClampFit at hold."""
+    return np.polyval(fit.share, (np.asarray(hold, dtype=float) - fit.middle) / fit.half)
 
 
 def clamp_excess(hold, current, largest):
     """Sorted hold, and what hold sinks beyond the transconductor's share fitted by _clamp_fit()."""
-    hold, current, _, share, middle, half, _, _ = _clamp_fit(hold, current, largest)
-    return hold, current - np.polyval(share, (hold - middle) / half)
+    fit = _clamp_fit(hold, current, largest)
+    return fit.hold, fit.current - _share(fit, fit.hold)
 
 
 def clamp_window(hold, current, largest, points=8):
@@ -284,14 +293,14 @@ def off_clamp(hold, current, largest):
     replica trips, and only the points up to where the clamp carries largest are fitted, the range
     that the transconductor can drive against it.
     """
-    hold, _, top, _, _, _, clamp, miss = _clamp_fit(hold, current, largest)
-    on = gated_ekv(hold[:top], *clamp)
+    fit = _clamp_fit(hold, current, largest)
+    on = gated_ekv(fit.hold[:fit.top], *fit.clamp)
     scale = float(on[-1])
     if scale <= 0 or np.count_nonzero(on > 0.02 * scale) < 4:
         raise FitError("fewer than four points of the clamp sweep lie on its knee")
-    if miss > 0.05 * scale:
-        raise FitError(f"the off-side clamp misses by {miss:.3g} A")
-    return tuple(float(value) for value in clamp)
+    if fit.miss > 0.05 * scale:
+        raise FitError(f"the off-side clamp misses by {fit.miss:.3g} A")
+    return tuple(float(value) for value in fit.clamp)
 
 
 def crossing(x, y, level):
