@@ -2,6 +2,10 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
+# the kit, where the shell names none; xschemrc reads both
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
 # benches' post scripts and the tests run on the pinned packages
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -35,7 +39,6 @@ build/xschem/tia_core.spice: xschem/tia_stage.sch
 
 # drawn blocks, each script writes its cell and the generated devices beside it
 LAYOUTS := post_amp mean_detector tia_core
-PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(patsubst %,build/layout/%.mag,$(LAYOUTS))
