@@ -241,7 +241,7 @@ The channel's waveforms at the third round's landing showed a 70 uA overshoot of
      - breaks CI on a 2-core machine
      - Channel preamble of 2 us, the offset bench's first pulse at ``done``, and reltol 1e-3 in the offset bench once five samples at each corner give the same offsets at both tolerances. The 30 samples of the locked row stay.
      - analysis time of every channel and offset run, recorded from the CI run of each landing
-     - covered on this machine: channel runs 80.5 to 99.1 s, offset runs 40.4 to 47.8 s at tt and 15.7 to 19.6 s at ss_cold and ff_hot, channel, offset and ambient_loop 59.2 CPU minutes, the spec at most about 93 (CI run at 8500dd7, 8 cores); not yet timed on a 2-core machine of CI's kind
+     - open: within the caps on this machine of the faster kind (channel runs 80.5 to 99.1 s, offset runs 40.4 to 47.8 s at tt and 15.7 to 19.6 s at ss_cold and ff_hot, the spec at most about 93 CPU minutes, CI run at 8500dd7); scaled by the plan's 2.5 to the slower machine, the offset runs and the spec's sum miss (pending, cpu_budget)
    * - 27
      - Crossings. Raising the bandwidth at ff, 1.98 V, 85 C with high passives needs a lower Rf, which raises the loop transmission at ss, 1.62 V, -40 C with low passives (already 41.6 degrees) and the input-referred trim step at ff_hot.
      - breaks the crossing budget and puts offset_cal at ff_hot at risk

@@ -47,7 +47,7 @@ Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI r
 | worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 94.81 / 0.148 | | | flow | routed cal_sar |
 | bandwidth / phase margin, worst of the four corner crossings (MHz / deg) | at least 85 / 48 (plan's budget) | 87.8 at ff, 1.98 V, 85 C, passives high / 49.8 at ss, 1.62 V, -40 C, passives low, 50 uA | | | tia_ac, tia_loop in signoff/crossings.toml | extracted core, other blocks schematic |
 
-tia_core, mean_detector and post_amp pass DRC and LVS in their own configurations, and each meets its block row there. Five planted faults are caught in CI: the ambient loop's source wired to vss (ambient_range), the fast mean's capacitors drawn a decade too large (acquisition_undershoot_ss_cold, 27.3% in the CI run), the feedback capacitor drawn 6.3 um wide (the model's own bandwidth row), the clamp drawn without its deep n-well (LVS of tia_core), and cal_sar deciding every 2 cycles (logic_bench). Every row of signoff/cactus_eye.toml and signoff/crossings.toml is met; signoff/pending holds two parts of the plan that are not built as it places them, the clamp's well diode and the fast gate's place in mean_detector, and one miss outside the corners of CI: at the ff_cold_low crossing the offset bench gives no figure, because the calibrated output rests on its decision (doc/failures/offset_rest_at_the_decision.md). The datasheet is doc/datasheet.md, the model is described in doc/model.md, the logic bench in doc/logic_bench.md, the design review is doc/design_review.rst, the corner crossings are in doc/crossings.md, and the failures met on the way are in doc/failures/.
+tia_core, mean_detector and post_amp pass DRC and LVS in their own configurations, and each meets its block row there. Five planted faults are caught in CI: the ambient loop's source wired to vss (ambient_range), the fast mean's capacitors drawn a decade too large (acquisition_undershoot_ss_cold, 27.3% in the CI run), the feedback capacitor drawn 6.3 um wide (the model's own bandwidth row), the clamp drawn without its deep n-well (LVS of tia_core), and cal_sar deciding every 2 cycles (logic_bench). Every row of signoff/cactus_eye.toml and signoff/crossings.toml is met; signoff/pending holds two parts of the plan that are not built as it places them, the clamp's well diode and the fast gate's place in mean_detector, one miss outside the corners of CI: at the ff_cold_low crossing the offset bench gives no figure, because the calibrated output rests on its decision (doc/failures/offset_rest_at_the_decision.md), and the plan's CPU budget, which this 8-core machine meets but the slower machine of CI's kind would miss by the plan's factor of 2.5 (cpu_budget, doc/datasheet.md, Simulation time). The datasheet is doc/datasheet.md, the model is described in doc/model.md, the logic bench in doc/logic_bench.md, the design review is doc/design_review.rst, the corner crossings are in doc/crossings.md, and the failures met on the way are in doc/failures/.
 
 ## Tools
 

@@ -42,7 +42,7 @@ A burst of light is taken in three steps, all inside ambient_loop:
 2. At the first light the mean of `tia_out` steps up by the photocurrent times Rf. A fast mean of `tia_out` (two low-pass sections of about 35 ns each) is compared with the same filter of `pd` by a degenerated comparator whose start level lies above the highest settled mean. Crossing it fires a one-shot: the fast path sinks current from the 20 pF plate of the integrator, a large drive while the source is weak and a least drive of one and a half units after, and a gate of its own across the mean detector's resistor, 21 kOhm to `tia_out`, brings the mean detector's time constant down to about 170 ns while the fast path acts, so `thr` follows the new mean. The comparator reaches the drive and the re-arm gate through a start filter, so the chips' ripple on the fast mean at the start level can't stop the drive in its first nanoseconds and start it again.
 3. When the fast mean falls below the end level (the start level less the comparator's hysteresis), the one-shot latches off, and the slow loop (crossover up to 400 kHz) finishes from where the fast path left the source. The one-shot arms again only after a few microseconds of dark, or at the next calibration.
 
-At 2 uA the first step stays below the start level, the fast path never fires, and the slow loop alone takes the mean away. Every chip of the channel run is correct from 0.05 to 0.23 us after the first light at every level and corner (channel in the CI run, cal_sar acting). The mean of `tia_out` settles within 5% of the swing in 1.3 to 3.7 us and falls below its settled value by at most 10.8% of its first step (ss_cold, 100 uA); the source moves by at most 6.8% of the mean photocurrent when the fast path stops; and the fast path fires once at 30 and 100 uA, never after its first end (ambient_loop in the CI run, transconductor offset at plus and minus 3 sigma, first light at `done` and 50 us after it). Each case is listed below.
+At 2 uA the first step stays below the start level, the fast path never fires, and the slow loop alone takes the mean away. Every chip of the channel run is correct from 0.05 to 0.23 us after the first light at every level and corner (channel in the CI run, cal_sar acting). In the waveforms of the CI run's channel runs at 100 uA, the mean of `tia_out` is still coming down, and `thr` with it, about 2 us after the first light at tt, 3 us at ss_cold and 1.4 us at ff_hot, so at ss_cold the judged pattern, which starts 2 us after the first light, begins inside the acquisition; its duty-cycle distortion there, 7.25%, is the largest of the nine runs. At 2 uA the source stays off and `thr` settles about 9 mV above `pd` within about a microsecond. The mean of `tia_out` settles within 5% of the swing in 1.3 to 3.7 us and falls below its settled value by at most 10.8% of its first step (ss_cold, 100 uA); the source moves by at most 6.8% of the mean photocurrent when the fast path stops; and the fast path fires once at 30 and 100 uA, never after its first end (ambient_loop in the CI run, transconductor offset at plus and minus 3 sigma, first light at `done` and 50 us after it). Each case is listed below.
 
 Each cell gives the transconductor offset at -3 sigma / +3 sigma of the corner's own samples (at least 19.9, 21.7 and 29.9 mV at ss_cold, tt and ff_hot; the CI run's samples gave a sigma of 6.6 mV at every corner).
 
@@ -233,6 +233,7 @@ Each is on the pending list that CI prints. No row of signoff/cactus_eye.toml or
 | clamp well junction as the kit's diode in tia_core's schematic | not built; the extracted netlist carries 9.8 fF of the 27 fF junction | doc/failures/pw2dn_diode_dc_point.md |
 | the fast gate across the mean detector's resistor sits in ambient_loop (port `thr_fg`), not in the drawn mean_detector | built in ambient_loop, to the next review | doc/design_review.rst, fourth round |
 | offset bench at the ff_cold_low crossing: no figure, because the calibrated output rests on its decision while the ambient integrator settles | the other three crossings 0.02 to 0.03 uA (`make crossings` at cb203f7) | doc/failures/offset_rest_at_the_decision.md |
+| CPU budget on the slower machine of CI's kind (cpu_budget) | met on this machine; by the plan's factor of 2.5, offset runs about 101 to 120 s at tt against 50 s, and the spec about 230 CPU minutes against 100 | Simulation time, below |
 
 One margin was seen outside the rows: in the ss_cold run of the whole ambient_loop bench, which also simulates the other corners' offsets, 100 uA with the light 50 us after `done` and the ff_hot row's offset of -29.9 mV (4.5 sigma) fired the fast path twice more after its end at 3.2 us (`signoff sim signoff/cactus_eye.toml ambient_loop --corner ss_cold`, b035eab, doc/failures/ambient_loop_level_spread.md).
 
@@ -249,6 +250,8 @@ The times below are ngspice's analysis times ("Total analysis time" in each run'
 | ambient_loop, 39 runs in all | 380.5 in all | |
 
 The channel's 9 runs took 13.3 CPU minutes, the offset's 90 runs 39.6 and the ambient loop's 39 runs 6.3, 59.2 minutes together. The other benches print no analysis time. The spans of their run folders, first file to last, add to 31.2 minutes, and ngspice reads the kit's models in under a second a run, so the spec's runs took at most about 93 CPU minutes, under the plan's 100. The whole CI run, build, tests, flow, faults and the other configurations included, took 1010 s of wall time and 107.8 CPU minutes (user and system time of `bash .ci/run`).
+
+The plan sets these caps for the slower machine of CI's kind, about 2.5 times slower than the faster one. This machine is of the faster kind: its channel runs take 10.6 to 13.0 s for each microsecond of the 7.6 us run, against the 28 to 34 s that the plan gives for the slower machine. Scaled by 2.5, the channel runs come to about 201 to 248 s, the offset runs to 101 to 120 s at tt and 39 to 49 s at ss_cold and ff_hot, and the spec to about 230 CPU minutes: the offset runs and the spec's sum miss their caps there, and the longest channel run is just over its own. None of this was timed on such a machine. The item is on the pending list as cpu_budget.
 
 The offset bench runs at reltol 1e-3, as the channel does. The first five samples at each corner give the same calibrated offsets (to the bench's 10 nA step) and the same codes at 1e-4 and 1e-3. The 1e-3 runs are `signoff sim signoff/cactus_eye.toml offset --corner C --samples 5` at b035eab with the comment edits of this landing; the 1e-4 runs are the same on a copy whose offset bench reads reltol=1e-4, run a few minutes later on the same machine. Both ran beside other simulations, so their times compare only roughly. An earlier study of five samples a corner on the circuit before the crossings fix gave the same result.
 
