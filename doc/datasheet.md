@@ -2,7 +2,7 @@
 
 cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. It receives Manchester-coded light at 100 Mchip/s. The photodiode's cathode connects to `pd`, and each chip leaves on `chips` at CMOS levels. The input range is 2 to 100 uA peak-to-peak of photocurrent. An ambient loop takes the mean photocurrent away at the input, and the decision offset is nulled once at power-up, while the photodiode is dark, by a 6-bit trim DAC under a successive-approximation controller (cal_sar).
 
-The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow.
+The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit 8500dd7 with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
 
 ## Pins
 
@@ -209,7 +209,7 @@ cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56
 
 ## Layout
 
-Areas are those that the block configurations printed in the CI run (extracted layout, and the flow's die for cal_sar).
+Areas are those that the block configurations printed in the CI run at 8500dd7 (extracted layout, and the flow's die for cal_sar).
 
 | Block | Area (um2) | Matching |
 |---|---|---|
