@@ -11,8 +11,10 @@ IMAGES = ROOT / "build" / "logic"
 
 # bench, its plusargs and the figures that its log must hold
 BENCHES = {
-    "cal_sar_bench": (["+seed=1", "+random_offsets=1000", "+disabled_offsets=50", "+aborted_runs=30"],
-                      ["offsets", "runs", "checks", "largest_code_error", "failures"]),
+    "cal_sar_bench": (["+seed=1", "+random_offsets=1000", "+disabled_offsets=50", "+aborted_runs=30",
+                       "+enable_low_runs=50", "+search_toggle_runs=50", "+done_toggle_runs=50",
+                       "+opposite_offsets=50", "+pinned_offsets=50"],
+                      ["offsets", "runs", "checks", "en_toggles", "largest_code_error", "failures"]),
     "cal_sar_reset": ([], ["reset_power_ups", "reset_checks", "reset_unknowns"]),
 }
 

@@ -32,12 +32,12 @@ foreach cell [get_cells *] {
 puts $report "cells [llength [get_cells *]]"
 puts $report "area_um2 [format %.1f $area]"
 
-# every register input must be timed but the synchroniser's first stage and
+# every register input must be timed but the synchronisers' first stages and
 # the asynchronous set and reset, which only rst_n reaches
 set untimed 0
 foreach pin [all_registers -data_pins] {
   set name [get_full_name $pin]
-  if {[string first {sync[0]} $name] == 0 || [regexp {/(RESET_B|SET_B)$} $name]} {
+  if {[regexp {^(detect_)?sync\[0\]} $name] || [regexp {/(RESET_B|SET_B)$} $name]} {
     continue
   }
   if {[llength [find_timing_paths -to $pin -path_delay min_max]] < 2} {

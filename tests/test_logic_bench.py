@@ -71,35 +71,96 @@ def test_early_finish_fails(tmp_path):
         logic_bench.run("short", [], ["failures"], tmp_path, images=tmp_path)
 
 
+def counts(**values):
+    """Plusargs of the bench with every seeded group empty but those named."""
+    groups = ["random_offsets", "disabled_offsets", "aborted_runs", "enable_low_runs", "search_toggle_runs",
+              "done_toggle_runs", "opposite_offsets", "pinned_offsets"]
+    return [f"+{group}={values.get(group, 0)}" for group in groups]
+
+
+def run_bench(folder, rtl=RTL, **values):
+    compile_bench(folder, "cal_sar_bench", rtl)
+    return logic_bench.run("cal_sar_bench", counts(**values), logic_bench.BENCHES["cal_sar_bench"][1], folder,
+                           images=folder)
+
+
+def mutate(folder, old, new):
+    rtl = folder / "cal_sar.sv"
+    text = RTL.read_text()
+    assert old in text
+    rtl.write_text(text.replace(old, new))
+    return rtl
+
+
 def test_bench_passes_the_design(tmp_path):
-    compile_bench(tmp_path, "cal_sar_bench")
-    plusargs = ["+random_offsets=20", "+disabled_offsets=4", "+aborted_runs=2"]
-    values = logic_bench.run("cal_sar_bench", plusargs, logic_bench.BENCHES["cal_sar_bench"][1], tmp_path, images=tmp_path)
-    # 192 offsets about the comparison points and 8 past the ends come first
-    assert values["offsets"] == 200 + 20 + 4 + 2
+    values = run_bench(tmp_path, random_offsets=20, disabled_offsets=4, aborted_runs=2, enable_low_runs=2,
+                       search_toggle_runs=2, done_toggle_runs=2, opposite_offsets=2, pinned_offsets=2)
+    # 200 offsets about the comparison points and past the ends for each path come first
+    assert values["offsets"] == 400 + 20 + 4 + 2 + 6 + 4
     assert values["runs"] == values["offsets"] + 2
-    # 6 checks a full run, 5 with cal_en low, 4 an aborted run
-    assert values["checks"] == 6 * (200 + 20 + 2) + 5 * 4 + 4 * 2
+    # 9 checks a full run, 7 with cal_en low, 6 an aborted run
+    assert values["checks"] == 9 * (400 + 20 + 2 + 6 + 4) + 7 * 4 + 6 * 2
     assert values["failures"] == 0
     assert values["largest_code_error"] == 1
+    assert values["en_toggles"] > 0
 
 
 def test_bench_catches_a_two_cycle_search(tmp_path):
-    rtl = tmp_path / "cal_sar.sv"
-    rtl.write_text(RTL.read_text().replace("5'd6, 5'd9, 5'd12, 5'd15, 5'd18, 5'd21", "5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16"))
-    assert rtl.read_text() != RTL.read_text()
-    compile_bench(tmp_path, "cal_sar_bench", rtl)
-    plusargs = ["+random_offsets=0", "+disabled_offsets=0", "+aborted_runs=0"]
-    values = logic_bench.run("cal_sar_bench", plusargs, logic_bench.BENCHES["cal_sar_bench"][1], tmp_path, images=tmp_path)
+    rtl = mutate(tmp_path, "5'd6, 5'd9, 5'd12, 5'd15, 5'd18, 5'd21", "5'd6, 5'd8, 5'd10, 5'd12, 5'd14, 5'd16")
+    values = run_bench(tmp_path, rtl)
     assert values["failures"] > 0
     assert values["largest_code_error"] == 17
 
 
+def test_bench_catches_a_detector_code_searched_on_the_decision(tmp_path):
+    rtl = mutate(tmp_path, "detect_sync <= {detect_sync[0], detect};", "detect_sync <= {detect_sync[0], decision};")
+    values = run_bench(tmp_path, rtl)
+    assert values["failures"] > 0
+
+
+def test_bench_catches_on_that_ignores_the_search(tmp_path):
+    rtl = mutate(tmp_path, "assign on = cal | en;", "assign on = en;")
+    values = run_bench(tmp_path, rtl, enable_low_runs=2)
+    # the sweeps run with en high, so only the runs with en low fail
+    assert values["failures"] > 0
+
+
+def test_bench_catches_on_that_ignores_en(tmp_path):
+    rtl = mutate(tmp_path, "assign on = cal | en;", "assign on = cal;")
+    values = run_bench(tmp_path, rtl)
+    assert values["failures"] > 0
+
+
+def test_bench_catches_a_search_restarted_by_en(tmp_path):
+    rtl = mutate(tmp_path, "if (!done) cycle <= cycle + 5'd1;",
+                 "if (!done) cycle <= cycle + 5'd1;\n      else if (!en) begin\n        cycle <= 5'd0;\n"
+                 "        done <= 1'b0;\n        cal <= 1'b1;\n      end")
+    values = run_bench(tmp_path, rtl, done_toggle_runs=4)
+    assert values["failures"] > 0
+
+
+def run_reset(folder, rtl):
+    compile_bench(folder, "cal_sar_reset", rtl)
+    return logic_bench.run("cal_sar_reset", [], logic_bench.BENCHES["cal_sar_reset"][1], folder, images=folder)
+
+
+def test_reset_test_passes_the_design(tmp_path):
+    values = run_reset(tmp_path, RTL)
+    assert values == {"reset_power_ups": 8, "reset_checks": 12840, "reset_unknowns": 0}
+
+
 def test_reset_test_catches_an_unreset_flop(tmp_path):
-    rtl = tmp_path / "cal_sar.sv"
-    rtl.write_text(RTL.read_text().replace("      done  <= 1'b0;\n", ""))
-    assert rtl.read_text() != RTL.read_text()
-    compile_bench(tmp_path, "cal_sar_reset", rtl)
-    values = logic_bench.run("cal_sar_reset", [], logic_bench.BENCHES["cal_sar_reset"][1], tmp_path, images=tmp_path)
-    # done is unknown in each of the 4 power-ups
-    assert values["reset_unknowns"] == 4
+    rtl = mutate(tmp_path, "      done        <= 1'b0;\n", "")
+    # done is unknown in each of the 8 power-ups
+    assert run_reset(tmp_path, rtl)["reset_unknowns"] == 8
+
+
+def test_reset_test_catches_an_unreset_detector_code(tmp_path):
+    rtl = mutate(tmp_path, "      dtrim       <= 6'b100000;\n", "")
+    assert run_reset(tmp_path, rtl)["reset_unknowns"] == 6 * 8
+
+
+def test_reset_test_catches_on_from_en_alone(tmp_path):
+    rtl = mutate(tmp_path, "assign on = cal | en;", "assign on = en;")
+    # en is undriven until the middle of the search
+    assert run_reset(tmp_path, rtl)["reset_unknowns"] == 8
