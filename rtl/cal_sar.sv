@@ -48,7 +48,7 @@ module cal_sar (
 
       if (!done) cycle <= cycle + 5'd1;
 
-      // keep the trial bit while dec, or the detector, still reads high
+      // keep each trial bit while dec, or detect for dtrim, still reads high
       if (decide) begin
         trim  <= (sync[1] ? trim : trim & ~trial) | (trial >> 1);
         dtrim <= (detect_sync[1] ? dtrim : dtrim & ~trial) | (trial >> 1);
@@ -62,8 +62,8 @@ module cal_sar (
     end
   end
 
-  // One gate from the cal flop, so on holds steady at done while en is high.
-  // en is asynchronous and reaches on without a clock, to wake the channel at once.
+  // Keep on one gate from the cal flop, so it holds steady at done while en
+  // is high. en passes without a clock to wake the channel at once.
   assign on = cal | en;
 
 endmodule
