@@ -69,7 +69,7 @@ cal_sar_reset powers up eight copies of cal_sar, one for each mix of x or z (flo
 
 ## Results
 
-From `signoff sim signoff/cactus_eye.toml logic --out build/sim_logic_9c43da9` at commit 9c43da9 (RTL in Icarus):
+From `signoff sim signoff/cactus_eye.toml logic --out build/sim_logic_dda7a19` at commit dda7a19 (RTL in Icarus):
 
 | Figure | Value |
 |---|---|
@@ -81,6 +81,6 @@ From `signoff sim signoff/cactus_eye.toml logic --out build/sim_logic_9c43da9` a
 | largest code error | 1 step |
 | reset samples (bits) | 12840 |
 | reset_unknowns | 0 |
-| CPU time | 20.7 s user, 0.3 s system |
+| CPU time | 19.2 s user, 0.2 s system |
 
-The planted fault sar_decision_one_cycle_early decides a bit every 2 cycles. On a patched copy of the same sources the runner gave 2361 failures and a largest code error of 17 steps, the worst case of a decision that reads the previous trial.
+The planted fault sar_decision_one_cycle_early decides a bit every 2 cycles. On a patched copy of the same commit the runner gave 2361 failures and a largest code error of 17 steps, the worst case of a decision that reads the previous trial.
