@@ -24,7 +24,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
-xbuf out chips vddb 0 chip_buffer
+xbuf out vddb vddb dec chips vddb 0 chip_buffer
 cload chips 0 50f
 
 .control

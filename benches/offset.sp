@@ -6,8 +6,11 @@ cactus-eye input-referred offset before and after power-up calibration
 * the raw offset is judged at typical alone, so other supplies stop after the calibrated power-up
 .csparam raw_phase = {abs(vdd - 1.8) < 0.01 ? 1 : 0}
 
-xdut vdd 0 pd ibias trim5 trim4 trim3 trim2 trim1 trim0 cal chips cactus_eye
+xdut vdd 0 pd ibias trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++ cal on chips dec lit detect cactus_eye
 cchips chips 0 50f
+clit lit 0 50f
+cdec dec 0 10f
 iref vdd ibias 20u
 
 * bench photodiode, junction 10 um x 10 um beside its 4 pF
@@ -20,14 +23,18 @@ vclock clock_source 0 pulse(0 {vdd} 50n 0.625n 0.625n 49.375n 100n)
 rclock clock_source clk 50
 rreset reset_source rst_n 50
 rcal_en cal_en_source cal_en 50
+* enable follows the supply
+ren vdd en 50
 
 * cal_sar in Icarus
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
-ainputs [clk rst_n cal_en chips] [clk_d rst_n_d cal_en_d decision_d] to_logic
-asar [clk_d rst_n_d cal_en_d decision_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] sar_logic
-aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 trim4 trim3 trim2 trim1 trim0 cal done] to_analog
+ainputs [clk rst_n cal_en dec detect en] [clk_d rst_n_d cal_en_d decision_d detect_d en_d] to_logic
+asar [clk_d rst_n_d cal_en_d decision_d detect_d en_d]
++ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d] sar_logic
+aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d]
++ [trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal done on] to_analog
 
 * reltol 1e-3, as in the channel bench; five samples at each corner gave the same
 * offsets and codes at 1e-4 and 1e-3 (doc/datasheet.md, simulation time)
@@ -37,13 +44,13 @@ aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d done_d] [trim5 t
 * share one transient with the supply cycled between them.
 .control
 set filetype=binary
-save chips done trim5 trim4 trim3 trim2 trim1 trim0
+save dec lit done trim5 trim4 trim3 trim2 trim1 trim0
 if raw_phase = 1
-  tran 1n 11.85u
-  write offset.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
+  tran 1n 12.95u
+  write offset.raw dec lit done trim5 trim4 trim3 trim2 trim1 trim0
 else
-  tran 1n 4.95u
-  write offset_cal.raw chips done trim5 trim4 trim3 trim2 trim1 trim0
+  tran 1n 6u
+  write offset_cal.raw dec lit done trim5 trim4 trim3 trim2 trim1 trim0
 end
 rusage time
 .endc

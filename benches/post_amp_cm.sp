@@ -29,7 +29,7 @@ rt2 b2 t2 50
 rt1 b1 t1 50
 rt0 b0 t0 50
 xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
-xbuf out chips vdd 0 chip_buffer
+xbuf out vdd vdd dec chips vdd 0 chip_buffer
 cload chips 0 50f
 
 * copies of the tail and pair devices held at the block's own node voltages,

@@ -30,7 +30,7 @@ rt0 b0 t0 50
 
 xamp inp inn out mir tail_bias vdd 0 post_amp
 xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
-xbuf out chips vdd 0 chip_buffer
+xbuf out vdd vdd dec chips vdd 0 chip_buffer
 cload chips 0 50f
 
 .control

@@ -64,6 +64,32 @@ def crossings(time, wave, threshold):
     return times[rising], times[~rising]
 
 
+def first_crossing(time, wave, threshold, after, rising=True):
+    """The first crossing of one direction after a moment, or None."""
+    found = crossings(time, wave, threshold)[0 if rising else 1]
+    later = found[found > after]
+    return float(later[0]) if len(later) else None
+
+
+def high_time(time, wave, threshold, start, stop):
+    """Time that a wave spends above the threshold within a window."""
+    _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    above = np.interp(times, time, wave) > threshold
+    return float(np.sum(np.diff(times)[above[:-1] & above[1:]]) + _partial(times, np.interp(times, time, wave), threshold))
+
+
+def _partial(times, values, threshold):
+    """Share of the intervals that cross the threshold which lies above it."""
+    total = 0.0
+    for index in np.flatnonzero((values[:-1] > threshold) != (values[1:] > threshold)):
+        share = (threshold - values[index]) / (values[index + 1] - values[index])
+        span = times[index + 1] - times[index]
+        total += (1 - share) * span if values[index + 1] > threshold else share * span
+    return total
+
+
 def edge_delays(time, wave, sent, start, threshold, delay, chip=CHIP):
     """Delays of the output edges that follow each sent edge within half a chip of the aligned time."""
     sent = np.asarray(sent, dtype=int)

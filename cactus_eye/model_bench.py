@@ -271,7 +271,7 @@ vdd vdd 0 {{vdd}}
 vin in 0 dc {vstar} ac 1
 xmean in thr cal vdd 0 mean_detector
 xpost in thr pa_out mir tail_bias vdd 0 post_amp
-xbuf pa_out chips vdd 0 chip_buffer
+xbuf pa_out vdd vdd dec chips vdd 0 chip_buffer
 cchips chips 0 50f
 xamb pd_held thr in cal hold amb_fast thr tail_bias vdd 0 ambient_loop
 vpd pd_held 0 dc {vstar}
@@ -398,7 +398,7 @@ rsn dn inn 680
 xamp inp inn out mir tail_bias vdd 0 post_amp
 """ + "".join(f"vt{bit} b{bit} 0 0\nrt{bit} b{bit} t{bit} 50\n" for bit in range(6)) + """
 xdac t5 t4 t3 t2 t1 t0 mir out dac_bias vdd 0 trim_dac
-xbuf out chips vdd 0 chip_buffer
+xbuf out vdd vdd dec chips vdd 0 chip_buffer
 cload chips 0 50f
 """
     half = bench.vdd / 2

@@ -26,17 +26,28 @@ def trim_code(time, waves, moment, threshold):
     return int("".join("1" if bit else "0" for bit in bits), 2)
 
 
+def detector_level(time, lit, threshold, burst=stimulus.BURST):
+    """Peak-to-peak amplitude of the burst's chip at which lit first rises, lit low until the burst."""
+    if measure.high_time(time, lit, threshold, stimulus.TRIMMED.first_pulse, burst.start) > 0:
+        raise measure.MeasureError("lit was high before the detector's burst")
+    rise = measure.first_crossing(time, lit, threshold, burst.start)
+    if rise is None or rise >= burst.stop:
+        raise measure.MeasureError("lit did not rise within the detector's burst")
+    return burst.amplitude_at(rise)
+
+
 def figures(raw, supply, phases=stimulus.PHASES):
     waves = read_raw(raw)
-    time, chips, threshold = waves["time"], waves["chips"], supply / 2
+    time, dec, threshold = waves["time"], waves["dec"], supply / 2
     found = {}
     for phase in phases:
         finished = check_done(time, waves["done"], phase, threshold)
-        found[phase.name] = (measure.pulse_offset(time, chips, phase.pulses(), threshold),
+        found[phase.name] = (measure.pulse_offset(time, dec, phase.pulses(), threshold),
                              trim_code(time, waves, phase.first_pulse, threshold), finished)
     cal_offset, cal_code, finished = found["cal"]
     settled = stimulus.TRIMMED.power_up + 0.95 * stimulus.RAMP
-    values = {"offset_cal_ua": abs(cal_offset) * 1e6, "trim_code": cal_code, "cal_time_us": (finished - settled) * 1e6}
+    values = {"offset_cal_ua": abs(cal_offset) * 1e6, "trim_code": cal_code, "cal_time_us": (finished - settled) * 1e6,
+              "detector_level_uapp": detector_level(time, waves["lit"], threshold) * 1e6}
     if "raw" in found:
         raw_offset, raw_code, _ = found["raw"]
         values = {"offset_raw_ua": raw_offset * 1e6, **values, "raw_trim_code": raw_code}

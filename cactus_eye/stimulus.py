@@ -15,7 +15,15 @@ PREAMBLE_CHIPS = 200
 PATTERN_START = LIGHT_START + PREAMBLE_CHIPS * CHIP
 PATTERN_CHIPS = 254
 PATTERN_END = PATTERN_START + PATTERN_CHIPS * CHIP
-CHANNEL_STOP = PATTERN_END + 60e-9
+
+# then 1 us of dark and a second packet of 1 us at 2 uA, judged from 0.5 us after its first light
+GAP = 1.0e-6
+SECOND_START = PATTERN_END + GAP
+SECOND_CHIPS = 100
+SECOND_END = SECOND_START + SECOND_CHIPS * CHIP
+SECOND_AMPLITUDE = 2e-6
+SECOND_SETTLE = 0.5e-6
+CHANNEL_STOP = SECOND_END + 60e-9
 
 # offset bench
 PULSE_WIDTH = 30e-9
@@ -62,6 +70,28 @@ def light_points():
     return ramp_points(LIGHT_START, light_chips() + [0], CHIP)
 
 
+def last_light():
+    """End of the last light chip of the judged packet."""
+    chips = light_chips()
+    return LIGHT_START + (len(chips) - chips[::-1].index(1)) * CHIP
+
+
+def second_chips():
+    return manchester(prbs7()[:SECOND_CHIPS // 2])
+
+
+def second_points():
+    return ramp_points(SECOND_START, second_chips() + [0], CHIP)
+
+
+def second_judged():
+    """The second packet's chips from SECOND_SETTLE after its first light, and the start of the first of them."""
+    chips = second_chips()
+    first_light = SECOND_START + chips.index(1) * CHIP
+    skip = int(round((first_light + SECOND_SETTLE - SECOND_START) / CHIP))
+    return chips[skip:], SECOND_START + skip * CHIP
+
+
 @dataclass(frozen=True)
 class Pulse:
     start: float
@@ -100,6 +130,38 @@ class Phase:
         return self.pulses()[-1].start + PULSE_PERIOD
 
 
+@dataclass(frozen=True)
+class Burst:
+    """Manchester chips about zero mean whose peak-to-peak amplitude ramps chip by chip.
+
+    A burst of light would lift its own mean, which thr follows a Rm Cm late, and the detector
+    would see the lag as signal; drawn and sourced about zero, the mean stays put.
+    """
+
+    start: float
+    chips: int
+    lowest: float
+    highest: float
+
+    @property
+    def stop(self):
+        return self.start + self.chips * CHIP
+
+    def amplitude(self, index):
+        return self.lowest + (self.highest - self.lowest) * index / (self.chips - 1)
+
+    def amplitude_at(self, moment):
+        """Peak-to-peak amplitude of the chip running at a moment."""
+        index = int((moment - self.start) // CHIP)
+        if not 0 <= index < self.chips:
+            raise ValueError("the moment lies outside the burst")
+        return self.amplitude(index)
+
+    def levels(self):
+        chips = manchester(prbs7()[:self.chips // 2])
+        return [self.amplitude(index) * (chip - 0.5) for index, chip in enumerate(chips)]
+
+
 # done rises 2.65 us after each power-up; the chain settles from the release of cal within
 # about 100 ns, and the ambient source stays off from then on
 CALIBRATED = 2.9e-6
@@ -107,10 +169,12 @@ CALIBRATED = 2.9e-6
 # The calibrated power-up comes first, so a run away from typical, where only
 # the calibrated offset is judged, stops after it.
 TRIMMED = Phase("cal", power_up=0.0, first_pulse=CALIBRATED, step=10e-9, largest=0.2e-6)
-POWER_DOWN = TRIMMED.end
+# the detector's level from one burst after the calibrated pulses
+BURST = Burst(start=TRIMMED.end + 50e-9, chips=100, lowest=0.3e-6, highest=2.0e-6)
+POWER_DOWN = BURST.stop + 50e-9
 RAW = Phase("raw", power_up=POWER_DOWN + 1.0e-6, first_pulse=POWER_DOWN + 1.0e-6 + CALIBRATED, step=50e-9, largest=1.5e-6)
 PHASES = (TRIMMED, RAW)
-CAL_ONLY_STOP = TRIMMED.end + 50e-9
+CAL_ONLY_STOP = POWER_DOWN
 OFFSET_STOP = RAW.end + 50e-9
 
 
@@ -120,6 +184,8 @@ def pulse_points():
         for pulse in phase.pulses():
             points += [(pulse.start - EDGE / 2, 0.0), (pulse.start + EDGE / 2, pulse.amplitude),
                        (pulse.stop - EDGE / 2, pulse.amplitude), (pulse.stop + EDGE / 2, 0.0)]
+        if phase is TRIMMED:
+            points += ramp_points(BURST.start, BURST.levels() + [0.0], CHIP)[1:]
     return points
 
 
@@ -147,3 +213,27 @@ def single_reset_points():
 
 def cal_en_points():
     return step_points([(0.0, 1), (POWER_DOWN + 0.5e-6, 0)], CLOCK_EDGE)
+
+
+# modes bench: en low from power-up to 1 us after done, a wake into light, a second shutdown and a dark wake
+DONE = 2.65e-6
+EN_RISE = DONE + 1.1e-6
+WAKE_LIGHT_START = EN_RISE - 0.5e-6
+WAKE_LIGHT_CHIPS = 200
+WAKE_LIGHT_END = WAKE_LIGHT_START + WAKE_LIGHT_CHIPS * CHIP
+EN_FALL = WAKE_LIGHT_END
+DARK_WAKE = EN_FALL + 0.3e-6
+# lit falls through the stretcher, a few tens of nanoseconds after en
+GATE_DELAY = 30e-9
+
+
+def wake_chips():
+    return manchester((prbs7() * 2)[:WAKE_LIGHT_CHIPS // 2])
+
+
+def wake_light_points():
+    return ramp_points(WAKE_LIGHT_START, wake_chips() + [0], CHIP)
+
+
+def en_points():
+    return step_points([(EN_RISE, 1), (EN_FALL, 0), (DARK_WAKE, 1)], CLOCK_EDGE)

@@ -41,7 +41,9 @@ def reset_text():
 
 def channel_text():
     return (HEADER + "\n* light, 0 to 1 V for dark to ipp: dark through calibration, 2 us preamble, one PRBS7 period\n"
-            + pwl("vlight", "light", "0", stimulus.light_points()) + reset_text())
+            + pwl("vlight", "light", "0", stimulus.light_points())
+            + "\n* second packet, 0 to 1 V for dark to 2 uA, after 1 us of dark\n"
+            + pwl("vlight_second", "light_second", "0", stimulus.second_points()) + reset_text())
 
 
 def offset_text():
@@ -51,11 +53,19 @@ def offset_text():
             + pwl("vreset", "reset_source", "0", stimulus.reset_points(), supply_level)
             + "\n* cal_en, low for the second power-up\n"
             + pwl("vcal_en", "cal_en_source", "0", stimulus.cal_en_points(), supply_level)
-            + "\n* test pulses, 1 V for 1 uA drawn from pd\n"
+            + "\n* test pulses and the detector's burst, 1 V for 1 uA drawn from pd\n"
             + pwl("vtest", "test", "0", stimulus.pulse_points(), microamps))
 
 
-FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text}
+def modes_text():
+    return (HEADER + "\n* light, 0 to 1 V for dark to ipp: from 0.5 us before the wake to the second shutdown\n"
+            + pwl("vlight", "light", "0", stimulus.wake_light_points())
+            + "\n* the chip's enable: low through power-up and calibration, a wake into light, off, a dark wake\n"
+            + pwl("ven", "en_source", "0", stimulus.en_points(), supply_level) + reset_text())
+
+
+FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text,
+         "benches/modes_stimulus.inc": modes_text}
 
 
 def main():

@@ -239,3 +239,25 @@ def test_power_window_outside_the_record_raises():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, np.ones_like(time), 1.8, 0.5e-6, 2e-6)
+
+
+def test_high_time_of_a_known_pulse():
+    time = np.linspace(0, 1e-6, 10001)
+    wave = np.where((time > 0.2e-6) & (time < 0.35e-6), 1.8, 0.0)
+    assert measure.high_time(time, wave, 0.9, 0.0, 1e-6) == pytest.approx(0.15e-6, abs=2e-10)
+    assert measure.high_time(time, wave, 0.9, 0.3e-6, 1e-6) == pytest.approx(0.05e-6, abs=2e-10)
+    assert measure.high_time(time, wave, 0.9, 0.4e-6, 1e-6) == 0
+
+
+def test_high_time_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(time, np.zeros_like(time), 0.9, 0.5e-6, 2e-6)
+
+
+@pytest.mark.parametrize("rising, expected", [(True, 0.2e-6), (False, 0.35e-6)])
+def test_first_crossing_of_each_direction(rising, expected):
+    time = np.linspace(0, 1e-6, 10001)
+    wave = np.where((time > 0.2e-6) & (time < 0.35e-6), 1.8, 0.0)
+    assert measure.first_crossing(time, wave, 0.9, 0.1e-6, rising) == pytest.approx(expected, abs=1e-9)
+    assert measure.first_crossing(time, wave, 0.9, 0.5e-6, rising) is None

@@ -59,7 +59,29 @@ def test_includes_are_current():
 
 
 @pytest.mark.parametrize("deck, stops", [("benches/channel.sp", [stimulus.CHANNEL_STOP]),
-                                         ("benches/offset.sp", [stimulus.OFFSET_STOP, stimulus.CAL_ONLY_STOP])])
+                                         ("benches/offset.sp", [stimulus.OFFSET_STOP, stimulus.CAL_ONLY_STOP]),
+                                         ("benches/modes.sp", [stimulus.DARK_WAKE + 0.45e-6])])
 def test_decks_run_to_the_end_of_their_stimulus(deck, stops):
     found = re.findall(r"(?m)^\s*tran\s+\S+\s+([\d.]+)u\s*$", (ROOT / deck).read_text())
     assert [float(value) * 1e-6 for value in found] == pytest.approx(stops)
+
+
+def test_burst_ramps_about_zero_mean():
+    levels = stimulus.BURST.levels()
+    assert len(levels) == stimulus.BURST.chips
+    assert abs(sum(levels)) / len(levels) < 0.01 * stimulus.BURST.highest
+    assert max(abs(level) for level in levels[:2]) == pytest.approx(stimulus.BURST.lowest / 2, rel=0.1)
+    assert max(abs(level) for level in levels[-2:]) == pytest.approx(stimulus.BURST.highest / 2, rel=0.01)
+    assert stimulus.BURST.start > stimulus.TRIMMED.end and stimulus.BURST.stop < stimulus.POWER_DOWN
+
+
+def test_modes_schedule():
+    assert stimulus.DONE + 1e-6 < stimulus.EN_RISE
+    assert stimulus.WAKE_LIGHT_START < stimulus.EN_RISE < stimulus.WAKE_LIGHT_END == stimulus.EN_FALL < stimulus.DARK_WAKE
+
+
+def test_second_packet_follows_the_gap():
+    sent, start = stimulus.second_judged()
+    assert stimulus.SECOND_START - stimulus.PATTERN_END == pytest.approx(1e-6)
+    assert start >= stimulus.SECOND_START + stimulus.SECOND_SETTLE
+    assert start + len(sent) * stimulus.CHIP == pytest.approx(stimulus.SECOND_END)

@@ -8,17 +8,26 @@ V {}
 S {}
 E {}
 B 4 -60 -50 60 50 {}
-L 4 -80 -20 -60 -20 {}
-T {in} -55 -26 0 0 0.2 0.2 {}
-L 4 60 -20 80 -20 {}
-T {out} 55 -26 0 1 0.2 0.2 {}
-L 4 60 0 80 0 {}
-T {vdd} 55 -6 0 1 0.2 0.2 {}
-L 4 60 20 80 20 {}
-T {vss} 55 14 0 1 0.2 0.2 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=in dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=out dir=out}
-B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
+L 4 -80 -30 -60 -30 {}
+T {in} -55 -36 0 0 0.2 0.2 {}
+L 4 -80 -10 -60 -10 {}
+T {lit} -55 -16 0 0 0.2 0.2 {}
+L 4 -80 10 -60 10 {}
+T {en} -55 4 0 0 0.2 0.2 {}
+L 4 60 -30 80 -30 {}
+T {dec} 55 -36 0 1 0.2 0.2 {}
+L 4 60 -10 80 -10 {}
+T {out} 55 -16 0 1 0.2 0.2 {}
+L 4 60 10 80 10 {}
+T {vdd} 55 4 0 1 0.2 0.2 {}
+L 4 60 30 80 30 {}
+T {vss} 55 24 0 1 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=in dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=lit dir=in}
+B 5 -82.5 7.5 -77.5 12.5 {name=en dir=in}
+B 5 77.5 -32.5 82.5 -27.5 {name=dec dir=out}
+B 5 77.5 -12.5 82.5 -7.5 {name=out dir=out}
+B 5 77.5 7.5 82.5 12.5 {name=vdd dir=inout}
+B 5 77.5 27.5 82.5 32.5 {name=vss dir=inout}
 T {@symname} -40 55 0 0 0.25 0.25 {}
 T {@name} -40 -75 0 0 0.25 0.25 {}

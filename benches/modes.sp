@@ -1,0 +1,55 @@
+cactus-eye modes, shutdown through calibration, a wake into light, shutdown and a dark wake
+
+.param ipp=2e-6
+
+.include $ROOT/spice/cactus_eye.sp
+.include $ROOT/benches/modes_stimulus.inc
+
+xdut vdd 0 pd ibias trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0
++ cal on chips dec lit detect cactus_eye
+cchips chips 0 50f
+clit lit 0 50f
+cdec dec 0 10f
+vsupply vdd 0 pwl(0 0 200n {vdd})
+
+* the reference current has a supply of its own, so vsupply carries the channel alone
+vref_supply ref_supply 0 pwl(0 0 200n {vdd})
+iref ref_supply ibias 20u
+
+* bench photodiode, junction 10 um x 10 um beside its 4 pF
+glight pd 0 light 0 {ipp}
+cpd pd 0 4p
+xdpd 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+
+* clock and logic inputs behind 50 Ohm, calibration enabled
+vclock clock_source 0 pulse(0 {vdd} 50n 0.625n 0.625n 49.375n 100n)
+rclock clock_source clk 50
+rreset reset_source rst_n 50
+vcal_en cal_en_source 0 pwl(0 0 200n {vdd})
+rcal_en cal_en_source cal_en 50
+ren en_source en 50
+
+* cal_sar in Icarus
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
+ainputs [clk rst_n cal_en dec detect en] [clk_d rst_n_d cal_en_d decision_d detect_d en_d] to_logic
+asar [clk_d rst_n_d cal_en_d decision_d detect_d en_d]
++ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d] sar_logic
+aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d]
++ [trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal done on] to_analog
+
+.options reltol=1e-3
+
+.control
+set filetype=binary
+save pd xdut.tia_out xdut.thr chips lit done on vsupply#branch
+tran 0.5n 6u
+let tia_out = v(xdut.tia_out)
+let thr = v(xdut.thr)
+let isupply = -vsupply#branch
+write modes.raw pd tia_out thr chips lit done on isupply
+rusage time
+.endc
+
+.end
