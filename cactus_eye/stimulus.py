@@ -17,6 +17,10 @@ PATTERN_CHIPS = 254
 PATTERN_END = PATTERN_START + PATTERN_CHIPS * CHIP
 CHANNEL_STOP = PATTERN_END + 60e-9
 
+# detector bench: one PRBS7 period about inn, after calibration and the wake delay
+DETECTOR_START = 1.0e-6
+DETECTOR_END = DETECTOR_START + PATTERN_CHIPS * CHIP
+
 # offset bench
 PULSE_WIDTH = 30e-9
 PULSE_PERIOD = 50e-9
@@ -60,6 +64,12 @@ def ramp_points(start, levels, period, edge=EDGE):
 
 def light_points():
     return ramp_points(LIGHT_START, light_chips() + [0], CHIP)
+
+
+def detector_points():
+    """Light chips at +1 and dark chips at -1, resting at 0 before and after the pattern."""
+    levels = [2 * chip - 1 for chip in pattern_chips()]
+    return ramp_points(DETECTOR_START, levels + [0], CHIP)
 
 
 @dataclass(frozen=True)

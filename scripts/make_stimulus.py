@@ -55,7 +55,13 @@ def offset_text():
             + pwl("vtest", "test", "0", stimulus.pulse_points(), microamps))
 
 
-FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text}
+def detector_text():
+    return (HEADER + "\n* pattern, 1 V for a light chip, -1 V for a dark one, 0 before and after\n"
+            + pwl("vpattern", "pattern", "0", stimulus.detector_points()))
+
+
+FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text,
+         "benches/detector_stimulus.inc": detector_text}
 
 
 def main():
