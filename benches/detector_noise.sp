@@ -89,5 +89,6 @@ set zt_1mhz = "$&zt"
 noise v(dout) iph dec 20 1e5 1e8 1
 let in_rms_na = 1e9 * onoise_total / $zt_1mhz
 echo "in_rms_na = $&in_rms_na"
+rusage time
 .endc
 .end
