@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair like post_amp's, 21 um2 a side: gm about 1.6 ms keeps the trim step near 1 mv} -30 60 3 0 0.15 0.15 {}
+T {lvt pair like post_amp's, 21 um2 a side: its gm keeps the trim step near 1 mv} -30 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 0 {name=M2 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches m1, common-centroid with it} 110 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M3 L=0.8 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -13,7 +13,7 @@ T {lvt mirror of post_amp's density, so dout balances near the first inverter tr
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 0 0 0 {name=M4 L=0.8 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {matches m3} 390 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 560 0 0 0 {name=RA[7:0] W=1.41 L=3.9 model=res_high_po spiceprefix=X mult=1}
-T {eight rf segments in parallel a side, 147 ohm at tt: gm r about 0.25} 530 60 3 0 0.15 0.15 {}
+T {eight rf segments in parallel a side, 147 ohm at tt, so gm r stays under 0.3} 530 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RB[7:0] W=1.41 L=3.9 model=res_high_po spiceprefix=X mult=1}
 T {matches ra} 670 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M5 L=0.5 W=180 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -85,7 +85,7 @@ T {fast pull-down: quiet rises at once with en} 6410 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6580 0 0 0 {name=M33 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {slow pull-up, l 8 um} 6550 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6720 0 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {about 0.3 pf: quiet stays high 0.1 to 0.3 us after en rises} 6690 60 3 0 0.15 0.15 {}
+T {about 0.3 pf: quiet stays high 0.1 to 0.35 us after en rises} 6690 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6860 0 0 0 {name=M34 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {minimum inverter} 6830 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 7000 0 0 0 {name=M35 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
