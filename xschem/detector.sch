@@ -20,10 +20,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M5 L=0.5 W=180 nf=18 mult=1 ad="'
 T {18 tail fingers of the bias diode, about 240 ua} 810 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=M6 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one tail finger, 15 ua reference for the level and the stretcher} 950 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=M6p L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 0 0 0 {name=M6p L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt diode, long for matching} 1090 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M6q L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {twice m6p, about 33 ua: the level is 33 ua times ra, tracking rf} 1230 60 3 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 0 0 0 {name=M6q L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {five thirds of m6p, about 28 ua: the level is this current times ra, so it tracks rf} 1230 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {level into the inp source while lit is armed} 1370 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=M7b L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -52,7 +52,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3640 0 0 0 {name=M18 L=0.35 W=2 nf=1 mult=1 ad="'
 T {switch, discharges c1 within a chip} 3610 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3780 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pf: with m20 a release of 0.3 to 0.45 us} 3750 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 0 0 0 {name=M20 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3920 0 0 0 {name=M20 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {an eighth of m6p, about 2 ua: slow recharge, tracks vdd over lref} 3890 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4060 0 0 0 {name=M21 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {holds c1 high while not armed} 4030 60 3 0 0.15 0.15 {}

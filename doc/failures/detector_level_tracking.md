@@ -10,6 +10,7 @@ The first draft of the detector (lvt pair of 40 um a side on a 300 uA tail, eigh
 | 2 | pair 60 um, tail 140 um, level steered into the tail while quiet, `thr` at half the supply plus 20 mV | 0.56 / 0.64 / 0.68 | 0.82 / 0.92 / 0.98 |
 | 3 | level as a pfet_01v8 mirror into the `tia_out` side's source, from a 5 um nfet on tail_bias | 0.41 / 0.50 / 0.57 | 1.0 / 1.12 / 1.22 |
 | 4 | pfet_01v8_lvt mirror, reference one 10 um finger of the bias diode, tail 180 um | 0.54 / 0.61 / 0.66 | 0.87 / 0.95 / 1.02 |
+| 5 | mirror ratio 5/3 in place of 2 (try 4 tripped on a ramped burst near 1.35 uA peak-to-peak at tt once its null was removed) | 0.46 / 0.52 / 0.57 | 0.85 / 0.94 / 1.01 |
 
 ## Cause
 
@@ -17,4 +18,4 @@ With `thr` at 0.82 V (V* at ss_cold) the pair's sources sit near 0.16 V, so the 
 
 ## Fix
 
-The level current is sourced from a pfet_01v8_lvt mirror, whose output has a volt of headroom, and is steered into the tail node while `quiet` is high, so the pair current does not change when the level turns on. Its reference is one finger of the bias diode's size. The level still spreads by about plus and minus 10% over the corners, half of it from the bias block's own current (13.6 to 15.3 uA in the tail_bias diode) and the rest from channel-length modulation in the mirrors. The trim step at ff_hot stays 2% above 1 mV.
+The level current is sourced from a pfet_01v8_lvt mirror, whose output has a volt of headroom, and is steered into the tail node while `quiet` is high, so the pair current does not change when the level turns on. Its reference is one finger of the bias diode's size. The level still spreads by about plus and minus 10% over the corners, half of it from the bias block's own current (13.6 to 15.3 uA in the tail_bias diode) and the rest from channel-length modulation in the mirrors. The trim step at ff_hot stays 1% above 1 mV. The figures of try 5 are from the detector bench at each corner, schematic.
