@@ -25,6 +25,10 @@ SECOND_AMPLITUDE = 2e-6
 SECOND_SETTLE = 0.5e-6
 CHANNEL_STOP = SECOND_END + 60e-9
 
+# detector bench: one PRBS7 period about inn, after calibration and the wake delay
+DETECTOR_START = 1.0e-6
+DETECTOR_END = DETECTOR_START + PATTERN_CHIPS * CHIP
+
 # offset bench
 PULSE_WIDTH = 30e-9
 PULSE_PERIOD = 50e-9
@@ -90,6 +94,12 @@ def second_judged():
     first_light = SECOND_START + chips.index(1) * CHIP
     skip = int(round((first_light + SECOND_SETTLE - SECOND_START) / CHIP))
     return chips[skip:], SECOND_START + skip * CHIP
+
+
+def detector_points():
+    """Light chips at +1 and dark chips at -1, resting at 0 before and after the pattern."""
+    levels = [2 * chip - 1 for chip in pattern_chips()]
+    return ramp_points(DETECTOR_START, levels + [0], CHIP)
 
 
 @dataclass(frozen=True)

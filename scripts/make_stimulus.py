@@ -64,8 +64,13 @@ def modes_text():
             + pwl("ven", "en_source", "0", stimulus.en_points(), supply_level) + reset_text())
 
 
+def detector_text():
+    return (HEADER + "\n* pattern, 1 V for a light chip, -1 V for a dark one, 0 before and after\n"
+            + pwl("vpattern", "pattern", "0", stimulus.detector_points()))
+
+
 FILES = {"benches/channel_light.inc": channel_text, "benches/offset_stimulus.inc": offset_text,
-         "benches/modes_stimulus.inc": modes_text}
+         "benches/modes_stimulus.inc": modes_text, "benches/detector_stimulus.inc": detector_text}
 
 
 def main():
