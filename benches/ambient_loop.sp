@@ -22,7 +22,7 @@ cactus-eye ambient_loop: slow loop margin, acquisition at first light, dark curr
 
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 vloop vdd_loop 0 dc {vdd} pwl(0 0 200n {vdd})
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 xloop pd thr_loop tia_out cal hold fast thr tail_bias vdd_loop 0 ambient_loop
 
 * transconductor offset in series with thr, and the loop break for the ac run

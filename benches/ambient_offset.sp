@@ -4,7 +4,7 @@ cactus-eye ambient_offset: balance point of the ambient loop transconductor, and
 
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 
 * inputs at the dark tia level, integrator held mid-range
 * the ac of vthr cancels that of vpd, so thr stays still while pd moves

@@ -4,7 +4,7 @@ decision path transient, post_amp and chip_buffer at 100 Mchip/s
 vdd vdd 0 {vdd}
 vbuf vddb 0 {vdd}
 ibias vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 
 * alternating chips centred on the balance point, 1 ns edges
 * tia_out swings from V* up by amp, thr sits at the middle

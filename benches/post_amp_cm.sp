@@ -3,7 +3,7 @@ post_amp common-mode range, gain and systematic offset
 * supplies and reference
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 
 * inputs through the tia output resistance
 .param vcm=0.8 vdiff=0

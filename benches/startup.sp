@@ -1,7 +1,7 @@
 cactus-eye startup: TIA core from all nodes at 0 V, supply ramp 0 to vdd in 200 ns
 
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 
 * ambient loop, held off and preset while cal is high
 xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd 0 ambient_loop

@@ -1,7 +1,7 @@
 cactus-eye tia_ac: transimpedance of the TIA core, dark, with its loads
 
 vdd vdd 0 {vdd}
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 
 * ambient loop, dark, on its own integrator
 xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd 0 ambient_loop

@@ -1,7 +1,7 @@
 tia_core alone: transimpedance and bandwidth, dark, with the photodiode and its next stages as kit devices
 
 vdd vdd 0 {vdd}
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 
 * bench photodiode, junction 10 um x 10 um beside its 4 pF
 iph pd 0 dc 0 ac 1

@@ -3,7 +3,7 @@ cactus-eye tia_loop: TIA loop gain by double injection, ambient loop held at its
 .param idc=0
 
 vdd vdd 0 {vdd}
-xtia pd fb tia_out vdd 0 tia_core
+xtia pd fb tia_out vdd vdd 0 tia_core
 
 * loop break at the stage 1 gate: series voltage and shunt current injection
 vinj pd fb dc 0 ac 0

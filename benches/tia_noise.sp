@@ -3,7 +3,7 @@ cactus-eye tia_noise: input-referred noise of the TIA core, 100 kHz to 100 MHz
 .options sparse
 
 vdd vdd 0 {vdd}
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 
 * ambient loop, dark, on its own integrator
 xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd 0 ambient_loop

@@ -3,7 +3,7 @@ trim_dac code sweep, balance of the chip_buffer trip at each code
 * supplies and reference
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 
 * inputs at dark V*, through the tia output resistance
 .param vcm=0.8 vdiff=0

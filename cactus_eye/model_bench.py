@@ -275,7 +275,7 @@ xbuf pa_out chips vdd 0 chip_buffer
 cchips chips 0 50f
 xamb pd_held thr in cal hold amb_fast thr tail_bias vdd 0 ambient_loop
 vpd pd_held 0 dc {vstar}
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 iref vdd ibias 20u
 vcal cal_in 0 0
 rcal cal_in cal 50
@@ -300,7 +300,7 @@ KNEE_SWEEPS = 3
 AMBIENT = """
 vdd vdd 0 {{vdd}}
 xamb pd thr pd cal hold amb_fast thr tail_bias vdd 0 ambient_loop
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 iref vdd ibias 20u
 vpd pd 0 dc {vstar}
 vthr thr 0 dc {vstar}
@@ -388,7 +388,7 @@ def decision(bench, vstar):
     circuit_lines = f"""
 vdd vdd 0 {{vdd}}
 ibias vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 vcm cm 0 {vstar}
 vd diff 0 0
 ep dp cm diff 0 0.5

@@ -184,7 +184,7 @@ def bench(corner, load, kind, width):
         "xmean tia_out thr cal vdd 0 mean_detector",
         "xpost tia_out thr pa_out pa_mir tail_bias vdd 0 post_amp",
         "xbuf pa_out chips vdd 0 chip_buffer",
-        "xbias ibias tail_bias dac_bias vdd 0 bias", "cchips chips 0 50f",
+        "xbias ibias tail_bias dac_bias vdd vdd 0 bias", "cchips chips 0 50f",
         "iref vdd ibias 20u", "vcal cal 0 0",
         stage_probe()])
 

@@ -7,8 +7,9 @@ E {}
 C {devices/ipin.sym} 100 -700 0 0 {name=p1 lab=pd}
 C {devices/iopin.sym} 100 -660 0 0 {name=p2 lab=fb}
 C {devices/opin.sym} 100 -620 0 0 {name=p3 lab=tia_out}
-C {devices/iopin.sym} 100 -580 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} 100 -540 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} 100 -580 0 0 {name=p6 lab=en}
+C {devices/iopin.sym} 100 -540 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 100 -500 0 0 {name=p5 lab=vss}
 C {tia_stage.sym} 300 -300 0 0 {name=x1}
 C {devices/lab_pin.sym} 240 -300 0 0 {name=l1 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 360 -300 0 1 {name=l2 sig_type=std_logic lab=n1}
@@ -24,6 +25,9 @@ C {devices/lab_pin.sym} 840 -300 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 960 -300 0 1 {name=l10 sig_type=std_logic lab=tia_out}
 C {devices/lab_pin.sym} 900 -360 3 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -240 1 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 -240 1 0 {name=l45 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 580 -240 1 0 {name=l46 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 880 -240 1 0 {name=l47 sig_type=std_logic lab=en}
 T {three matched stages, a = a1^3} 240 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -900 0 0 {name=R1 W=1.41 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 -930 0 1 {name=l13 sig_type=std_logic lab=rf1}
