@@ -23,19 +23,21 @@ set ylink 4.1
 set ysense 0.8
 set yv [expr {$ptop + 0.475}]
 
-# footers under the row: each stage's sources on a rail of their own at
-# yfoot, vss on the rail at yvss below it
+# each stage's sources on a rail of their own at yfoot, vss on the rail at
+# yvss below it
 set yfoot [expr {$nbot - 0.475}]
 set yvss -3.85
-set wfoot 20
+set wfoot 40
 set nffoot 26
 
 # nfet centred on x with its diffusion bottom on nbot; the sources run down
-# to the stage's footer rail, so the guard ring reaches the footer's guard,
-# which is vss, on li under it
+# to the stage's footer rail, so the guard ring reaches vss on li under it
 proc lower {name type x w nf} {
     device $name $type $x [expr {$::nbot + $w / 2.0 + 0.155}] w $w l 0.35 nf $nf guard 1 botc 0
     rect li [expr {$x - 0.085}] $::yvss [expr {$x + 0.085}] [expr {$::nbot - 0.5}]
+    rect li [expr {$x - 0.2}] [expr {$::yvss - 0.2}] [expr {$x + 0.2}] [expr {$::yvss + 0.2}]
+    rect viali [expr {$x - 0.085}] [expr {$::yvss - 0.085}] [expr {$x + 0.085}] [expr {$::yvss + 0.085}]
+    rect m1 [expr {$x - 0.175}] [expr {$::yvss - 0.175}] [expr {$x + 0.175}] [expr {$::yvss + 0.175}]
     return [expr {$::nbot + $w}]
 }
 
@@ -163,34 +165,6 @@ foreach {name x} [list dp_l -3.7 dp_r [expr {$xlast + 13.83}]] {
 rect nwell -5.3 [expr {$pbot - 1.13}] [expr {$xlast + 15.64}] [expr {$ptop + 0.77}]
 rect m1 -6.8 [expr {$yvss - 0.15}] [expr {$xlast + 17.87}] [expr {$yvss + 0.15}]
 
-# one footer a stage, the same place in each: drains up to the stage's rail on
-# metal2, sources up to vss, gates on the en rail below
-set xfoot 5.2
-set topfoot [expr {$yvss - 0.475}]
-set botfoot [expr {$topfoot - $wfoot}]
-set yen [expr {$botfoot - 0.2975}]
-foreach xs $stages n {1 2 3} {
-    set x [expr {$xs + $xfoot}]
-    rect m1 [expr {$xs - 3.2}] [expr {$yfoot - 0.14}] [expr {$xs + 13.6}] [expr {$yfoot + 0.14}]
-    device foot_$n nfet_01v8 $x [expr {$topfoot - $wfoot / 2.0 - 0.155}] w $wfoot l 0.35 nf $nffoot guard 1 topc 0 viagt 100 viagb 100
-    for {set i 0} {$i <= $nffoot} {incr i} {
-        set xi [expr {$x + ($i - $nffoot / 2.0) * 0.64}]
-        if {$i % 2} {
-            via1 $xi [expr {$topfoot - 0.5}]
-            rect m2 [expr {$xi - 0.13}] [expr {$topfoot - 0.5}] [expr {$xi + 0.13}] $yfoot
-            via1 $xi $yfoot h
-        } else {
-            rect m1 [expr {$xi - 0.115}] $topfoot [expr {$xi + 0.115}] [expr {$topfoot + 0.5}]
-        }
-    }
-    set xg [expr {($nffoot - 1) / 2.0 * 0.64 + 0.2}]
-    rect m1 [expr {$x - $xg}] [expr {$botfoot - 0.435}] [expr {$x + $xg}] [expr {$botfoot - 0.16}]
-    foreach dx {-6.4 0 6.4} {
-        via1 [expr {$x + $dx}] $yen h
-    }
-}
-rect m2 [expr {$xfoot - 8.0}] [expr {$yen - 0.15}] [expr {$xlast + $xfoot + 8.0}] [expr {$yen + 0.15}]
-set yguard [expr {$botfoot - 0.785}]
 rect m1 -5.0 [expr {$ptop + 0.36}] [expr {$xlast + 15.2}] [expr {$ptop + 0.59}]
 
 # rf in equal segments under the row, fb at the top of the first, tia_out at the
@@ -200,8 +174,7 @@ set length 3.9
 set tap 4
 set half [expr {$length / 2.0}]
 set xr 3.5
-set shift 21.5
-set yr [expr {-4.6 - $shift - $half - 2.91}]
+set yr [expr {-4.6 - $half - 2.91}]
 device rf res_high_po_1p41 $xr $yr l $length nx $segments guard 1 viagt 100 viagb 100
 proc segment {i} {
     return [expr {$::xr + ($i - ($::segments - 1) / 2.0) * 1.89}]
@@ -211,7 +184,7 @@ for {set i 0} {$i < $segments - 1} {incr i} {
     rect m1 [expr {[segment $i] - 0.655}] [expr {$y - 0.15}] [expr {[segment [expr {$i + 1}]] + 0.655}] [expr {$y + 0.15}]
 }
 set yend [expr {$yr + $half + 1.85}]
-rect m1 [expr {$xr - 0.2}] [expr {$yr + $half + 2.6}] [expr {$xr + 0.2}] $yguard
+rect m1 [expr {$xr - 0.2}] [expr {$yr + $half + 2.6}] [expr {$xr + 0.2}] $yvss
 set xbody [expr {([segment [expr {$tap - 1}]] + [segment $tap]) / 2.0}]
 set ybody [expr {($tap - 1) % 2 ? $yr + $half + 1.75 : $yr - $half - 1.75}]
 
@@ -224,7 +197,7 @@ set pw_area 65.0
 set wellx [expr {round(sqrt($pw_area) * 50) / 100.0}]
 set welly $wellx
 set xc 26.5
-set yc [expr {-11.5 - $shift}]
+set yc -11.5
 set fw [expr {double($clamp_w) / $clamp_nf}]
 device clamp nfet_01v8_lvt $xc $yc w $fw l 0.35 nf $clamp_nf guard 1 viagt 100 botc 0 viasrc 50 viadrn 50
 set yd [expr {$yc - 0.155}]
@@ -307,6 +280,53 @@ rect m3 [expr {$xv - 0.2}] [expr {$yc + 4.0}] [expr {$xv + 0.2}] $yv
 via2 $xv $yv
 via1 $xv $yv h
 rect m1 [expr {[lindex $stages 2] + 4.9}] [expr {$ptop + 0.36}] [expr {$xv + 0.3}] [expr {$ptop + 0.59}]
+
+# one footer a stage, the same place in each, in a row under rf and the
+# clamp: footers placed between the stages and rf lengthened tia_out's strap
+# to the clamp, whose capacitance cost trough margin. Each stage's rail comes
+# down on metal4; the drains reach a rail of their own on metal2, sources go
+# up to vss and gates to the en rail below
+set xfoot 5.2
+set xstrap 9.68
+set yrail -17.8
+set ytap [expr {$yrail - 0.72}]
+set topfoot [expr {$ytap - 0.475}]
+set botfoot [expr {$topfoot - $wfoot}]
+set yen [expr {$botfoot - 0.2975}]
+rect m1 [expr {$xfoot - 9.0}] [expr {$ytap - 0.15}] [expr {$xlast + $xfoot + 9.0}] [expr {$ytap + 0.15}]
+foreach xs $stages n {1 2 3} {
+    set x [expr {$xs + $xfoot}]
+    rect m1 [expr {$xs - 3.2}] [expr {$yfoot - 0.14}] [expr {$xs + 13.6}] [expr {$yfoot + 0.14}]
+    rect m1 [expr {$x - 8.0}] [expr {$yrail - 0.14}] [expr {$x + 8.0}] [expr {$yrail + 0.14}]
+    set xv4 [expr {$xs + $xstrap}]
+    foreach y [list $yfoot $yrail] {
+        via1 $xv4 $y h
+        via2 $xv4 $y
+        via3 $xv4 $y
+    }
+    rect m4 [expr {$xv4 - 0.25}] $yrail [expr {$xv4 + 0.25}] $yfoot
+    device foot_$n nfet_01v8 $x [expr {$topfoot - $wfoot / 2.0 - 0.155}] w $wfoot l 0.35 nf $nffoot guard 1 topc 0 viagt 100 viagb 100
+    for {set i 0} {$i <= $nffoot} {incr i} {
+        set xi [expr {$x + ($i - $nffoot / 2.0) * 0.64}]
+        if {$i % 2} {
+            via1 $xi [expr {$topfoot - 0.5}]
+            rect m2 [expr {$xi - 0.13}] [expr {$topfoot - 0.5}] [expr {$xi + 0.13}] $yrail
+            via1 $xi $yrail h
+        } else {
+            rect m1 [expr {$xi - 0.115}] $topfoot [expr {$xi + 0.115}] [expr {$topfoot + 0.5}]
+        }
+    }
+    set xg [expr {($nffoot - 1) / 2.0 * 0.64 + 0.2}]
+    rect m1 [expr {$x - $xg}] [expr {$botfoot - 0.435}] [expr {$x + $xg}] [expr {$botfoot - 0.16}]
+    foreach dx {-6.4 0 6.4} {
+        via1 [expr {$x + $dx}] $yen h
+    }
+}
+rect m2 [expr {$xfoot - 8.0}] [expr {$yen - 0.15}] [expr {$xlast + $xfoot + 8.0}] [expr {$yen + 0.15}]
+
+# vss of the footers up the left edge to the row's rail
+rect m1 -6.8 [expr {$ytap - 0.15}] [expr {$xfoot - 9.0}] [expr {$ytap + 0.15}]
+rect m1 -6.8 [expr {$ytap - 0.15}] -6.2 $yvss
 
 # ports and probed nets
 foreach {net layer x y} [list \

@@ -55,9 +55,9 @@ C {devices/lab_pin.sym} 1720 -280 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 -250 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 -220 0 1 {name=l34 sig_type=std_logic lab=out}
 T {trough load: off in the dark, on at the 100 ua trough, where m3 and m4 are off} 1770 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M9 L=0.35 W=520 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=M9 L=0.35 W=1040 nf=26 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l35 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 420 70 0 1 {name=l36 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 420 100 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 130 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {footer, off with en low: 6 mv at ff_hot and 100 ua, and wide because its resistance raises the stage gain and costs trough margin} 470 80 0 0 0.2 0.2 {}
+T {footer, off with en low: 3.2 mv at ff_hot and 100 ua; wide, because its resistance raises the stage gain and costs trough margin} 470 80 0 0 0.2 0.2 {}
