@@ -281,11 +281,11 @@ via2 $xv $yv
 via1 $xv $yv h
 rect m1 [expr {[lindex $stages 2] + 4.9}] [expr {$ptop + 0.36}] [expr {$xv + 0.3}] [expr {$ptop + 0.59}]
 
-# one footer a stage, the same place in each, in a row under rf and the
-# clamp: footers placed between the stages and rf lengthened tia_out's strap
-# to the clamp, whose capacitance cost trough margin. Each stage's rail comes
-# down on metal4; the drains reach a rail of their own on metal2, sources go
-# up to vss and gates to the en rail below
+# footers in a row under rf and the clamp, one under each stage at the same
+# place. Keep them out from between the stages and rf: there they lengthened
+# the tia_out strap to the clamp, and its capacitance cost trough margin.
+# Each stage's rail comes down on metal4, drains reach a rail of their own on
+# metal2, sources go up to vss and gates to the en rail below
 set xfoot 5.2
 set xstrap 9.68
 set yrail -17.8
