@@ -3,7 +3,7 @@ cactus-eye detector: static trip with the level on and off, thr current, and lit
 * supplies and bias
 vdd vdd 0 {vdd}
 iref vdd ibias 20u
-xbias ibias tail_bias dac_bias vdd 0 bias
+xbias ibias tail_bias dac_bias vdd vdd 0 bias
 
 * thr: V* near half the supply, behind the mean detector's 25 kOhm and 10 pF
 vstar star 0 {vdd/2 + 0.02}

@@ -3,7 +3,7 @@ cactus-eye detector_noise: noise at the detector comparator's output, referred t
 .options sparse
 
 vdd vdd 0 {vdd}
-xtia pd pd tia_out vdd 0 tia_core
+xtia pd pd tia_out vdd vdd 0 tia_core
 
 * ambient loop, dark, on its own integrator
 xambient pd thr tia_out cal ambient_hold ambient_fast thr tail_bias vdd 0 ambient_loop
@@ -19,11 +19,8 @@ iref vdd ibias 20u
 vcal cal_in 0 0
 rcal cal_in cal 50
 
-* detector with the level on and its own trim code behind 50 Ohm
-xdet tia_out thr dmir dout detect lit quiet cal en tail_bias vdd 0 detector
-xdtrim dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dmir dout dac_bias vdd 0 trim_dac
-ven en_in 0 {vdd}
-ren en_in en 50
+* the loads' detector, level on, with its own trim code behind 50 Ohm
+xdtrim dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 det_mir det_out dac_bias vdd 0 trim_dac
 vt5 b5 0 0
 vt4 b4 0 0
 vt3 b3 0 0
@@ -36,9 +33,6 @@ rt3 b3 dtrim3 50
 rt2 b2 dtrim2 50
 rt1 b1 dtrim1 50
 rt0 b0 dtrim0 50
-cdetect detect 0 5f
-clit lit 0 50f
-cquiet quiet 0 100f
 
 .control
 op
@@ -51,42 +45,42 @@ let half = high / 2
 * so the code is searched as cal_sar would, to put dout at the first inverter's trip
 alter vt5 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt5 dc = 0
 end
 alter vt4 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt4 dc = 0
 end
 alter vt3 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt3 dc = 0
 end
 alter vt2 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt2 dc = 0
 end
 alter vt1 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt1 dc = 0
 end
 alter vt0 dc = $&high
 op
-if v(xdet.g1) > half
+if v(xdetector.g1) > half
   alter vt0 dc = 0
 end
 op
-print v(dout) v(dmir) v(xdet.g1)
+print v(det_out) v(det_mir) v(xdetector.g1)
 
 ac lin 1 1e6 1e6
-let zt = mag(v(dout))
+let zt = mag(v(det_out))
 set zt_1mhz = "$&zt"
 
-noise v(dout) iph dec 20 1e5 1e8 1
+noise v(det_out) iph dec 20 1e5 1e8 1
 let in_rms_na = 1e9 * onoise_total / $zt_1mhz
 echo "in_rms_na = $&in_rms_na"
 rusage time

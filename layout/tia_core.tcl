@@ -23,9 +23,21 @@ set ylink 4.1
 set ysense 0.8
 set yv [expr {$ptop + 0.475}]
 
-# nfet centred on x with its diffusion bottom on nbot
+# each stage's sources on a rail of their own at yfoot, vss on the rail at
+# yvss below it
+set yfoot [expr {$nbot - 0.475}]
+set yvss -3.85
+set wfoot 40
+set nffoot 26
+
+# nfet centred on x with its diffusion bottom on nbot; the sources run down
+# to the stage's footer rail, so the guard ring reaches vss on li under it
 proc lower {name type x w nf} {
-    device $name $type $x [expr {$::nbot + $w / 2.0 + 0.155}] w $w l 0.35 nf $nf guard 1 botc 0 viagb 100
+    device $name $type $x [expr {$::nbot + $w / 2.0 + 0.155}] w $w l 0.35 nf $nf guard 1 botc 0
+    rect li [expr {$x - 0.085}] $::yvss [expr {$x + 0.085}] [expr {$::nbot - 0.5}]
+    rect li [expr {$x - 0.2}] [expr {$::yvss - 0.2}] [expr {$x + 0.2}] [expr {$::yvss + 0.2}]
+    rect viali [expr {$x - 0.085}] [expr {$::yvss - 0.085}] [expr {$x + 0.085}] [expr {$::yvss + 0.085}]
+    rect m1 [expr {$x - 0.175}] [expr {$::yvss - 0.175}] [expr {$x + 0.175}] [expr {$::yvss + 0.175}]
     return [expr {$::nbot + $w}]
 }
 
@@ -144,13 +156,15 @@ set xlast [lindex $stages 2]
 foreach {name x} [list dn_l -5.5 dn_r [expr {$xlast + 16.53}]] {
     lower $name nfet_01v8 $x 5 2
     rect m1 [expr {$x - 0.76}] [expr {$nbot - 0.5}] [expr {$x + 0.76}] [expr {$nbot + 5.435}]
+    rect m1 [expr {$x - 0.76}] [expr {$yvss - 0.15}] [expr {$x + 0.76}] [expr {$nbot - 0.36}]
 }
 foreach {name x} [list dp_l -3.7 dp_r [expr {$xlast + 13.83}]] {
     device $name pfet_01v8_lvt $x $yp w $w2 l 0.35 nf 2 guard 1 topc 0 viagt 100
     rect m1 [expr {$x - 0.76}] [expr {$pbot - 0.435}] [expr {$x + 0.76}] [expr {$ptop + 0.5}]
 }
 rect nwell -5.3 [expr {$pbot - 1.13}] [expr {$xlast + 15.64}] [expr {$ptop + 0.77}]
-rect m1 -6.8 [expr {$nbot - 0.59}] [expr {$xlast + 17.87}] [expr {$nbot - 0.36}]
+rect m1 -6.8 [expr {$yvss - 0.15}] [expr {$xlast + 17.87}] [expr {$yvss + 0.15}]
+
 rect m1 -5.0 [expr {$ptop + 0.36}] [expr {$xlast + 15.2}] [expr {$ptop + 0.59}]
 
 # rf in equal segments under the row, fb at the top of the first, tia_out at the
@@ -170,7 +184,7 @@ for {set i 0} {$i < $segments - 1} {incr i} {
     rect m1 [expr {[segment $i] - 0.655}] [expr {$y - 0.15}] [expr {[segment [expr {$i + 1}]] + 0.655}] [expr {$y + 0.15}]
 }
 set yend [expr {$yr + $half + 1.85}]
-rect m1 [expr {$xr - 0.2}] [expr {$yr + $half + 2.6}] [expr {$xr + 0.2}] [expr {$nbot - 0.4}]
+rect m1 [expr {$xr - 0.2}] [expr {$yr + $half + 2.6}] [expr {$xr + 0.2}] $yvss
 set xbody [expr {([segment [expr {$tap - 1}]] + [segment $tap]) / 2.0}]
 set ybody [expr {($tap - 1) % 2 ? $yr + $half + 1.75 : $yr - $half - 1.75}]
 
@@ -267,11 +281,58 @@ via2 $xv $yv
 via1 $xv $yv h
 rect m1 [expr {[lindex $stages 2] + 4.9}] [expr {$ptop + 0.36}] [expr {$xv + 0.3}] [expr {$ptop + 0.59}]
 
+# footers in a row under rf and the clamp, one under each stage at the same
+# place. Keep them out from between the stages and rf: there they lengthened
+# the tia_out strap to the clamp, and its capacitance cost trough margin.
+# Each stage's rail comes down on metal4, drains reach a rail of their own on
+# metal2, sources go up to vss and gates to the en rail below
+set xfoot 5.2
+set xstrap 9.68
+set yrail -17.8
+set ytap [expr {$yrail - 0.72}]
+set topfoot [expr {$ytap - 0.475}]
+set botfoot [expr {$topfoot - $wfoot}]
+set yen [expr {$botfoot - 0.2975}]
+rect m1 [expr {$xfoot - 9.0}] [expr {$ytap - 0.15}] [expr {$xlast + $xfoot + 9.0}] [expr {$ytap + 0.15}]
+foreach xs $stages n {1 2 3} {
+    set x [expr {$xs + $xfoot}]
+    rect m1 [expr {$xs - 3.2}] [expr {$yfoot - 0.14}] [expr {$xs + 13.6}] [expr {$yfoot + 0.14}]
+    rect m1 [expr {$x - 8.0}] [expr {$yrail - 0.14}] [expr {$x + 8.0}] [expr {$yrail + 0.14}]
+    set xv4 [expr {$xs + $xstrap}]
+    foreach y [list $yfoot $yrail] {
+        via1 $xv4 $y h
+        via2 $xv4 $y
+        via3 $xv4 $y
+    }
+    rect m4 [expr {$xv4 - 0.25}] $yrail [expr {$xv4 + 0.25}] $yfoot
+    device foot_$n nfet_01v8 $x [expr {$topfoot - $wfoot / 2.0 - 0.155}] w $wfoot l 0.35 nf $nffoot guard 1 topc 0 viagt 100 viagb 100
+    for {set i 0} {$i <= $nffoot} {incr i} {
+        set xi [expr {$x + ($i - $nffoot / 2.0) * 0.64}]
+        if {$i % 2} {
+            via1 $xi [expr {$topfoot - 0.5}]
+            rect m2 [expr {$xi - 0.13}] [expr {$topfoot - 0.5}] [expr {$xi + 0.13}] $yrail
+            via1 $xi $yrail h
+        } else {
+            rect m1 [expr {$xi - 0.115}] $topfoot [expr {$xi + 0.115}] [expr {$topfoot + 0.5}]
+        }
+    }
+    set xg [expr {($nffoot - 1) / 2.0 * 0.64 + 0.2}]
+    rect m1 [expr {$x - $xg}] [expr {$botfoot - 0.435}] [expr {$x + $xg}] [expr {$botfoot - 0.16}]
+    foreach dx {-6.4 0 6.4} {
+        via1 [expr {$x + $dx}] $yen h
+    }
+}
+rect m2 [expr {$xfoot - 8.0}] [expr {$yen - 0.15}] [expr {$xlast + $xfoot + 8.0}] [expr {$yen + 0.15}]
+
+# vss of the footers up the left edge to the row's rail
+rect m1 -6.8 [expr {$ytap - 0.15}] [expr {$xfoot - 9.0}] [expr {$ytap + 0.15}]
+rect m1 -6.8 [expr {$ytap - 0.15}] -6.2 $yvss
+
 # ports and probed nets
 foreach {net layer x y} [list \
         pd m1 -1.7 $ylink  fb m2 $xfb $yfb  tia_out m3 $xo3 2.0 \
         n1 m3 0.6 2.0  n2 m3 [expr {$pitch + 0.6}] 2.0  body m3 [expr {$xbody + 2.0}] $ybody \
-        vdd m1 -4.8 $yv  vss m1 -6.6 [expr {$nbot - 0.475}]] {
+        vdd m1 -4.8 $yv  vss m1 -6.6 $yvss  en m2 [expr {$xfoot - 7.5}] $yen] {
     box ${x}um ${y}um ${x}um ${y}um
     label $net c $layer
 }

@@ -2,7 +2,7 @@
 + cal en chips dec lit detect
 
 * front end
-xtia pd pd tia_out vdd vss tia_core
+xtia pd pd tia_out en vdd vss tia_core
 xmean tia_out thr quiet vdd vss mean_detector
 xambient pd thr tia_out quiet ambient_hold ambient_fast thr tail_bias vdd vss ambient_loop
 
@@ -10,7 +10,7 @@ xambient pd thr tia_out quiet ambient_hold ambient_fast thr tail_bias vdd vss am
 xpost tia_out thr pa_out mir tail_bias vdd vss post_amp
 xtrim trim5 trim4 trim3 trim2 trim1 trim0 mir pa_out dac_bias vdd vss trim_dac
 xbuf pa_out lit en dec chips vdd vss chip_buffer
-xbias ibias tail_bias dac_bias vdd vss bias
+xbias ibias tail_bias dac_bias en vdd vss bias
 
 * light detect and squelch
 xdetector tia_out thr dmir dout detect lit quiet cal en tail_bias vdd vss detector
