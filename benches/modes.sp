@@ -39,7 +39,8 @@ asar [clk_d rst_n_d cal_en_d decision_d detect_d en_d]
 aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d]
 + [trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal done on] to_analog
 
-.options reltol=1e-3
+* gear, since the trapezoidal method rings on the shutdown current and reads it negative
+.options reltol=1e-3 method=gear
 
 .control
 set filetype=binary
