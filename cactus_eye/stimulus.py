@@ -234,7 +234,7 @@ WAKE_LIGHT_END = WAKE_LIGHT_START + WAKE_LIGHT_CHIPS * CHIP
 EN_FALL = WAKE_LIGHT_END
 DARK_WAKE = EN_FALL + 0.3e-6
 # lit falls through the stretcher, a few tens of nanoseconds after en
-GATE_DELAY = 30e-9
+GATE_DELAY = 50e-9
 
 
 def wake_chips():

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair like post_amp's, 21 um2 a side: its gm keeps the trim step near 1 mv} -30 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 0 {name=M2 L=0.35 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 10.5 um2 a side: half the width the trim step alone asks, since its gate load on tia_out costs the ss_cold trough margin} -30 60 3 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 0 {name=M2 L=0.35 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {matches m1, common-centroid with it} 110 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 0 0 0 {name=M3 L=0.8 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt mirror of post_amp's density, so dout balances near the first inverter trip} 250 60 3 0 0.15 0.15 {}
@@ -28,8 +28,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M7 L=0.35 W=2 nf=1 mult=1 ad="'i
 T {level into the inp source while lit is armed} 1370 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=M7b L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {level into the tail while quiet, so the pair current does not step} 1510 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M8 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds dout low in shutdown, so the first inverter draws no current} 1650 60 3 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 2 1 {name=M8 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 0 0 0 {name=l_m8g sig_type=std_logic lab=en}
+C {lab_pin.sym} 1700 30 2 0 {name=l_m8s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 2 0 {name=l_m8b sig_type=std_logic lab=vdd}
+T {holds dout high in shutdown, where tia_out and thr float up and a pull-down would draw current through the pair} 1650 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M9 L=4 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {long, as the chip buffer's first inverter} 2070 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=M10 L=0.8 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -82,8 +85,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 6300 0 0 0 {name=M31 L=0.35 W=0.84 nf=1 mult=1 ad
 T {minimum inverter} 6270 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6440 0 0 0 {name=M32 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {fast pull-down: quiet rises at once with en} 6410 60 3 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6580 0 0 0 {name=M33 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {slow pull-up, l 8 um} 6550 60 3 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6580 0 0 0 {name=M33 L=12 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {slow pull-up, l 12 um, so quiet holds thr on tia_out until it has settled after a wake} 6550 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6720 0 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {about 0.3 pf: quiet stays high 0.1 to 0.35 us after en rises} 6690 60 3 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6860 0 0 0 {name=M34 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -193,8 +196,6 @@ N 1380 0 1360 0 {lab=quiet_b}
 N 1420 0 1440 0 {lab=vss}
 N 1520 0 1500 0 {lab=quiet}
 N 1560 0 1580 0 {lab=vss}
-N 1660 0 1640 0 {lab=en_b}
-N 1700 0 1720 0 {lab=vss}
 N 2080 0 2060 0 {lab=dout}
 N 2120 0 2140 0 {lab=vss}
 N 2220 0 2200 0 {lab=dout}
@@ -462,7 +463,6 @@ N 1000 30 1000 800 {lab=vss}
 N 1020 0 1020 800 {lab=vss}
 N 1440 0 1440 800 {lab=vss}
 N 1580 0 1580 800 {lab=vss}
-N 1700 30 1700 800 {lab=vss}
 N 1720 0 1720 800 {lab=vss}
 N 2120 30 2120 800 {lab=vss}
 N 2140 0 2140 800 {lab=vss}
@@ -618,7 +618,6 @@ N -1260 920 1360 920 {lab=quiet_b}
 N 1360 920 8420 920 {lab=quiet_b}
 N 8420 920 8500 920 {lab=quiet_b}
 N 8500 920 8640 920 {lab=quiet_b}
-N 1640 0 1640 940 {lab=en_b}
 N 6180 -30 6180 -440 {lab=en_b}
 N 6320 30 6320 940 {lab=en_b}
 N 6400 0 6400 940 {lab=en_b}
