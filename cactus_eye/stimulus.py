@@ -225,11 +225,12 @@ def cal_en_points():
     return step_points([(0.0, 1), (POWER_DOWN + 0.5e-6, 0)], CLOCK_EDGE)
 
 
-# modes bench: en low from power-up to 1 us after done, a wake into light, a second shutdown and a dark wake
+# modes bench: en low from power-up to 1 us after done, a wake into light, a second shutdown and a dark wake;
+# the light starts after the shutdown current is read, which is a dark figure
 DONE = 2.65e-6
 EN_RISE = DONE + 1.1e-6
-WAKE_LIGHT_START = EN_RISE - 0.5e-6
-WAKE_LIGHT_CHIPS = 200
+WAKE_LIGHT_START = EN_RISE - 60e-9
+WAKE_LIGHT_CHIPS = 156
 WAKE_LIGHT_END = WAKE_LIGHT_START + WAKE_LIGHT_CHIPS * CHIP
 EN_FALL = WAKE_LIGHT_END
 DARK_WAKE = EN_FALL + 0.3e-6

@@ -252,3 +252,81 @@ The channel's waveforms at the third round's landing showed a 70 uA overshoot of
 Two minor points were taken too. The sensitivity behind the post-amplifier's pole only just meets the stretch limit once the calibrated offset is in the decision, so the budget is the stretch limit itself. The decision-point definition was judged a fair reading of the chip error rate.
 
 Three choices made while building this round depart from the plan and go to the next review. The 150 to 200 ns gate that pulls ``thr`` toward ``tia_out`` while the fast path acts sits in ambient_loop beside the one-shot that drives it (port ``thr_fg``), not in mean_detector, so the drawn mean detector is unchanged. The offset bench's first test pulse comes 250 ns after ``done``, not at ``done``, because the chain settles from the release of ``cal`` within about 100 ns and a pulse in that time was read as moving an output whose rest state was still changing (offset bench, tt, one sample of five). At the ff_cold_low crossing the output still changed state 240 ns after ``done``, where the calibration had left it within a few nanoamperes of its decision (doc/failures/offset_rest_at_the_decision.md). The Verilog-A model leaves the fast path out, since a one-shot with a latch and a dark timer can't be written for OpenVAF, so the model acquires with its slow loop alone and acquisition is judged on transistors only.
+
+Fifth and sixth rounds: modes
+-----------------------------
+
+In the dark after calibration the decision rested on its own threshold, so ``chips`` would toggle on the front end's noise between packets, and nothing turned the channel off. The plan's Modes section (shutdown, light detect and squelch, and at first a trip at the packet's end) was given to one reviewer, and after two-packet runs of the landed design dropped the trip, its revision to another. Both worked the cases by hand and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 28 14 6
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 28
+     - Every offset run. The test pulses after ``done`` lie below any allowed detector level, so a squelched ``chips`` never moves, and the raw phase would read the detector.
+     - breaks offset_cal on every sample and falsifies offset_raw
+     - The decision ahead of the squelch is a port, ``dec``. cal_sar and the offset bench read it.
+     - offset (every corner), logic
+     - covered: see the closing run in the datasheet
+   * - 29
+     - End of a packet at 30 or 100 uA. The source still carries the mean, only the slow loop unwinds it, and ``tia_out`` climbs back ahead of ``thr``, holding ``chips`` high and spoiling a second packet.
+     - first judged not reproduced; reproduced here at 100 uA
+     - No trip at the packet's end is built. The squelch holds ``chips`` low once ``lit`` falls.
+     - packet_end_chips_low and second_packet (channel)
+     - open: at tt and 100 uA the source falls from about 32 uA to 2 uA over 0.6 us after the last light, ``tia_out`` undershoots to 0.62 V, and once it recovers it runs 20 to 30 mV above ``thr`` for over a microsecond, so ``lit`` fires again 0.3 us after it fell and the 2 uA packet 1 us later has 25 chip errors (doc/failures/packet_end_strong_light.md)
+   * - 30
+     - ``en`` low, then high with 2 uA present, or a dark wake. ``thr`` drifts off V* while the stages are off and needs 2 to 3 us to return.
+     - breaks the 1 us wake; a dark wake raises ``lit``
+     - The mean detector's gate is closed while ``en`` is low and for about 0.2 us after it rises (``quiet`` from the detector), ``chips`` and ``lit`` are held low, and the ambient loop is preset and re-armed by the same signal.
+     - wake and modes_outputs_low (modes)
+     - covered where the modes rows are met; the first cut held ``quiet`` for 108 ns at ff_hot and ``lit`` rose at the dark wake (doc/failures/detector_quiet_wake.md)
+   * - 31
+     - Power-up with ``en`` low and light present when ``en`` first rises. A search that waits for ``en`` runs in light.
+     - breaks offset_cal and the 2 uA chips until the next power cycle
+     - ``on`` is ``cal`` or ``en``, so the search runs at power-up whatever ``en`` is and never again.
+     - logic (``en`` low through reset, toggled during the search and after ``done``); modes (``en`` low from power-up)
+     - covered
+   * - 32
+     - A level made of DAC steps. One step is 57 to 90 nA at the input over the corners, so no count meets both the 7 sigma and the 1.5 uA rows.
+     - no step count meets both rows
+     - The level is a current through res_high_po segments cut like Rf's, inside the comparator, so it tracks the transimpedance. The detector's DAC only nulls it.
+     - detector_level (offset, 30 samples at each corner), detector_noise, detector_static_level
+     - covered where the rows are met
+   * - 33
+     - A level current through a resistor in the ``thr`` leg returns through Rm and lifts ``thr`` by about 12 mV after a search that never saw it.
+     - breaks offset_cal on every sample
+     - The level current enters the source of the ``tia_out`` device and leaves through the tail, so ``thr`` meets only a gate.
+     - detector_thr_current (detector)
+     - covered: 0 nA
+   * - 34
+     - ``dtrim`` moved by a fixed step count to the level, and the offset bench judged ``chips``.
+     - breaks the level row and every offset figure
+     - ``dtrim`` holds the detector's own null, frozen at ``done``. The offset bench reads ``dec``.
+     - offset, logic
+     - covered
+   * - 35
+     - The search's trials charge the stretcher, and a shutdown in light leaves it charged.
+     - ``lit`` high at ``done`` and at a dark wake
+     - The stretcher is held discharged while ``quiet`` is high.
+     - idle_outputs_low (channel), modes_outputs_low (modes)
+     - covered where the rows are met
+   * - 36
+     - A modes bench of short packets cannot judge a second packet or a settled source, and the detector ramp in every offset run breaks the CPU budget.
+     - rows unverified, CPU budget broken
+     - The packet-end and second-packet rows are read in the channel bench, the modes bench keeps shutdown and wake within 6 us, one burst a calibrated offset run.
+     - CPU time per bench in the closing run
+     - open: the detector doubles the cost of every lit microsecond of a channel run (doc/failures/detector_simulation_cost.md), and the spec's analysis time exceeds 100 CPU minutes
+   * - 37
+     - A sample whose level is 0.5 uA peak-to-peak meets a 0.5 to 1.5 uA row and a 7 sigma row judged on the nominal path, yet fires thousands of times a second.
+     - the squelch fails on samples that the rows accept
+     - The level row is 0.85 to 1.5 uA peak-to-peak in every sample, and the detector path's noise is at most 60 nA rms.
+     - detector_level, detector_noise
+     - covered where the rows are met
+
+The offset bench's burst that gives the detector level is drawn and sourced about zero mean, not as light. A burst of light lifts its own mean, which ``thr`` follows a Rm Cm late, and a 1 us ramp would read the level about 0.4 uA low. The pulses before it are bipolar in the same way.
