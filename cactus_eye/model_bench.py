@@ -414,8 +414,9 @@ cload chips 0 50f
         for name in codes:
             sweep = bench.columns(f"decision_{stage}_{name}.txt", ("difference", "chips"))
             results[name] = (sweep["difference"], sweep["chips"])
-            centre = model_fit.crossing(*results[name], half)
-            windows[name] = (centre - 1e-3, centre + 1e-3, 10e-6)
+            # the chain swings rail to rail within one coarse step, so the fine sweep spans that step
+            k, difference, _ = model_fit.bracket(*results[name], half)
+            windows[name] = (difference[k], difference[k + 1], 10e-6)
 
     # small-signal bandwidth of the post-amplifier with its load, at the balance point of the reset code
     balance = model_fit.crossing(*results["reset"], half)

@@ -303,14 +303,19 @@ def off_clamp(hold, current, largest):
     return tuple(float(value) for value in fit.clamp)
 
 
-def crossing(x, y, level):
-    """First x at which y crosses level, linearly interpolated."""
+def bracket(x, y, level):
+    """Index of the first sample after which y crosses level, with x, and y less level, as arrays."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float) - level
     index = np.flatnonzero(np.sign(y[1:]) != np.sign(y[:-1]))
     if not len(index):
         raise FitError(f"the curve never crosses {level:.4g}")
-    k = index[0]
+    return index[0], x, y
+
+
+def crossing(x, y, level):
+    """First x at which y crosses level, linearly interpolated."""
+    k, x, y = bracket(x, y, level)
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 

@@ -1,20 +1,22 @@
 # cactus-eye
 
-cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. A photocurrent of 2 to 100 uA peak-to-peak is drawn out of `pd`, and rail-to-rail Manchester chips leave at `chips` at 100 Mchip/s. A three-stage inverter transimpedance amplifier (80 dBOhm) converts the current to a voltage, a mean detector derives the decision threshold, and a five-transistor post-amplifier with an inverter buffer makes the decision. A 6-bit trim DAC nulls the decision offset, and its code is set at power-up by a successive-approximation controller in SystemVerilog. A slow ambient loop sources the mean photocurrent back into `pd`, so the TIA sees only the signal's swing about its mean.
+cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. A photocurrent of 2 to 100 uA peak-to-peak is drawn out of `pd`, and rail-to-rail Manchester chips leave at `chips` at 100 Mchip/s. A three-stage inverter transimpedance amplifier (80 dBOhm) converts the current to a voltage, a mean detector derives the decision threshold, and a five-transistor post-amplifier with an inverter buffer makes the decision. A 6-bit trim DAC nulls the decision offset, and its code is set at power-up by a successive-approximation controller in SystemVerilog. A slow ambient loop sources the mean photocurrent back into `pd`, so the TIA sees only the signal's swing about its mean. A detector raises `lit` while a signal is present, `chips` is held low without it, and `en` shuts the channel down. The decision ahead of that squelch leaves on `dec`.
 
 ```
-                 ibias
-                   |
-                 [bias]------------------+-----------------+
-                   | tail_bias           | dac_bias        |
- pd --+--[tia_core]--tia_out--+--[post_amp]--pa_out--[chip_buffer]-- chips
-      |   Rf || clamp, Cf     |    +    -   mir/out                 |
-  photodiode                  |         |      ^                     |
-  (bench)                     +--[mean_detector]--thr               |
-      ^                            ^ cal  |  [trim_dac]<--trim[5:0]  |
-      |                            |      |     ^                    |
-      +--[ambient_loop]<-----------+------+     +-----[cal_sar]<-----+
-         source into pd, off while cal            clk, rst_n, cal_en
+                 ibias        en
+                   |           |
+                 [bias]--------+-----------+-----------------+
+                   | tail_bias             | dac_bias        |
+ pd --+--[tia_core]--tia_out--+--[post_amp]--pa_out--[chip_buffer]--+-- dec
+      |   Rf || clamp, Cf     |    +    -   mir/out      |  gate    +-- chips
+  photodiode  footers on en   |         |      ^          lit, en
+  (bench)                     +--[mean_detector]--thr     |
+      ^                       |    ^ quiet |  [trim_dac]<--trim[5:0]
+      |                       +----|-------+--[detector]--+---------- lit, detect
+      |                            |       |   [trim_dac]<--dtrim[5:0]
+      +--[ambient_loop]<-----------+-------+        ^
+         source into pd, preset while quiet         +--[cal_sar]<--- dec, detect, en
+                                                clk, rst_n, cal_en --> trim, dtrim, cal, done, on
 ```
 
 ## Results

@@ -10,21 +10,30 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 |---|---|---|
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | substrate and MIM bottom plates |
-| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.82 V at ss_cold, 0.92 V at tt, 1.02 V at ff_hot, startup bench in the CI run, extracted core, other blocks schematic) |
+| pd | input | photodiode cathode. Photocurrent is drawn out of this node, which rests near V* (0.82 V at ss_cold, 0.92 V at tt, 1.02 V at ff_hot, startup bench in the CI run at 8500dd7, extracted core, other blocks schematic) |
 | ibias | input | reference current, 20 uA into the pin |
-| trim5 to trim0 | input | trim code, MSB first, from cal_sar |
+| trim5 to trim0 | input | the decision's trim code, MSB first, from cal_sar |
+| dtrim5 to dtrim0 | input | the detector's trim code, MSB first, from cal_sar |
 | cal | input | high while calibrating, from cal_sar |
-| chips | output | high while the light exceeds the threshold, for a load of 50 fF |
+| en | input | high for on, from cal_sar's `on`. Low shuts the channel down and keeps both codes |
+| chips | output | `dec` gated by `lit` and `en`, for a load of 50 fF. Low in the dark, during calibration and in shutdown |
+| dec | output | the decision ahead of the squelch, for cal_sar and production test |
+| lit | output | high while a signal is present, for a load of 50 fF |
+| detect | output | the detector's comparison ahead of its stretcher, for cal_sar |
 
 | cal_sar pin | Direction | Description |
 |---|---|---|
 | clk | input | 10 MHz |
 | rst_n | input | asynchronous reset, low until 200 ns after the supply reaches 95% |
-| cal_en | input | high runs the search. Low leaves the code at 100000 |
-| decision | input | `chips`, synchronised by two flops |
+| cal_en | input | high runs the search. Low leaves both codes at 100000 |
+| decision | input | `dec`, synchronised by two flops |
+| detect | input | the channel's `detect`, synchronised by two flops of its own and read in the same cycles |
+| en | input | the chip's enable, high for on |
 | trim[5:0] | output | 100000 in reset, the calibrated code after `done` |
+| dtrim[5:0] | output | 100000 in reset, the detector's null after `done` |
 | cal | output | high in reset and during the search |
-| done | output | high once the code is frozen |
+| done | output | high once the codes are frozen |
+| on | output | `cal` or `en`: high in reset and during the search, then equal to `en`. Drives the channel's `en` |
 
 ## Normal operation
 
