@@ -21,35 +21,47 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit 8500dd7 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 1010 s wall, 107.8 CPU minutes), unless its bench names signoff/crossings.toml. The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. signoff's table calls each of these rows "met on the schematic", since a block of each bench is not drawn yet, so the source column says "extracted core, other blocks schematic" until every block of a bench is drawn. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
+Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit RUN (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), unless its bench names signoff/crossings.toml. The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. signoff's table calls each of these rows "met on the schematic", since a block of each bench is not drawn yet, so the source column says "extracted core, other blocks schematic" until every block of a bench is drawn. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.22 | 79.99 | 78.15 | tia_ac | extracted core, other blocks schematic |
-| -3 dB bandwidth (MHz) | at least 80 | 116.4 | 88.7 | 125.8 | tia_ac | extracted core, other blocks schematic |
-| phase margin, worst of 0, 25, 50 and 100 uA, peak, trough and dark (deg) | at least 45 | 83.6 | 56.5 | 86.4 | tia_loop | extracted core, other blocks schematic |
-| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 40.0 | 37.9 | 41.9 | tia_noise | extracted core, other blocks schematic, .noise |
-| start-up settling (ns) | at most 300 | 17.4 | 31.4 | 15.3 | startup | extracted core, other blocks schematic |
+| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.22 | 79.99 | 78.16 | tia_ac | extracted core, other blocks schematic |
+| -3 dB bandwidth (MHz) | at least 80 | 118.5 | 90.5 | 128.0 | tia_ac | extracted core, other blocks schematic |
+| phase margin, worst of 0, 25, 50 and 100 uA, peak, trough and dark (deg) | at least 45 | 82.7 | 53.8 | 85.3 | tia_loop | extracted core, other blocks schematic |
+| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 40.1 | 38.2 | 42.0 | tia_noise | extracted core, other blocks schematic, .noise |
+| start-up settling (ns) | at most 300 | 17.6 | 31.1 | 15.3 | startup | extracted core, other blocks schematic |
 | chip errors at 2 / 30 / 100 uA | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | channel, cal_sar acting | extracted core, other blocks schematic |
-| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 0.02 / 2.77 / 5.44 | 0.10 / 0.86 / 7.25 | 1.06 / 3.53 / 3.38 | channel, cal_sar acting | extracted core, other blocks schematic |
+| duty-cycle distortion at 2 / 30 / 100 uA (%) | at most 15 | 0.09 / 3.03 / 4.86 | 0.36 / 1.12 / 6.31 | 0.81 / 3.64 / 3.18 | channel, cal_sar acting | extracted core, other blocks schematic |
 | acquisition time after the first light at 2 / 30 / 100 uA (us) | at most 1.5 (project row) | 0.13 / 0.07 / 0.07 | 0.23 / 0.11 / 0.09 | 0.09 / 0.05 / 0.05 | channel, cal_sar acting | extracted core, other blocks schematic |
-| power at 2 / 100 uA (mW) | at most 14 at tt | 6.34 / 6.64 | | | channel | extracted core, other blocks schematic |
+| power at 2 / 100 uA (mW) | at most 14 at tt | 6.90 / 7.17 | | | channel | extracted core, other blocks schematic |
 | calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | 2.46 | 2.46 | channel | extracted core, other blocks schematic |
-| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.08 | 0.06 | 0.11 | offset | extracted core, other blocks schematic |
-| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.20 | | | offset | extracted core, other blocks schematic |
-| ambient settling after the first light, 2 to 100 uA, offset at plus and minus 3 sigma (us) | at most 5 (project row) | 3.54 | 3.42 | 3.66 | ambient_loop | extracted core, loop schematic |
-| acquisition undershoot of the mean of `tia_out` (% of its first step) | at most 20 (project row) | 0.61 | 10.77 | 0.54 | ambient_loop | extracted core, loop schematic |
-| hand-over step of the source when the fast path stops (% of the mean photocurrent) | at most 10 (project row) | 3.90 | 3.97 | 6.82 | ambient_loop | extracted core, loop schematic |
-| firings of the fast path after its first end | 0 (project row) | 0 | 0 | 0 | ambient_loop | extracted core, loop schematic |
-| model bandwidth error against the transistors (%) | at most 10 | 0.02 | 0.53 | 0.23 | model | model |
+| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.08 | 0.07 | 0.13 | offset, on `dec` | extracted core, other blocks schematic |
+| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.26 | | | offset, on `dec` | extracted core, other blocks schematic |
+| `lit` high after the first light at 2 / 30 / 100 uA (us) | at most 0.3 (project row) | 0.019 / 0.017 / 0.016 | 0.022 / 0.019 / 0.019 | 0.018 / 0.016 / 0.015 | channel | extracted core, other blocks schematic |
+| `lit` low after the last light at 2 / 30 / 100 uA (us) | 0.2 to 1 (project row) | 0.38 / 0.38 / 0.38 | 0.48 / 0.48 / 0.48 | 0.31 / 0.31 / 0.31 | channel | extracted core, other blocks schematic |
+| `chips` and `lit` high from `done` to the first light (ns) | 0 (project row) | 0 | 0 | 0 | channel | extracted core, other blocks schematic |
+| `chips` high after `lit` falls, packet at 2 / 30 / 100 uA (ns) | 0 (project row) | 0 / 0 / 350 | 0 / 0 / 293 | 0 / 0 / 403 | channel | extracted core, other blocks schematic |
+| chip errors of a 2 uA packet 1 us after one at 2 / 30 / 100 uA | 0 (project row) | 0 / 19 / 25 | 0 / 23 / 25 | 0 / 1 / 25 | channel | extracted core, other blocks schematic |
+| detector level on a ramped burst, 30 samples (uA peak-to-peak) | 0.85 to 1.5 (project row) | 0.92 to 1.35 | 0.94 to 1.35 | 0.99 to 1.47 | offset | extracted core, other blocks schematic |
+| detector path noise, 100 kHz to 100 MHz (nA rms) | at most 60 (project row) | 29.1 | 27.7 | 31.6 | detector_noise | extracted core, other blocks schematic, .noise |
+| current into `vdd` with `en` low, 1 us after `done` (uA) | at most 1 at tt, 10 at ff_hot (project rows) | 1.05 | 1.23 | 7.84 | modes | extracted core, other blocks schematic |
+| every chip correct after `en` rises into 2 or 100 uA (us) | at most 1 (project row) | 0.28 | 0.52 | 0.18 | modes | extracted core, other blocks schematic |
+| `chips` and `lit` high in shutdown and after a dark wake (ns) | 0 (project row) | 0 | 0 | 0 | modes | extracted core, other blocks schematic |
+| ambient settling after the first light, 2 to 100 uA, offset at plus and minus 3 sigma (us) | at most 5 (project row) | 3.66 | 3.54 | 3.66 | ambient_loop | extracted core, loop schematic |
+| acquisition undershoot of the mean of `tia_out` (% of its first step) | at most 20 (project row) | 1.50 | 10.53 | 0.46 | ambient_loop | extracted core, loop schematic |
+| hand-over step of the source when the fast path stops (% of the mean photocurrent) | at most 10 (project row) | 4.04 | 3.88 | 6.18 | ambient_loop | extracted core, loop schematic |
+| firings of the fast path after its first end | 0 (project row) | 0 | 0 | 1 | ambient_loop | extracted core, loop schematic |
+| model bandwidth error against the transistors (%) | at most 10 | 0.22 | 0.76 | 0.07 | model | model |
 | sensitivity for a 1e-9 chip error rate at the decision (uA) | at most 1 (stretch) | 0.70 | 0.73 | 0.73 | model | model, .noise |
-| failed checks of the SAR bench, of 7750 | 0 | 0 | | | logic | RTL, Icarus |
+| failed checks of the SAR bench, of 15650 | 0 | 0 | | | logic | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL, Icarus |
 | routing violations | 0 | 0 | | | flow | routed cal_sar |
-| worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 94.81 / 0.148 | | | flow | routed cal_sar |
-| bandwidth / phase margin, worst of the four corner crossings (MHz / deg) | at least 85 / 48 (plan's budget) | 87.8 at ff, 1.98 V, 85 C, passives high / 49.8 at ss, 1.62 V, -40 C, passives low, 50 uA | | | tia_ac, tia_loop in signoff/crossings.toml | extracted core, other blocks schematic |
+| worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 95.58 / 0.157 | | | flow | routed cal_sar |
+| bandwidth / phase margin, worst of the four corner crossings (MHz / deg) | at least 85 / 48 (plan's budget) | 88.9 at ff, 1.98 V, 85 C, passives high / 46.7 at ss, 1.62 V, -40 C, passives low, 50 uA | | | tia_ac, tia_loop in signoff/crossings.toml | extracted core, other blocks schematic |
 
-tia_core, mean_detector and post_amp pass DRC and LVS in their own configurations, and each meets its block row there. Five planted faults are caught in CI: the ambient loop's source wired to vss (ambient_range), the fast mean's capacitors drawn a decade too large (acquisition_undershoot_ss_cold, 27.3% in the CI run), the feedback capacitor drawn 6.3 um wide (the model's own bandwidth row), the clamp drawn without its deep n-well (LVS of tia_core), and cal_sar deciding every 2 cycles (logic_bench). Every row of signoff/cactus_eye.toml and signoff/crossings.toml is met; signoff/pending holds two parts of the plan that are not built as it places them, the clamp's well diode and the fast gate's place in mean_detector, one miss outside the corners of CI: at the ff_cold_low crossing the offset bench gives no figure, because the calibrated output rests on its decision (doc/failures/offset_rest_at_the_decision.md), and the plan's CPU budget, which this 8-core machine meets but the slower machine of CI's kind would miss by the plan's factor of 2.5 (cpu_budget, doc/datasheet.md, Simulation time). The datasheet is doc/datasheet.md, the model is described in doc/model.md, the logic bench in doc/logic_bench.md, the design review is doc/design_review.rst, the corner crossings are in doc/crossings.md, and the failures met on the way are in doc/failures/.
+tia_core (with its shutdown footers), mean_detector and post_amp pass DRC and LVS in their own configurations, and each meets its block row there. Six planted faults are caught in CI: the ambient loop's source wired to vss (ambient_range), the fast mean's capacitors drawn a decade too large (acquisition_undershoot_ss_cold), the feedback capacitor drawn 5.2 um long in place of 2.5 um (the model's own bandwidth row), the clamp drawn without its deep n-well (LVS of tia_core), cal_sar deciding every 2 cycles (logic_bench), and the detector's level resistors drawn a decade short (detector_static_level).
+
+signoff/cactus_eye.toml ends SIGNOFF OPEN: every row that fails is on signoff/pending with its figure. The packet-end and second-packet rows miss after 30 and 100 uA, because the ambient source unwinds over about 0.6 us after the last light and `tia_out` then runs 20 to 30 mV above `thr` for over a microsecond, so the detector fires again and a weak packet rides on the difference (the design review's finding 29, reproduced, doc/failures/packet_end_strong_light.md). The shutdown current misses 1 uA at tt (1.05 uA) and ss_cold (1.23 uA). The ambient loop's fast path fired once more at ff_hot in one case (doc/failures/ambient_payload_refire_modes.md). Beside these the list holds the clamp's well diode, the offset bench at the ff_cold_low crossing, the trough margin that the detector's load costs (56.5 to 53.8 degrees at ss_cold, 49.8 to 46.7 at the ss, passives-low crossing), the driver of the footers' `en`, and the CPU budget. The datasheet is doc/datasheet.md, the model is described in doc/model.md, the logic bench in doc/logic_bench.md, the design review is doc/design_review.rst, the corner crossings are in doc/crossings.md, and the failures met on the way are in doc/failures/.
 
 ## Tools
 

@@ -2,7 +2,9 @@
 
 cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. It receives Manchester-coded light at 100 Mchip/s. The photodiode's cathode connects to `pd`, and each chip leaves on `chips` at CMOS levels. The input range is 2 to 100 uA peak-to-peak of photocurrent. An ambient loop takes the mean photocurrent away at the input, and the decision offset is nulled once at power-up, while the photodiode is dark, by a 6-bit trim DAC under a successive-approximation controller (cal_sar).
 
-The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer and the bias are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit 8500dd7 with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
+A detector raises `lit` while a signal is present, and `chips` is held low without it, so the output rests low in the dark, during calibration and in shutdown. `en` shuts the channel down.
+
+The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit RUN with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
 
 ## Pins
 
@@ -80,6 +82,14 @@ The acquisition plot under Typical curves shows the first 2 us at tt and ss_cold
 
 The light may come at any time after `done`. The channel bench sends a 2 us preamble before the judged pattern, and the chips of the preamble are judged too.
 
+### Light detect and squelch
+
+The detector compares `tia_out` with `thr` in a comparator like the post-amplifier: an nfet_01v8_lvt pair of 30 um a side, a pfet_01v8_lvt mirror and a tail of 18 fingers from `tail_bias`. Each source of the pair returns to the tail through eight res_high_po segments cut like Rf's and placed in parallel (about 147 Ohm at tt), and a level current of about 28 uA, five thirds of a copy of the bias diode's current, enters the source of the `tia_out` device. The comparison therefore trips with `tia_out` about 4.9 mV above `thr` at tt, and because the segments follow Rf over the corners the static level referred to the input stays at 0.46 to 0.57 uA (detector bench in the CI run). The detector's own trim DAC, a second trim_dac, only nulls the comparator: the level current is steered into the tail while `quiet` is high, so the search of `dtrim` sees the comparator's own offset. Four inverters restore the comparison to the rails as `detect`.
+
+A pulse stretcher holds `lit` over the dark chips of a packet. `detect` discharges 0.8 pF of MIM through an nfet switch, an eighth-size copy of the level reference recharges it slowly, and a Schmitt trigger and two inverters drive `lit`. `lit` rises 15 to 22 ns after the first light and falls 0.31 to 0.48 us after the last one (channel in the CI run). On a Manchester burst whose amplitude ramps from 0.3 to 2 uA peak-to-peak, `lit` rises at 0.92 to 1.47 uA peak-to-peak over the 90 calibrated mismatch samples (offset bench in the CI run). The burst is sourced and drawn about zero mean, because a burst of light lifts its own mean, which `thr` follows a Rm Cm late.
+
+The chip buffer brings out `dec` after its four inverters, and drives `chips` from the third inverter's output through a NOR gate whose other input is NAND(`lit`, `en`). Its series pfets are twice the last inverter's, so `chips` rises and falls as `dec` does (decision_dcd at tt 2.60%, against 2.43% before the gate).
+
 ## Power-up and calibration
 
 At power-up `cal` holds a transmission gate across the mean detector's resistor, so `thr` follows `tia_out` and the post-amplifier sees only its own offset. While `cal` is high the ambient source is held off and its integrator is charged by an lvt diode to where the off-side clamp, referred to a replica of the source, takes its current. cal_sar waits 4 cycles after reset, then decides one bit every 3 cycles from bit 5 to bit 0. The third cycle is needed because the two-flop synchroniser delivers the comparison made with a trial code two edges after the analog path has settled on it. At the 23rd edge `cal` falls and `done` rises, 2.46 us after the supply settles (channel in the CI run, extracted core, other blocks schematic).
@@ -90,36 +100,65 @@ At power-up `cal` holds a transmission gate across the mean detector's resistor,
 | 7, 10, 13, 16, 19, 22 | bits 5 to 0 decided, each from the comparison with its own trial code |
 | 23 | `cal` low, `done` high, code frozen |
 
+The detector's code `dtrim` is searched in the same cycles, from its own synchronised `detect`, and frozen with `trim`. `on`, which drives the channel's `en`, is high through the search whatever `en` is, so calibration always runs dark and with the channel on, and `en` never starts another search.
+
 The light must stay off until `done` rises. When `cal` falls the preset leaves the source off, at the clamp, and the first light is taken as in normal operation, at `done` or later (see Acquisition). With `cal_en` low the code stays at 100000, and `cal` and `done` follow the same 23-cycle sequence.
+
+## Shutdown and wake
+
+`en` low shuts the channel down and keeps both codes. Each TIA stage returns its nfets to `vss` through a footer of its own (nfet_01v8, 1040 um), whose drop is at most 3.2 mV at ff_hot and 100 uA (tia_loop with the footer rails read, schematic). The bias block cuts its mirrors' gates from the diodes and pulls them to their off rails, and grounds `tail_bias` and `dac_bias`, which turns off the post-amplifier, both trim DACs, the detector and the ambient transconductor. The bias diode stays in the `ibias` path. The NAND of the squelch holds `chips` low at once.
+
+The detector makes `quiet`, which is high while `cal` is high, while `en` is low and for about 0.2 us after `en` rises (a slow inverter onto MIM). `quiet` drives the `cal` inputs of the mean detector and the ambient loop, so in shutdown `thr` follows `tia_out`, the ambient integrator sits at its preset, and the one-shot is armed again for the light that may be present at the wake. The stretcher is held discharged while `quiet` is high, so `lit` is low at `done` and after a dark wake. In shutdown the stages' outputs float up, and `pd` and `tia_out` rest near `vdd` in the dark.
+
+| Event | Result | Run |
+|---|---|---|
+| `en` falls | `chips` low within a gate delay, `lit` low within 30 ns | modes |
+| current into `vdd`, 1 us after `done` with `en` low since power-up, dark (uA) | 1.05 (tt), 1.23 (ss_cold), 7.84 (ff_hot) | modes |
+| `en` rises into 2 or 100 uA: every chip correct from (us) | 0.28 (tt), 0.52 (ss_cold), 0.18 (ff_hot) | modes |
+| dark wake | `chips` and `lit` stay low | modes |
+
+The shutdown rows are the project's, at most 1 uA at tt and 10 uA at ff_hot. The reading misses at tt and ss_cold (see Open items).
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit 8500dd7 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors, with the drawn blocks extracted and the other blocks from their schematics, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. signoff's table calls every transistor row "met on the schematic", since a block of each of those benches is not drawn yet. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
+Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit RUN (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors, with the drawn blocks extracted and the other blocks from their schematics, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. signoff's table calls every transistor row "met on the schematic", since a block of each of those benches is not drawn yet. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.22 | 79.99 | 78.15 | tia_ac | extracted core, other blocks schematic |
-| -3 dB bandwidth, dark (MHz) | at least 80 | 116.4 | 88.7 | 125.8 | tia_ac | extracted core, other blocks schematic |
-| phase margin, worst of 0, 25, 50 and 100 uA at peak and trough, and dark with `cal` high (deg) | at least 45 | 83.6 | 56.5 | 86.4 | tia_loop | extracted core, other blocks schematic |
-| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 40.0 | 37.9 | 41.9 | tia_noise | extracted core, other blocks schematic, estimate from .noise |
-| start-up, supply at 95% to 5 mV of the final point (ns) | at most 300 | 17.4 | 31.4 | 15.3 | startup | extracted core, other blocks schematic |
+| transimpedance at 1 MHz (dBOhm) | at least 74 | 79.22 | 79.99 | 78.16 | tia_ac | extracted core, other blocks schematic |
+| -3 dB bandwidth, dark (MHz) | at least 80 | 118.5 | 90.5 | 128.0 | tia_ac | extracted core, other blocks schematic |
+| phase margin, worst of 0, 25, 50 and 100 uA at peak and trough, and dark with `cal` high (deg) | at least 45 | 82.7 | 53.8 | 85.3 | tia_loop | extracted core, other blocks schematic |
+| input noise, 100 kHz to 100 MHz (nA rms) | at most 60 | 40.1 | 38.2 | 42.0 | tia_noise | extracted core, other blocks schematic, estimate from .noise |
+| start-up, supply at 95% to 5 mV of the final point (ns) | at most 300 | 17.6 | 31.1 | 15.3 | startup | extracted core, other blocks schematic |
 | chip errors at 2 / 30 / 100 uA, cal_sar acting | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | channel | extracted core, other blocks schematic |
-| duty-cycle distortion at 2 / 30 / 100 uA (% of a chip) | at most 15 | 0.02 / 2.77 / 5.44 | 0.10 / 0.86 / 7.25 | 1.06 / 3.53 / 3.38 | channel | extracted core, other blocks schematic |
+| duty-cycle distortion at 2 / 30 / 100 uA (% of a chip) | at most 15 | 0.09 / 3.03 / 4.86 | 0.36 / 1.12 / 6.31 | 0.81 / 3.64 / 3.18 | channel | extracted core, other blocks schematic |
 | acquisition time, first light to the first of the chips that are all correct, at 2 / 30 / 100 uA (us) | at most 1.5 (target) | 0.13 / 0.07 / 0.07 | 0.23 / 0.11 / 0.09 | 0.09 / 0.05 / 0.05 | channel | extracted core, other blocks schematic |
-| power at 2 / 100 uA (mW) | at most 14 | 6.34 / 6.64 | | | channel | extracted core, other blocks schematic |
+| power at 2 / 100 uA (mW) | at most 14 | 6.90 / 7.17 | | | channel | extracted core, other blocks schematic |
 | calibration end after the supply settles (us) | at most 4 (stretch) | 2.46 | 2.46 | 2.46 | channel | extracted core, other blocks schematic |
-| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.08 | 0.06 | 0.11 | offset | extracted core, other blocks schematic |
-| calibrated code over 30 samples | 8 to 55 (target) | 22 to 35 | 17 to 32 | 26 to 37 | offset | extracted core, other blocks schematic |
-| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.20 | | | offset | extracted core, other blocks schematic |
-| model against transistors, -3 dB bandwidth error (%) | at most 10 | 0.02 | 0.53 | 0.23 | model | model and extracted core |
-| model's own -3 dB bandwidth (MHz) | at least 80 (target) | 116.3 | 88.3 | 126.1 | model | model |
+| offset after calibration, worst of 30 samples (uA) | at most 0.15 | 0.08 | 0.07 | 0.13 | offset | extracted core, other blocks schematic |
+| calibrated code over 30 samples | 8 to 55 (target) | 24 to 39 | 19 to 37 | 28 to 41 | offset | extracted core, other blocks schematic |
+| offset before trim, sigma of 30 samples (uA) | printed (stretch) | 0.26 | | | offset | extracted core, other blocks schematic |
+| `lit` high after the first light at 2 / 30 / 100 uA (us) | at most 0.3 (target) | 0.019 / 0.017 / 0.016 | 0.022 / 0.019 / 0.019 | 0.018 / 0.016 / 0.015 | channel | extracted core, other blocks schematic |
+| `lit` low after the last light at 2 / 30 / 100 uA (us) | 0.2 to 1 (target) | 0.38 / 0.38 / 0.38 | 0.48 / 0.48 / 0.48 | 0.31 / 0.31 / 0.31 | channel | extracted core, other blocks schematic |
+| time `chips` or `lit` is high from `done` to the first light (ns) | 0 (target) | 0 | 0 | 0 | channel | extracted core, other blocks schematic |
+| time `chips` is high from the fall of `lit` to a second packet, after 2 / 30 / 100 uA (ns) | 0 (target) | 0 / 0 / 350 | 0 / 0 / 293 | 0 / 0 / 403 | channel | extracted core, other blocks schematic |
+| chip errors of a 2 uA packet 1 us after one at 2 / 30 / 100 uA, from 0.5 us after its first light | 0 (target) | 0 / 19 / 25 | 0 / 23 / 25 | 0 / 1 / 25 | channel | extracted core, other blocks schematic |
+| detector level on a ramped burst, 30 calibrated samples (uA peak-to-peak) | 0.85 to 1.5 (target) | 0.92 to 1.35 | 0.94 to 1.35 | 0.99 to 1.47 | offset | extracted core, other blocks schematic |
+| detector level, static, less its null, over Rf (uA) | 0.4 to 0.75 (target) | 0.52 | 0.46 | 0.57 | detector | schematic |
+| detector path noise, 100 kHz to 100 MHz, referred to `pd` (nA rms) | at most 60 (target) | 29.1 | 27.7 | 31.6 | detector_noise | extracted core, other blocks schematic, estimate from .noise |
+| DC current from the detector into `thr` (nA) | within 5 (target) | 0 | 0 | 0 | detector | schematic |
+| current into `vdd` with `en` low, 1 us after `done`, dark (uA) | at most 1 at tt, 10 at ff_hot (target) | 1.05 | 1.23 | 7.84 | modes | extracted core, other blocks schematic |
+| every chip correct after `en` rises into 2 or 100 uA (us) | at most 1 (target) | 0.28 | 0.52 | 0.18 | modes | extracted core, other blocks schematic |
+| time `chips` or `lit` is high in shutdown and after a dark wake (ns) | 0 (target) | 0 | 0 | 0 | modes | extracted core, other blocks schematic |
+| model against transistors, -3 dB bandwidth error (%) | at most 10 | 0.22 | 0.76 | 0.07 | model | model and extracted core |
+| model's own -3 dB bandwidth (MHz) | at least 80 (target) | 118.2 | 89.8 | 128.1 | model | model |
 | sensitivity for a 1e-9 chip error rate at the decision (uA peak-to-peak) | at most 1 (stretch) | 0.70 | 0.73 | 0.73 | model | model, noise estimated from .noise |
-| failed checks of the SAR bench, of 7750 | 0 | 0 | | | logic | RTL |
+| failed checks of the SAR bench, of 15650 | 0 | 0 | | | logic | RTL |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | routing violations | 0 | 0 | | | flow | routed layout |
-| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 94.81 | | | flow | routed layout |
-| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.148 | | | flow | routed layout |
-| bandwidth of tia_core alone, next stages as kit devices (MHz) | at least 80 | 116.8 | 88.4 | 127.0 | tia_core_ac, signoff/tia_core.toml | extracted |
+| worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 95.58 | | | flow | routed layout |
+| worst hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.157 | | | flow | routed layout |
+| bandwidth of tia_core alone, next stages as kit devices (MHz) | at least 80 | 117.4 | 88.7 | 127.8 | tia_core_ac, signoff/tia_core.toml | extracted |
 | post-amplifier gain at its balance point | at least 20 (target) | 40.1 | 38.3 | 36.4 | post_amp_gain, signoff/post_amp.toml | extracted |
 | mean detector time constant (us) | 0.35 to 0.8 (target) | 0.563 | 0.672 | 0.457 | mean_detector_tau, signoff/mean_detector.toml | extracted |
 
@@ -127,14 +166,14 @@ The logic and flow rows have no process corner of the channel. The logic bench i
 
 ### Corner crossings
 
-The TIA's bandwidth and phase margin are also judged at the four corner crossings that the three corners of CI leave out, by `signoff run signoff/crossings.toml` in the same CI run: the same cells and layouts as the channel's, the tia_ac and tia_loop benches, and the kit's corners with the supply and temperature of each crossing. The plan's budget there is at least 85 MHz and 48 degrees.
+The TIA's bandwidth and phase margin are also judged at the four corner crossings that the three corners of CI leave out, by `signoff run signoff/crossings.toml` in the same CI run: the same cells and layouts as the channel's, the tia_ac and tia_loop benches, and the kit's corners with the supply and temperature of each crossing. The plan's budget there is at least 85 MHz and 48 degrees. The ss, passives-low crossing misses the 48 degrees since the detector joined `tia_out` (see Open items).
 
 | Crossing | -3 dB bandwidth (MHz) | Phase margin, worst of 0, 25, 50 and 100 uA (deg) | Source |
 |---|---|---|---|
-| ss, 1.62 V, 85 C, passives high (ss_hot) | 100.9 | 72.9 | extracted core, other blocks schematic |
-| ff, 1.62 V, -40 C, passives low (ff_cold_low) | 113.0 | 81.3 | extracted core, other blocks schematic |
-| ss, 1.62 V, -40 C, passives low (ss_cold_passives_low) | 130.3 | 49.8 (50 uA trough) | extracted core, other blocks schematic |
-| ff, 1.98 V, 85 C, passives high (ff_hot_passives_high) | 87.8 | 76.9 | extracted core, other blocks schematic |
+| ss, 1.62 V, 85 C, passives high (ss_hot) | 103.2 | 72.2 | extracted core, other blocks schematic |
+| ff, 1.62 V, -40 C, passives low (ff_cold_low) | 114.9 | 77.7 | extracted core, other blocks schematic |
+| ss, 1.62 V, -40 C, passives low (ss_cold_passives_low) | 134.1 | 46.7 (50 uA trough) | extracted core, other blocks schematic |
+| ff, 1.98 V, 85 C, passives high (ff_hot_passives_high) | 88.9 | 75.7 | extracted core, other blocks schematic |
 
 The other blocks' shortest benches at the crossings, and the compression map there, are in doc/crossings.md (`make crossings`, outside CI).
 
@@ -144,16 +183,16 @@ These are the project's rows from the plan's budgets, from the same CI run.
 
 | Parameter | Target | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| ambient loop phase margin at 60 uA of steady light (deg) | at least 60 | 87.9 | 88.6 | 87.7 | ambient_loop | extracted core, loop schematic |
-| settling after the first light at 2, 30 and 100 uA, offset at plus and minus 3 sigma, light at `done` and 50 us later (us) | at most 5 | 1.80 to 3.54 | 2.00 to 3.42 | 1.34 to 3.66 | ambient_loop | extracted core, loop schematic |
-| acquisition undershoot, worst case (% of the first step) | at most 20 | 0.61 | 10.77 | 0.54 | ambient_loop | extracted core, loop schematic |
-| hand-over step, worst case (% of the mean photocurrent) | at most 10 | 3.90 | 3.97 | 6.82 | ambient_loop | extracted core, loop schematic |
-| firings of the fast path after its first end | 0 | 0 | 0 | 0 | ambient_loop | extracted core, loop schematic |
+| ambient loop phase margin at 60 uA of steady light (deg) | at least 60 | 90.9 | 91.5 | 90.3 | ambient_loop | extracted core, loop schematic |
+| settling after the first light at 2, 30 and 100 uA, offset at plus and minus 3 sigma, light at `done` and 50 us later (us) | at most 5 | 2.14 to 3.66 | 2.18 to 3.54 | 1.46 to 3.66 | ambient_loop | extracted core, loop schematic |
+| acquisition undershoot, worst case (% of the first step) | at most 20 | 1.50 | 10.53 | 0.46 | ambient_loop | extracted core, loop schematic |
+| hand-over step, worst case (% of the mean photocurrent) | at most 10 | 4.04 | 3.88 | 6.18 | ambient_loop | extracted core, loop schematic |
+| firings of the fast path after its first end | 0 | 0 | 0 | 1 (pending) | ambient_loop | extracted core, loop schematic |
 | dark current 0.5 us after calibration, offset at plus and minus 3 sigma (uA) | at most 1 | 2.0e-6 | 1.6e-6 | 3.7e-6 | ambient_loop | extracted core, loop schematic |
 | source current with 100 uA of steady light (uA) | at least 60 | 94.9 | 96.0 | 93.5 | ambient_loop | loop schematic |
 | ambient loop supply current in the dark (uA) | at most 20 | 8.5 | 6.0 | 10.2 | ambient_loop | loop schematic |
 | capacitance added to `pd` (fF) | at most 100 | 73.9 | 72.9 | 78.1 | ambient_offset | loop schematic |
-| transconductor offset, sigma of 20 samples (mV) | printed | 6.60 | 6.62 | 6.61 | ambient_offset | loop schematic |
+| transconductor offset, sigma of 20 samples (mV) | printed | 6.75 | 6.74 | 6.75 | ambient_offset | loop schematic |
 | Rf thermal noise over the band, a copy of its segments (nA rms) | at least 5 | 12.9 | 10.8 | 14.9 | tia_noise | schematic copy |
 | lowest post-amplifier gain over the common-mode range | at least 20 | 33.2 | 27.9 | 33.7 | post_amp_cm | extracted |
 | common mode with tail and pair saturated (V) | 0.78 to 1.4 | 0.68 to above 1.5 | 0.72 to 1.45 | 0.64 to above 1.5 | post_amp_cm | extracted, replica devices |
@@ -161,9 +200,9 @@ These are the project's rows from the plan's budgets, from the same CI run.
 | trim reach below / above the reset code (mV) | at least 15 | 20.8 / 20.2 | 18.1 / 17.6 | 23.2 / 22.5 | trim_sweep | extracted post-amplifier, DAC schematic |
 | largest trim step (mV) | at most 0.85 | 0.67 | 0.58 | 0.74 | trim_sweep | extracted post-amplifier, DAC schematic |
 | trim steps of the wrong sign | 0 | 0 | 0 | 0 | trim_sweep | extracted post-amplifier, DAC schematic |
-| duty-cycle distortion of post-amplifier and buffer at 20 mV / 0.45 V swing (%) | at most 15 | 1.88 / 2.43 | 4.17 / 1.90 | 3.07 / 3.07 | decision_tran | extracted |
+| duty-cycle distortion of post-amplifier and buffer at 20 mV / 0.45 V swing (%) | at most 15 | 2.01 / 2.60 | 4.67 / 2.22 | 3.00 / 3.06 | decision_tran | extracted |
 
-The offsets of the ambient rows are set in signoff/cactus_eye.toml at 19.9, 21.7 and 29.9 mV at ss_cold, tt and ff_hot, 3 sigma of the samples of an earlier transconductor; the CI run's samples give a sigma of 6.6 mV at every corner, so these offsets are 3.0 to 4.5 sigma. The capacitance that the loop adds to `pd` has grown from about 35 fF to 73 to 78 fF with the two-section filter of `pd` for the fast path's comparator.
+The offsets of the ambient rows are set in signoff/cactus_eye.toml at 19.9, 21.7 and 29.9 mV at ss_cold, tt and ff_hot, 3 sigma of the samples of an earlier transconductor; the CI run's samples give a sigma of 6.7 to 6.8 mV at every corner, so these offsets are 3.0 to 4.5 sigma. The capacitance that the loop adds to `pd` has grown from about 35 fF to 73 to 78 fF with the two-section filter of `pd` for the fast path's comparator.
 
 ## Typical curves
 
@@ -205,27 +244,27 @@ The sensitivity row is judged where the chips are decided: on the model's decisi
 
 ## Calibration logic
 
-cal_sar holds 21 flops and 90 logic cells on sky130hd (1097 um2 of cells in a 56.6 um square die, flow in the CI run, routed layout). The logic bench runs it in Icarus around a behavioural model of the trim DAC and the comparator that carries the analog path's settling, so the synchroniser's latency is the one of the channel. It covers 1280 offsets across the trim range and beyond both ends, with `cal_en` low and with resets in the middle of a search (doc/logic_bench.md). The reset test drives every input unknown or floating through reset. The flow (flow/run.sh) runs the stock OpenROAD flow with both Liberty corners and times the routed block at each on its own with a 5% derate.
+cal_sar holds 29 flops and 71 logic cells among its 128 cells on sky130hd (1478.9 um2 of cells in a 63.4 um square die, flow in the CI run, routed layout). The logic bench runs it in Icarus around two behavioural models, one of the trim DAC and post-amplifier for `decision` and one of the detector's DAC and comparator for `detect`, each with its own offsets, which carry the analog path's settling, so the synchronisers' latency is the one of the channel. It covers 1730 offsets across both trim ranges and beyond their ends, with `cal_en` low, with resets in the middle of a search, with `en` low through reset and toggled during the search and after `done`, and with the two comparisons disagreeing (doc/logic_bench.md). The reset test drives every input unknown or floating through reset, in eight power-ups. The flow (flow/run.sh) runs the stock OpenROAD flow with both Liberty corners and times the routed block at each on its own with a 5% derate.
 
 | Figure | Value | Run |
 |---|---|---|
-| setup slack at ss_n40C_1v60 / ss_100C_1v60 (ns) | 94.81 / 95.55 | flow |
-| hold slack at ff_n40C_1v95 / ff_100C_1v95 (ns) | 0.148 / 0.161 | flow |
-| hold slack at ss_n40C_1v60 / ss_100C_1v60 (ns) | 0.619 / 0.605 | flow |
-| largest code error over 1280 offsets (steps) | 1 | logic |
+| setup slack at ss_n40C_1v60 / ss_100C_1v60 (ns) | 95.58 / 95.99 | flow |
+| hold slack at ff_n40C_1v95 / ff_100C_1v95 (ns) | 0.157 / 0.172 | flow |
+| hold slack at ss_n40C_1v60 / ss_100C_1v60 (ns) | 0.643 / 0.629 | flow |
+| largest code error over 1730 offsets (steps) | 1 | logic |
 
 ![cal_sar, routed](img/cal_sar_layout.png)
 
 ## Layout
 
-Areas are those that the block configurations printed in the CI run at 8500dd7 (extracted layout, and the flow's die for cal_sar).
+Areas are those that the block configurations printed in the CI run (extracted layout, and the flow's die for cal_sar).
 
 | Block | Area (um2) | Matching |
 |---|---|---|
-| tia_core | 2061 | three stages in one row at one orientation, each with its trough load at the same place in the stage, dummies at both ends, Rf in eight segments beside the row, the clamp in a 65 um2 p-well over deep n-well |
+| tia_core | 4756 | three stages in one row at one orientation, each with its trough load at the same place in the stage, dummies at both ends, Rf in eight segments beside the row, the clamp in a 65 um2 p-well over deep n-well, and the three shutdown footers in a row under Rf and the clamp, one under each stage at the same place |
 | post_amp | 1051 | input pair ABBA with dummies, mirror the same way above it, tail below, symmetric about one axis |
 | mean_detector | 8027 | Rm in three segments, Cm as 4 by 2 units of 25 um, the transmission gate at Rm's `tia_out` end |
-| cal_sar | 3208 (die) | stock flow on sky130hd |
+| cal_sar | 4020 (die) | stock flow on sky130hd |
 
 Each drawn block passes the kit's DRC decks and LVS in its own configuration. Magic extracts 9.8 fF of the clamp's well junction (the extraction of tia_core), about a third of the 27 fF that the kit's diode gives at the drawn area, and the kit's diode can't stand in the schematic at the Rf tap (doc/failures/pw2dn_diode_dc_point.md), so the extracted netlist carries only what Magic finds.
 
@@ -235,16 +274,21 @@ Each drawn block passes the kit's DRC decks and LVS in its own configuration. Ma
 
 ## Open items
 
-Each is on the pending list that CI prints. No row of signoff/cactus_eye.toml or signoff/crossings.toml is open.
+Each is on the pending list that CI prints, and signoff/cactus_eye.toml ends SIGNOFF OPEN on the first four.
 
 | Item | Best figure | Record |
 |---|---|---|
+| a 2 uA packet 1 us after one at 30 or 100 uA (second_packet) | 19, 23 and 1 chip errors after 30 uA, 25 after 100 uA, of 49 judged, at tt, ss_cold and ff_hot | doc/failures/packet_end_strong_light.md |
+| `chips` low from the fall of `lit` after 100 uA (packet_end_chips_low) | high for 350, 293 and 403 ns of the gap | doc/failures/packet_end_strong_light.md |
+| shutdown current at tt and ss_cold (shutdown_current) | 1.05 and 1.23 uA against 1 uA | doc/failures/shutdown_current_settling.md |
+| firings of the fast path after its end at ff_hot (payload_fast_off_ff_hot) | 1, at 30 uA, light 50 us after `done`, +3 sigma | doc/failures/ambient_payload_refire_modes.md |
+| trough margin that the detector's load costs | 56.5 to 53.8 degrees at ss_cold, 49.8 to 46.7 at the ss, passives-low crossing | doc/failures/detector_trough_margin.md |
+| driver of the footers' `en` (about 10 pF of gate) | not built; the benches drive `en` through cal_sar's ideal output bridge | |
 | clamp well junction as the kit's diode in tia_core's schematic | not built; the extracted netlist carries 9.8 fF of the 27 fF junction | doc/failures/pw2dn_diode_dc_point.md |
-| the fast gate across the mean detector's resistor sits in ambient_loop (port `thr_fg`), not in the drawn mean_detector | built in ambient_loop, to the next review | doc/design_review.rst, fourth round |
-| offset bench at the ff_cold_low crossing: no figure, because the calibrated output rests on its decision while the ambient integrator settles | the other three crossings 0.02 to 0.03 uA (`make crossings` at cb203f7) | doc/failures/offset_rest_at_the_decision.md |
-| CPU budget on the slower machine of CI's kind (cpu_budget) | met on this machine; by the plan's factor of 2.5, offset runs about 101 to 120 s at tt against 50 s, and the spec about 230 CPU minutes against 100 | Simulation time, below |
+| offset bench at the ff_cold_low crossing: no figure, because the calibrated output rests on its decision while the ambient integrator settles | the other three crossings 0.02 to 0.03 uA (`make crossings` at cb203f7), not rerun on `dec` | doc/failures/offset_rest_at_the_decision.md |
+| CPU budget (cpu_budget) | missed on this machine, below | Simulation time, below |
 
-One margin was seen outside the rows: in the ss_cold run of the whole ambient_loop bench, which also simulates the other corners' offsets, 100 uA with the light 50 us after `done` and the ff_hot row's offset of -29.9 mV (4.5 sigma) fired the fast path twice more after its end at 3.2 us (`signoff sim signoff/cactus_eye.toml ambient_loop --corner ss_cold`, b035eab, doc/failures/ambient_loop_level_spread.md).
+The packet-end rows show the case of the design review's finding 29, which the two-packet runs behind the plan had not shown: after strong light the source unwinds over about 0.6 us, `tia_out` undershoots and then runs 20 to 30 mV above `thr` for over a microsecond, and the detector fires on it. A 2 uA packet after a 2 uA packet decodes with no error at every corner.
 
 ## Simulation time
 

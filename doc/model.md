@@ -128,4 +128,4 @@ The sensitivity at the decision meets the 1 uA stretch limit at every corner, wi
 
 In doc/model_compression.md the model's DC transimpedance now reads 0.3 to 0.6% below the transistors' at currents up to 30 uA, where it read 0.0 to 0.3% below before the ambient loop's redesign. The loop's filter of `pd` for its fast path (about 97 kOhm into a MIM capacitor, a corner near 1 MHz) now loads `pd`, and the input fit from 1 to 100 MHz turns it into gin of 9 to 10 uS. The model applies gin at DC as well, where it takes gin Rf over the loop gain, about 0.3%, of the current away from Rf. The bandwidth row is unaffected.
 
-The planted fault feedback_cap_swapped_digits draws Cf 6.3 um wide in place of 3.6 um in tia_core's schematic and layout. On a copy of commit dbcca98 with the fault's patch applied, `signoff sim signoff/cactus_eye.toml model --corner CORNER` gave a model bandwidth of 80.3 MHz at tt, 73.7 MHz at ss_cold and 84.0 MHz at ff_hot (bw_error_pct 0.13, 0.50 and 0.13 %), so model_own_bandwidth fails at ss_cold alone while the model still agrees with the transistors.
+The planted fault feedback_cap_swapped_digits draws Cf 5.2 um long in place of 2.5 um in tia_core's schematic and layout, which about doubles it. Its first form, Cf drawn 6.3 um wide in place of 3.6 um, stopped failing once the shutdown footers and the detector's load had raised the bandwidth: in the CI run at 3f8e6ce the model gave 80.6 MHz at ss_cold with it. On a copy of commit 3f8e6ce with the new patch applied, `signoff sim signoff/cactus_eye.toml model --corner ss_cold` gave a model bandwidth of 77.4 MHz, so model_own_bandwidth fails, and tia_core's own configuration read 76.8 MHz there with DRC and LVS clean.

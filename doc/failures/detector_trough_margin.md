@@ -19,3 +19,5 @@ The trough's loop gain is about 135 with a crossover near 240 MHz, where the las
 ## Status
 
 Two attempts recorded above. The 30 um pair is kept: its trim step at ff_hot is 1.14 mV (0.14 uA at the input), which the level window allows. The loss stays on the pending list as trough_margin_detector until a third attempt (a smaller pair with a longer channel, or a share of the feedback capacitor) is made.
+
+In the CI run at 15c25a0, with the 30 um pair, the ss, 1.62 V, -40 C, passives-low crossing read 46.7 degrees at the 50 uA trough (signoff/crossings.toml), against 49.8 at 8500dd7 and the plan's budget of 48; the row's 45 degrees still holds.
