@@ -273,61 +273,61 @@ In the dark after calibration the decision rested on its own threshold, so ``chi
      - breaks offset_cal on every sample and falsifies offset_raw
      - The decision ahead of the squelch is a port, ``dec``. cal_sar and the offset bench read it.
      - offset (every corner), logic
-     - covered: worst calibrated offset 0.08, 0.07 and 0.13 uA over 30 samples at tt, ss_cold and ff_hot; logic bench 0 failures of 15650 checks (CI run at RUN)
+     - covered: worst calibrated offset 0.08, 0.07 and 0.13 uA over 30 samples at tt, ss_cold and ff_hot; logic bench 0 failures of 15650 checks (CI run at 890f912)
    * - 29
      - End of a packet at 30 or 100 uA. The source still carries the mean, only the slow loop unwinds it, and ``tia_out`` climbs back ahead of ``thr``, holding ``chips`` high and spoiling a second packet.
      - first judged not reproduced; reproduced here at 100 uA
      - No trip at the packet's end is built. The squelch holds ``chips`` low once ``lit`` falls.
      - packet_end_chips_low and second_packet (channel)
-     - open: at tt and 100 uA the source falls from about 32 uA to 2 uA over 0.6 us after the last light, ``tia_out`` undershoots to 0.62 V, and once it recovers it runs 20 to 30 mV above ``thr`` for over a microsecond, so ``lit`` fires again 0.3 us after it fell and the 2 uA packet 1 us later has 25 chip errors, and 1 to 23 after 30 uA (CI run at RUN, doc/failures/packet_end_strong_light.md)
+     - open: at tt and 100 uA the source falls from about 32 uA to 2 uA over 0.6 us after the last light, ``tia_out`` undershoots to 0.62 V, and once it recovers it runs 20 to 30 mV above ``thr`` for over a microsecond, so ``lit`` fires again 0.3 us after it fell and the 2 uA packet 1 us later has 25 chip errors, and 1 to 23 after 30 uA (CI run at 890f912, doc/failures/packet_end_strong_light.md)
    * - 30
      - ``en`` low, then high with 2 uA present, or a dark wake. ``thr`` drifts off V* while the stages are off and needs 2 to 3 us to return.
      - breaks the 1 us wake; a dark wake raises ``lit``
      - The mean detector's gate is closed while ``en`` is low and for about 0.2 us after it rises (``quiet`` from the detector), ``chips`` and ``lit`` are held low, and the ambient loop is preset and re-armed by the same signal.
      - wake and modes_outputs_low (modes)
-     - covered: wake 0.18 to 0.52 us, no output high at the dark wake (CI run at RUN); the first cut held ``quiet`` for 108 ns at ff_hot and ``lit`` rose at the dark wake (doc/failures/detector_quiet_wake.md)
+     - covered: wake 0.18 to 0.52 us, no output high at the dark wake (CI run at 890f912); the first cut held ``quiet`` for 108 ns at ff_hot and ``lit`` rose at the dark wake (doc/failures/detector_quiet_wake.md)
    * - 31
      - Power-up with ``en`` low and light present when ``en`` first rises. A search that waits for ``en`` runs in light.
      - breaks offset_cal and the 2 uA chips until the next power cycle
      - ``on`` is ``cal`` or ``en``, so the search runs at power-up whatever ``en`` is and never again.
      - logic (``en`` low through reset, toggled during the search and after ``done``); modes (``en`` low from power-up)
-     - covered: the modes runs calibrate with ``en`` low from power-up and wake into light with every chip correct 0.18 to 0.52 us after ``en`` rises (CI run at RUN)
+     - covered: the modes runs calibrate with ``en`` low from power-up and wake into light with every chip correct 0.18 to 0.52 us after ``en`` rises (CI run at 890f912)
    * - 32
      - A level made of DAC steps. One step is 57 to 90 nA at the input over the corners, so no count meets both the 7 sigma and the 1.5 uA rows.
      - no step count meets both rows
      - The level is a current through res_high_po segments cut like Rf's, inside the comparator, so it tracks the transimpedance. The detector's DAC only nulls it.
      - detector_level (offset, 30 samples at each corner), detector_noise, detector_static_level
-     - covered: static level 0.46 to 0.57 uA over the corners, burst level 0.92 to 1.47 uA peak-to-peak over 90 samples (CI run at RUN)
+     - covered: static level 0.46 to 0.57 uA over the corners, burst level 0.92 to 1.47 uA peak-to-peak over 90 samples (CI run at 890f912)
    * - 33
      - A level current through a resistor in the ``thr`` leg returns through Rm and lifts ``thr`` by about 12 mV after a search that never saw it.
      - breaks offset_cal on every sample
      - The level current enters the source of the ``tia_out`` device and leaves through the tail, so ``thr`` meets only a gate.
      - detector_thr_current (detector)
-     - covered: 0 nA, since ``thr`` meets only gates (CI run at RUN)
+     - covered: 0 nA, since ``thr`` meets only gates (CI run at 890f912)
    * - 34
      - ``dtrim`` moved by a fixed step count to the level, and the offset bench judged ``chips``.
      - breaks the level row and every offset figure
      - ``dtrim`` holds the detector's own null, frozen at ``done``. The offset bench reads ``dec``.
      - offset, logic
-     - covered (CI run at RUN)
+     - covered (CI run at 890f912)
    * - 35
      - The search's trials charge the stretcher, and a shutdown in light leaves it charged.
      - ``lit`` high at ``done`` and at a dark wake
      - The stretcher is held discharged while ``quiet`` is high.
      - idle_outputs_low (channel), modes_outputs_low (modes)
-     - covered: 0 ns high at every corner and level (CI run at RUN)
+     - covered: 0 ns high at every corner and level (CI run at 890f912)
    * - 36
      - A modes bench of short packets cannot judge a second packet or a settled source, and the detector ramp in every offset run breaks the CPU budget.
      - rows unverified, CPU budget broken
      - The packet-end and second-packet rows are read in the channel bench, the modes bench keeps shutdown and wake within 6 us, one burst a calibrated offset run.
      - CPU time per bench in the closing run
-     - open: the detector doubles the cost of every lit microsecond of a channel run (doc/failures/detector_simulation_cost.md), and the spec's analysis time exceeds 100 CPU minutes
+     - open: the detector more than doubles the cost of every lit microsecond of a channel run (doc/failures/detector_simulation_cost.md), and the spec's runs took at most about 291 CPU minutes against 100 in the CI run at 890f912, eight runs at a time on 8 cores
    * - 37
      - A sample whose level is 0.5 uA peak-to-peak meets a 0.5 to 1.5 uA row and a 7 sigma row judged on the nominal path, yet fires thousands of times a second.
      - the squelch fails on samples that the rows accept
      - The level row is 0.85 to 1.5 uA peak-to-peak in every sample, and the detector path's noise is at most 60 nA rms.
      - detector_level, detector_noise
-     - covered: lowest sample 0.92 uA peak-to-peak, noise 27.7 to 31.6 nA rms, so the lowest level is about 14 sigma above it (CI run at RUN)
+     - covered: lowest sample 0.92 uA peak-to-peak, noise 27.7 to 31.6 nA rms, so the lowest level is about 14 sigma above it (CI run at 890f912)
 
 The offset bench's burst that gives the detector level is drawn and sourced about zero mean, not as light. A burst of light lifts its own mean, which ``thr`` follows a Rm Cm late, and a 1 us ramp would read the level about 0.4 uA low. The pulses before it are bipolar in the same way.
 

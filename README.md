@@ -21,7 +21,7 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 ## Results
 
-Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit RUN (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), unless its bench names signoff/crossings.toml. The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. signoff's table calls each of these rows "met on the schematic", since a block of each bench is not drawn yet, so the source column says "extracted core, other blocks schematic" until every block of a bench is drawn. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
+Every figure below was made by `signoff run signoff/cactus_eye.toml` in the CI run at commit 890f912 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), unless its bench names signoff/crossings.toml. The TIA core, the mean detector and the post-amplifier are drawn, and every transistor bench simulates their extracted netlists. The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. signoff's table calls each of these rows "met on the schematic", since a block of each bench is not drawn yet, so the source column says "extracted core, other blocks schematic" until every block of a bench is drawn. The model rows come from the Verilog-A model fitted at each corner from block runs of the same netlists.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
 |---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@ cactus-eye is the photodiode receive channel of an infrared-link sensor chip on 
 
 A detector raises `lit` while a signal is present, and `chips` is held low without it, so the output rests low in the dark, during calibration and in shutdown. `en` shuts the channel down.
 
-The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit RUN with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
+The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit 890f912 with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
 
 ## Pins
 
@@ -121,7 +121,7 @@ The shutdown rows are the project's, at most 1 uA at tt and 10 uA at ff_hot. The
 
 ## Electrical characteristics
 
-Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit RUN (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors, with the drawn blocks extracted and the other blocks from their schematics, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. signoff's table calls every transistor row "met on the schematic", since a block of each of those benches is not drawn yet. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
+Every figure below comes from `signoff run signoff/cactus_eye.toml` in the CI run at commit 890f912 (2026-12-22) (`bash .ci/run` on a clean clone with an empty HOME), unless its run column names another configuration. The source column says whether the figure comes from the transistors, with the drawn blocks extracted and the other blocks from their schematics, from the Verilog-A model fitted at that corner, from RTL simulation or from the routed layout. signoff's table calls every transistor row "met on the schematic", since a block of each of those benches is not drawn yet. tt is 1.8 V and 27 C, ss_cold is the ss process at 1.62 V and -40 C with resistors and capacitors high, and ff_hot the ff process at 1.98 V and 85 C with them low. Limits marked as targets are the project's own rows from the plan's budgets. The others are the specification's.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
@@ -206,7 +206,7 @@ The offsets of the ambient rows are set in signoff/cactus_eye.toml at 19.9, 21.7
 
 ## Typical curves
 
-The curves below are made by `make plots` (scripts/datasheet_plots.py) from `signoff sim` runs of the named bench, on the extracted core and the other blocks' schematics, at b035eab, the circuits of the CI run above. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
+The curves below are made by `make plots` (scripts/datasheet_plots.py) from `signoff sim` runs of the named bench, on the extracted core and the other blocks' schematics, at b035eab, before the detector, the squelch and the shutdown switches were added; `make plots` has not been run again on the circuits of the CI run at 890f912. The model's curves come from `make model-records`, on the fits that the model bench made at each corner.
 
 ![Transimpedance at the three corners](img/transimpedance.png)
 
@@ -292,36 +292,20 @@ The packet-end rows show the case of the design review's finding 29, which the t
 
 ## Simulation time
 
-The times below are ngspice's analysis times ("Total analysis time" in each run's log) in the CI run at 8500dd7, on a machine of 8 cores that ran every bench at once, one ngspice thread a run. The caps are the plan's, for the slower machine of CI's kind.
+The times below are ngspice's analysis times ("Total analysis time" in each run's log) in the CI run at 890f912, on a machine of 8 cores that ran the benches eight at a time, one ngspice thread a run. On this machine a run slows three to four times when eight run together: an offset run at ss_cold that took 72.9 to 102.2 s in the CI run took 25.5 s with one other simulation beside it (a copy of sample 1's deck at 15c25a0). The caps are the plan's, for the slower machine of CI's kind.
 
 | Runs | Analysis time (s) | Cap (s) |
 |---|---|---|
-| channel, each of 9 runs | 80.5 to 99.1 (ss_cold 80.5 to 93.2) | 240 |
-| offset at tt, each of 30 runs | 40.4 to 47.8 | 50 |
-| offset at ss_cold, each of 30 runs | 16.3 to 19.6 | 25 |
-| offset at ff_hot, each of 30 runs | 15.7 to 18.4 | 25 |
-| ambient_loop, 39 runs in all | 380.5 in all | |
+| channel, each of 9 runs (9.6 us) | 236.8 to 322.1 | 240 |
+| offset at tt, each of 30 runs (12.95 us, two power-ups) | 139.5 to 185.8 | 50 |
+| offset at ss_cold, each of 30 runs (6.0 us) | 72.9 to 102.2 | 25 |
+| offset at ff_hot, each of 30 runs (6.0 us) | 73.4 to 122.8 | 25 |
+| modes, each of 6 runs (6.0 us) | 153.4 to 181.6 | |
+| ambient_loop, 39 runs in all | 812.0 in all | |
+| detector and detector_noise, 6 runs in all | 151.2 in all | |
 
-The channel's 9 runs took 13.3 CPU minutes, the offset's 90 runs 39.6 and the ambient loop's 39 runs 6.3, 59.2 minutes together. The other benches print no analysis time. The spans of their run folders, first file to last, add to 31.2 minutes, and ngspice reads the kit's models in under a second a run, so the spec's runs took at most about 93 CPU minutes, under the plan's 100. The whole CI run, build, tests, flow, faults and the other configurations included, took 1010 s of wall time and 107.8 CPU minutes (user and system time of `bash .ci/run`).
+The channel's 9 runs took 41.3 CPU minutes, the offset's 90 runs 171.1, the modes' 6 runs 16.5 and the ambient loop's 39 runs 13.5, 245 minutes with the detector benches. The other benches print no analysis time. The spans of their run folders add to 46.0 minutes, so the spec's runs took at most about 291 CPU minutes, against the plan's 100. The whole CI run, build, tests, flow, faults and the other configurations included, took 2871 s of wall time and 323.4 CPU minutes (user and system time of `bash .ci/run`). The CI run at 8500dd7 took 1010 s and 107.8 CPU minutes.
 
-The plan sets these caps for the slower machine of CI's kind, about 2.5 times slower than the faster one. This machine is of the faster kind: its channel runs take 10.6 to 13.0 s for each microsecond of the 7.6 us run, against the 28 to 34 s that the plan gives for the slower machine. Scaled by 2.5, the channel runs come to about 201 to 248 s, the offset runs to 101 to 120 s at tt and 39 to 49 s at ss_cold and ff_hot, and the spec to about 230 CPU minutes: the offset runs and the spec's sum miss their caps there, and the longest channel run is just over its own. None of this was timed on such a machine. The item is on the pending list as cpu_budget.
+The detector is most of the growth. In the channel bench it adds about 45% to the cost of a dark microsecond and more than doubles the cost of a lit one, because its comparator, gain chain and stretcher switch on most chips (doc/failures/detector_simulation_cost.md). The runs also grew: the channel run by the gap and the second packet (7.6 to 9.6 us) and the offset run by the detector's burst (1 us). The CPU budget is on the pending list as cpu_budget, and no shorter bench has been tried yet.
 
-The offset bench runs at reltol 1e-3, as the channel does. The first five samples at each corner give the same calibrated offsets (to the bench's 10 nA step) and the same codes at 1e-4 and 1e-3. The 1e-3 runs are `signoff sim signoff/cactus_eye.toml offset --corner C --samples 5` at b035eab with the comment edits of this landing; the 1e-4 runs are the same on a copy whose offset bench reads reltol=1e-4, run a few minutes later on the same machine. Both ran beside other simulations, so their times compare only roughly. An earlier study of five samples a corner on the circuit before the crossings fix gave the same result.
-
-| Corner | Sample | Offset after calibration, 1e-4 / 1e-3 (uA) | Code, 1e-4 / 1e-3 | Analysis time, 1e-4 / 1e-3 (s) |
-|---|---|---|---|---|
-| tt | 1 | 0.01 / 0.01 | 29 / 29 | 65.1 / 44.7 |
-| tt | 2 | 0.04 / 0.04 | 27 / 27 | 56.6 / 45.5 |
-| tt | 3 | 0.04 / 0.04 | 28 / 28 | 67.8 / 42.0 |
-| tt | 4 | 0.03 / 0.03 | 32 / 32 | 67.7 / 43.0 |
-| tt | 5 | 0.02 / 0.02 | 27 / 27 | 70.6 / 48.4 |
-| ss_cold | 1 | 0.02 / 0.02 | 25 / 25 | 24.9 / 19.6 |
-| ss_cold | 2 | 0.01 / 0.01 | 23 / 23 | 25.7 / 19.3 |
-| ss_cold | 3 | 0.04 / 0.04 | 24 / 24 | 25.4 / 18.2 |
-| ss_cold | 4 | 0.02 / 0.02 | 28 / 28 | 28.0 / 19.0 |
-| ss_cold | 5 | 0.04 / 0.04 | 22 / 22 | 34.1 / 17.9 |
-| ff_hot | 1 | 0.02 / 0.02 | 33 / 33 | 25.1 / 19.7 |
-| ff_hot | 2 | 0.07 / 0.07 | 30 / 30 | 22.0 / 18.1 |
-| ff_hot | 3 | 0.02 / 0.02 | 32 / 32 | 26.8 / 17.6 |
-| ff_hot | 4 | 0.02 / 0.02 | 35 / 35 | 25.3 / 18.7 |
-| ff_hot | 5 | 0.02 / 0.02 | 30 / 30 | 32.3 / 18.2 |
+The offset bench runs at reltol 1e-3, as the channel does. At 8500dd7 the first five samples at each corner gave the same calibrated offsets (to the bench's 10 nA step) and the same codes at 1e-4 and 1e-3; that study has not been repeated on the bench that reads `dec`.
