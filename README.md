@@ -72,11 +72,11 @@ The project needs these tools on the PATH: ngspice 45 with its d_cosim code mode
 On a fresh machine, from the project root:
 
 ```
-make channel    # the channel bench at typical, printing chip errors, duty-cycle distortion and calibration time
+make channel    # the channel bench at typical, printing every row of the bench: chip errors, duty-cycle distortion, calibration time, lit and the second packet
 make test       # builds the venv, the netlists, the layouts, the cal_sar images and the model, then runs the pytest suite
 ```
 
-`bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/ (the channel, the four corner crossings of the TIA, and each drawn block), and prints signoff/pending. These targets are not run in CI: `make model-sensitivity`, `make model-eye` and `make model-compression` (together `make model-records`) run the long records on the Verilog-A model into doc/, `make compression` remakes the compression map (doc/compression_map.md and its plot), `make crossings` runs each block's shortest bench at the corner crossings into doc/crossings.md, `make flow` runs the OpenROAD flow of cal_sar on its own, and `make nomograph`, `make plots`, `make layout-plots` and `make flow-plot` remake the committed PNG files in doc/img/.
+`make channel` exits with status 1 while a row of the bench misses, and today the packet-end and second-packet rows at 30 and 100 uA do, as signoff/pending lists. `bash .ci/run` installs what it needs, runs `make test`, runs `signoff run` on every configuration in signoff/ (the channel, the four corner crossings of the TIA, and each drawn block), and prints signoff/pending. These targets are not run in CI: `make model-sensitivity`, `make model-eye` and `make model-compression` (together `make model-records`) run the long records on the Verilog-A model into doc/, `make compression` remakes the compression map (doc/compression_map.md and its plot), `make crossings` runs each block's shortest bench at the corner crossings into doc/crossings.md, `make flow` runs the OpenROAD flow of cal_sar on its own, and `make nomograph`, `make plots`, `make layout-plots` and `make flow-plot` remake the committed PNG files in doc/img/.
 
 ## Layout of the sources
 
