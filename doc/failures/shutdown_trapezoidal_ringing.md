@@ -11,3 +11,5 @@ In shutdown every node comes to rest within a few hundred nanoseconds, while the
 ## Fix
 
 The bench runs with method=gear. The supply current at 1.1 us then reads 0.367 uA at tt, the same with and without the 2 ns step limit (0.3669 and 0.3668 uA), close to the operating point, and every block draws a positive current.
+
+That first shutdown bench, a deck of the front end, the decision path and the bias alone, was replaced by the channel's modes bench, which runs with method=gear for the same reason.
