@@ -26,15 +26,7 @@ rcal_en cal_en_source cal_en 50
 * enable follows the supply
 ren vdd en 50
 
-* cal_sar in Icarus
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"]
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.5n fall_delay=0.5n
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
-ainputs [clk rst_n cal_en dec detect en] [clk_d rst_n_d cal_en_d decision_d detect_d en_d] to_logic
-asar [clk_d rst_n_d cal_en_d decision_d detect_d en_d]
-+ [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d] sar_logic
-aoutputs [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d dtrim5_d dtrim4_d dtrim3_d dtrim2_d dtrim1_d dtrim0_d cal_d done_d on_d]
-+ [trim5 trim4 trim3 trim2 trim1 trim0 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 cal done on] to_analog
+.include $ROOT/benches/cal_sar_cosim.inc
 
 * reltol 1e-3, as in the channel bench; five samples at each corner gave the same
 * offsets and codes at 1e-4 and 1e-3 (doc/datasheet.md, simulation time)

@@ -415,7 +415,8 @@ cload chips 0 50f
             sweep = bench.columns(f"decision_{stage}_{name}.txt", ("difference", "chips"))
             results[name] = (sweep["difference"], sweep["chips"])
             # the chain swings rail to rail within one coarse step, so the fine sweep spans that step
-            k, difference, _ = model_fit.bracket(*results[name], half)
+            difference = results[name][0]
+            k = model_fit.bracket(*results[name], half)
             windows[name] = (difference[k], difference[k + 1], 10e-6)
 
     # small-signal bandwidth of the post-amplifier with its load, at the balance point of the reset code

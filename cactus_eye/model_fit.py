@@ -304,18 +304,19 @@ def off_clamp(hold, current, largest):
 
 
 def bracket(x, y, level):
-    """Index of the first sample after which y crosses level, with x, and y less level, as arrays."""
-    x = np.asarray(x, dtype=float)
+    """Index of the last sample before y first crosses level."""
     y = np.asarray(y, dtype=float) - level
     index = np.flatnonzero(np.sign(y[1:]) != np.sign(y[:-1]))
     if not len(index):
         raise FitError(f"the curve never crosses {level:.4g}")
-    return index[0], x, y
+    return int(index[0])
 
 
 def crossing(x, y, level):
     """First x at which y crosses level, linearly interpolated."""
-    k, x, y = bracket(x, y, level)
+    k = bracket(x, y, level)
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - level
     return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 

@@ -267,8 +267,7 @@ def test_crossing_of_a_line():
 
 @pytest.mark.parametrize("levels, expected", [([0.0, 0.0, 1.8, 1.8], 1), ([1.8, 0.0, 0.0, 0.0], 0)])
 def test_bracket_of_a_step(levels, expected):
-    index, x, _ = model_fit.bracket([-2e-3, 0.0, 2e-3, 4e-3], levels, 0.9)
-    assert index == expected and x[index] < x[index + 1]
+    assert model_fit.bracket([-2e-3, 0.0, 2e-3, 4e-3], levels, 0.9) == expected
 
 
 def test_curve_that_never_crosses_fails():
