@@ -67,16 +67,19 @@ C {lab_pin.sym} -20 480 0 0 {name=l37 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 450 2 0 {name=l38 sig_type=std_logic lab=m5}
 C {lab_pin.sym} 20 510 2 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 480 2 0 {name=l40 sig_type=std_logic lab=vss}
+T {as m5na} 40 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 320 0 0 {name=M5pa L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 320 0 0 {name=l41 sig_type=std_logic lab=lit}
 C {lab_pin.sym} 320 290 2 0 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 350 2 0 {name=l43 sig_type=std_logic lab=shut}
 C {lab_pin.sym} 320 320 2 0 {name=l44 sig_type=std_logic lab=vdd}
+T {minimum, drives one pair of gates} 340 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M5pb L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 400 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 320 370 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 430 2 0 {name=l47 sig_type=std_logic lab=shut}
 C {lab_pin.sym} 320 400 2 0 {name=l48 sig_type=std_logic lab=vdd}
+T {as m5pa} 340 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 240 0 0 {name=M6pa L=0.35 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 880 240 0 0 {name=l49 sig_type=std_logic lab=shut}
 C {lab_pin.sym} 920 210 2 0 {name=l50 sig_type=std_logic lab=vdd}

@@ -84,11 +84,11 @@ The light may come at any time after `done`. The channel bench sends a 2 us prea
 
 ### Light detect and squelch
 
-The detector compares `tia_out` with `thr` in a comparator like the post-amplifier: an nfet_01v8_lvt pair of 30 um a side, a pfet_01v8_lvt mirror and a tail of 18 fingers from `tail_bias`. Each source of the pair returns to the tail through eight res_high_po segments cut like Rf's and placed in parallel (about 147 Ohm at tt), and a level current of about 28 uA, five thirds of a copy of the bias diode's current, enters the source of the `tia_out` device. The comparison therefore trips with `tia_out` about 4.9 mV above `thr` at tt, and because the segments follow Rf over the corners the static level referred to the input stays at 0.46 to 0.57 uA (detector bench in the CI run). The detector's own trim DAC, a second trim_dac, only nulls the comparator: the level current is steered into the tail while `quiet` is high, so the search of `dtrim` sees the comparator's own offset. Four inverters restore the comparison to the rails as `detect`.
+The detector compares `tia_out` with `thr` in a comparator like the post-amplifier: an nfet_01v8_lvt pair of 30 um a side, a pfet_01v8_lvt mirror and a tail of 18 fingers from `tail_bias`. Each source of the pair returns to the tail through eight res_high_po segments cut like Rf's and placed in parallel (about 147 Ohm at tt), and a level current of about 28 uA, five thirds of a copy of the bias diode's current, enters the source of the `tia_out` device. The comparison therefore trips with `tia_out` about 4.9 mV above `thr` at tt, and because the segments follow Rf over the corners the static level referred to the input stays at 0.46 to 0.57 uA (detector bench in the CI run, schematic). The detector's own trim DAC, a second trim_dac, only nulls the comparator: the level current is steered into the tail while `quiet` is high, so the search of `dtrim` sees the comparator's own offset. Four inverters restore the comparison to the rails as `detect`.
 
-A pulse stretcher holds `lit` over the dark chips of a packet. `detect` discharges 0.8 pF of MIM through an nfet switch, an eighth-size copy of the level reference recharges it slowly, and a Schmitt trigger and two inverters drive `lit`. `lit` rises 15 to 22 ns after the first light and falls 0.31 to 0.48 us after the last one (channel in the CI run). On a Manchester burst whose amplitude ramps from 0.3 to 2 uA peak-to-peak, `lit` rises at 0.92 to 1.47 uA peak-to-peak over the 90 calibrated mismatch samples (offset bench in the CI run). The burst is sourced and drawn about zero mean, because a burst of light lifts its own mean, which `thr` follows a Rm Cm late.
+A pulse stretcher holds `lit` over the dark chips of a packet. `detect` discharges 0.8 pF of MIM through an nfet switch, an eighth-size copy of the level reference recharges it slowly, and a Schmitt trigger and two inverters drive `lit`. `lit` rises 15 to 22 ns after the first light and falls 0.31 to 0.48 us after the last one (channel in the CI run, extracted core, other blocks schematic). On a Manchester burst whose amplitude ramps from 0.3 to 2 uA peak-to-peak, `lit` rises at 0.92 to 1.47 uA peak-to-peak over the 90 calibrated mismatch samples (offset bench in the CI run, extracted core, other blocks schematic). The burst is sourced and drawn about zero mean, because a burst of light lifts its own mean, which `thr` follows a Rm Cm late.
 
-The chip buffer brings out `dec` after its four inverters, and drives `chips` from the third inverter's output through a NOR gate whose other input is NAND(`lit`, `en`). Its series pfets are twice the last inverter's, so `chips` rises and falls as `dec` does (decision_dcd at tt 2.60%, against 2.43% before the gate).
+The chip buffer brings out `dec` after its four inverters, and drives `chips` from the third inverter's output through a NOR gate whose other input is NAND(`lit`, `en`). Its series pfets are twice the last inverter's, so `chips` rises and falls as `dec` does (decision_dcd at tt 2.60% in the CI run, against 2.43% in the CI run at 8500dd7 before the gate, extracted post-amplifier).
 
 ## Power-up and calibration
 
@@ -106,11 +106,11 @@ The light must stay off until `done` rises. When `cal` falls the preset leaves t
 
 ## Shutdown and wake
 
-`en` low shuts the channel down and keeps both codes. Each TIA stage returns its nfets to `vss` through a footer of its own (nfet_01v8, 1040 um), whose drop is at most 3.2 mV at ff_hot and 100 uA (tia_loop with the footer rails read, schematic). The bias block cuts its mirrors' gates from the diodes and pulls them to their off rails, and grounds `tail_bias` and `dac_bias`, which turns off the post-amplifier, both trim DACs, the detector and the ambient transconductor. The bias diode stays in the `ibias` path. The NAND of the squelch holds `chips` low at once.
+`en` low shuts the channel down and keeps both codes. Each TIA stage returns its nfets to `vss` through a footer of its own (nfet_01v8, 1040 um), whose drop is at most 3.2 mV at ff_hot and 100 uA (a copy of tia_loop that reads the footer rails, at c622a8a, schematic). The bias block cuts its mirrors' gates from the diodes and pulls them to their off rails, and grounds `tail_bias` and `dac_bias`, which turns off the post-amplifier, both trim DACs, the detector and the ambient transconductor. The bias diode stays in the `ibias` path. The NAND of the squelch holds `chips` low at once.
 
 The detector makes `quiet`, which is high while `cal` is high, while `en` is low and for about 0.2 us after `en` rises (a slow inverter onto MIM). `quiet` drives the `cal` inputs of the mean detector and the ambient loop, so in shutdown `thr` follows `tia_out`, the ambient integrator sits at its preset, and the one-shot is armed again for the light that may be present at the wake. The stretcher is held discharged while `quiet` is high, so `lit` is low at `done` and after a dark wake. In shutdown the stages' outputs float up, and `pd` and `tia_out` rest near `vdd` in the dark.
 
-| Event | Result | Run |
+| Event | Result | Run (CI run, extracted core, other blocks schematic) |
 |---|---|---|
 | `en` falls | `chips` low within a gate delay, `lit` low within 30 ns | modes |
 | current into `vdd`, 1 us after `done` with `en` low since power-up, dark (uA) | 1.05 (tt), 1.23 (ss_cold), 7.84 (ff_hot) | modes |
@@ -283,6 +283,7 @@ Each is on the pending list that CI prints, and signoff/cactus_eye.toml ends SIG
 | shutdown current at tt and ss_cold (shutdown_current) | 1.05 and 1.23 uA against 1 uA | doc/failures/shutdown_current_settling.md |
 | firings of the fast path after its end at ff_hot (payload_fast_off_ff_hot) | 1, at 30 uA, light 50 us after `done`, +3 sigma | doc/failures/ambient_payload_refire_modes.md |
 | trough margin that the detector's load costs | 56.5 to 53.8 degrees at ss_cold, 49.8 to 46.7 at the ss, passives-low crossing | doc/failures/detector_trough_margin.md |
+| margin lost with `en` high: power at tt 6.90 / 7.17 mW (6.34 / 6.64 before), worst calibrated offset 0.07 and 0.13 uA at ss_cold and ff_hot (0.06 and 0.11 before, a new set of samples) | about 7% of the power margin, 11% and 50% of the offset margin | CI runs at 8500dd7 and 890f912 |
 | driver of the footers' `en` (about 10 pF of gate) | not built; the benches drive `en` through cal_sar's ideal output bridge | |
 | clamp well junction as the kit's diode in tia_core's schematic | not built; the extracted netlist carries 9.8 fF of the 27 fF junction | doc/failures/pw2dn_diode_dc_point.md |
 | offset bench at the ff_cold_low crossing: no figure, because the calibrated output rests on its decision while the ambient integrator settles | the other three crossings 0.02 to 0.03 uA (`make crossings` at cb203f7), not rerun on `dec` | doc/failures/offset_rest_at_the_decision.md |
