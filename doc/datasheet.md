@@ -2,7 +2,7 @@
 
 cactus-eye is the photodiode receive channel of an infrared-link sensor chip on SKY130. It receives Manchester-coded light at 100 Mchip/s. The photodiode's cathode connects to `pd`, and each chip leaves on `chips` at CMOS levels. The input range is 2 to 100 uA peak-to-peak of photocurrent. An ambient loop takes the mean photocurrent away at the input, and the decision offset is nulled once at power-up, while the photodiode is dark, by a 6-bit trim DAC under a successive-approximation controller (cal_sar).
 
-A detector raises `lit` while a signal is present, and `chips` is held low without it, so the output rests low in the dark, during calibration and in shutdown. `en` shuts the channel down.
+A detector raises `lit` while a signal is present, and `chips` is held low without it, so the output rests low in the dark once cal_sar's reset is released, during calibration and in shutdown. `en` shuts the channel down.
 
 The TIA core, the mean detector and the post-amplifier are drawn in Magic, and every bench simulates their extracted netlists (capacitance only). The ambient loop, the trim DAC, the chip buffer, the bias and the detector are simulated from their schematics with estimated wire loads. cal_sar is synthesisable SystemVerilog. It runs in Icarus inside the channel's transistor benches through ngspice's d_cosim, and it is placed and routed on sky130hd by the stock OpenROAD flow. "The CI run" throughout is `bash .ci/run` on a clean clone of commit 890f912 with an empty HOME (2026-12-22, 8 cores); figures from the transistors are on the extracted core with the other blocks' schematics unless a row says otherwise.
 
@@ -18,7 +18,7 @@ The TIA core, the mean detector and the post-amplifier are drawn in Magic, and e
 | dtrim5 to dtrim0 | input | the detector's trim code, MSB first, from cal_sar |
 | cal | input | high while calibrating, from cal_sar |
 | en | input | high for on, from cal_sar's `on`. Low shuts the channel down and keeps both codes |
-| chips | output | `dec` gated by `lit` and `en`, for a load of 50 fF. Low in the dark, during calibration and in shutdown |
+| chips | output | `dec` gated by `lit` and `en`, for a load of 50 fF. Low in the dark from the release of cal_sar's reset, during calibration and in shutdown. Before that release, while the supply comes up, `chips` and `lit` can pulse high |
 | dec | output | the decision ahead of the squelch, for cal_sar and production test |
 | lit | output | high while a signal is present, for a load of 50 fF |
 | detect | output | the detector's comparison ahead of its stretcher, for cal_sar |
